@@ -1,0 +1,95 @@
+* Vernier core
+
+.subckt core EN_S EN_F VBN TS0 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 VDD VSS
+
+* rings
+xslow EN_S VBN S0 S1 S2 S3 S4 S5 S6 VDD VSS ring_slow
+xfast EN_F F0 F1 F2 F3 F4 F5 F6 VDD VSS ring_fast
+
+* tap buffers, one on every ring node
+* The arbiters hang on the buffered taps, not on the ring nodes, so that a node's load never
+* depends on which ring leads (a blocked NAND input shows less Miller charge than a switching one).
+xtap_s0 S0 AS0 VDD VSS tapbuf
+xtap_s1 S1 AS1 VDD VSS tapbuf
+xtap_s2 S2 AS2 VDD VSS tapbuf
+xtap_s3 S3 AS3 VDD VSS tapbuf
+xtap_s4 S4 AS4 VDD VSS tapbuf
+xtap_s5 S5 AS5 VDD VSS tapbuf
+xtap_s6 S6 AS6 VDD VSS tapbuf
+xtap_f0 F0 AF0 VDD VSS tapbuf
+xtap_f1 F1 AF1 VDD VSS tapbuf
+xtap_f2 F2 AF2 VDD VSS tapbuf
+xtap_f3 F3 AF3 VDD VSS tapbuf
+xtap_f4 F4 AF4 VDD VSS tapbuf
+xtap_f5 F5 AF5 VDD VSS tapbuf
+xtap_f6 F6 AF6 VDD VSS tapbuf
+
+* arbiters, slow tap on A
+xarb0 AS0 AF0 SF0 FF0 VDD VSS arbiter
+xarb1 AS1 AF1 SF1 FF1 VDD VSS arbiter
+xarb2 AS2 AF2 SF2 FF2 VDD VSS arbiter
+xarb3 AS3 AF3 SF3 FF3 VDD VSS arbiter
+xarb4 AS4 AF4 SF4 FF4 VDD VSS arbiter
+xarb5 AS5 AF5 SF5 FF5 VDD VSS arbiter
+xarb6 AS6 AF6 SF6 FF6 VDD VSS arbiter
+
+* digital tap drivers
+* Every tap gets the same driver so that the arbiter inputs of both rings see equal loads;
+* only the node-0 slow tap and the fast taps are used outside.
+xdrv_s0 AS0 VSS VSS VDD VDD TS0 sky130_fd_sc_hd__buf_2
+xdrv_s1 AS1 VSS VSS VDD VDD TS1 sky130_fd_sc_hd__buf_2
+xdrv_s2 AS2 VSS VSS VDD VDD TS2 sky130_fd_sc_hd__buf_2
+xdrv_s3 AS3 VSS VSS VDD VDD TS3 sky130_fd_sc_hd__buf_2
+xdrv_s4 AS4 VSS VSS VDD VDD TS4 sky130_fd_sc_hd__buf_2
+xdrv_s5 AS5 VSS VSS VDD VDD TS5 sky130_fd_sc_hd__buf_2
+xdrv_s6 AS6 VSS VSS VDD VDD TS6 sky130_fd_sc_hd__buf_2
+xdrv_f0 AF0 VSS VSS VDD VDD TF0 sky130_fd_sc_hd__buf_2
+xdrv_f1 AF1 VSS VSS VDD VDD TF1 sky130_fd_sc_hd__buf_2
+xdrv_f2 AF2 VSS VSS VDD VDD TF2 sky130_fd_sc_hd__buf_2
+xdrv_f3 AF3 VSS VSS VDD VDD TF3 sky130_fd_sc_hd__buf_2
+xdrv_f4 AF4 VSS VSS VDD VDD TF4 sky130_fd_sc_hd__buf_2
+xdrv_f5 AF5 VSS VSS VDD VDD TF5 sky130_fd_sc_hd__buf_2
+xdrv_f6 AF6 VSS VSS VDD VDD TF6 sky130_fd_sc_hd__buf_2
+
+* slow-first grants, loaded like the fast-first ones (one flip-flop D input)
+xsf_load0 SF0 VSS VSS VDD VDD SFL0 sky130_fd_sc_hd__inv_1
+xsf_load1 SF1 VSS VSS VDD VDD SFL1 sky130_fd_sc_hd__inv_1
+xsf_load2 SF2 VSS VSS VDD VDD SFL2 sky130_fd_sc_hd__inv_1
+xsf_load3 SF3 VSS VSS VDD VDD SFL3 sky130_fd_sc_hd__inv_1
+xsf_load4 SF4 VSS VSS VDD VDD SFL4 sky130_fd_sc_hd__inv_1
+xsf_load5 SF5 VSS VSS VDD VDD SFL5 sky130_fd_sc_hd__inv_1
+xsf_load6 SF6 VSS VSS VDD VDD SFL6 sky130_fd_sc_hd__inv_1
+
+* estimated wire loads
+* Schematic estimates for a compact placement, 1.5 fF a ring node and 3 fF a tap net; they go
+* when the extracted core replaces this netlist.
+cw_s0 S0 VSS 1.5f
+cw_s1 S1 VSS 1.5f
+cw_s2 S2 VSS 1.5f
+cw_s3 S3 VSS 1.5f
+cw_s4 S4 VSS 1.5f
+cw_s5 S5 VSS 1.5f
+cw_s6 S6 VSS 1.5f
+cw_f0 F0 VSS 1.5f
+cw_f1 F1 VSS 1.5f
+cw_f2 F2 VSS 1.5f
+cw_f3 F3 VSS 1.5f
+cw_f4 F4 VSS 1.5f
+cw_f5 F5 VSS 1.5f
+cw_f6 F6 VSS 1.5f
+cw_as0 AS0 VSS 3f
+cw_as1 AS1 VSS 3f
+cw_as2 AS2 VSS 3f
+cw_as3 AS3 VSS 3f
+cw_as4 AS4 VSS 3f
+cw_as5 AS5 VSS 3f
+cw_as6 AS6 VSS 3f
+cw_af0 AF0 VSS 3f
+cw_af1 AF1 VSS 3f
+cw_af2 AF2 VSS 3f
+cw_af3 AF3 VSS 3f
+cw_af4 AF4 VSS 3f
+cw_af5 AF5 VSS 3f
+cw_af6 AF6 VSS 3f
+
+.ends core

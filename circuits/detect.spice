@@ -1,0 +1,88 @@
+* Coincidence detect
+
+.subckt detect TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 ARM CLR_N FIRE POS0 POS1 POS2 QARM VDD VSS
+
+* tie off fixed inputs
+xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ one tie for the seen flops and the idle OR inputs
+
+* buffer the fast taps
+* Every tap sees exactly one clkbuf_1 input, so the seven tap buffers in the core carry equal loads whatever each tap clocks here.
+xtb0 TF0 VSS VSS VDD VDD tfb0 sky130_fd_sc_hd__clkbuf_1 $ smallest clock buffer, drives two or three clock pins with equal rise and fall
+xtb1 TF1 VSS VSS VDD VDD tfb1 sky130_fd_sc_hd__clkbuf_1 $ as xtb0, also clocks the seen flop of D4
+xtb2 TF2 VSS VSS VDD VDD tfb2 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
+xtb3 TF3 VSS VSS VDD VDD tfb3 sky130_fd_sc_hd__clkbuf_1 $ as xtb0, also clocks the seen flop of D6
+xtb4 TF4 VSS VSS VDD VDD tfb4 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
+xtb5 TF5 VSS VSS VDD VDD tfb5 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
+xtb6 TF6 VSS VSS VDD VDD tfb6 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
+
+* force the first store of D4 and D6
+* Taps 1 and 3 clock D4 and D6 once before fast nodes 4 and 6 have risen, so that first store is forced to fast-first.
+xseen4 tfb1 tie_hi CLR_N VSS VSS VDD VDD seen4 unseen4 sky130_fd_sc_hd__dfrbp_1 $ Q_N gives the unseen flag without an inverter
+xseen6 tfb3 tie_hi CLR_N VSS VSS VDD VDD seen6 unseen6 sky130_fd_sc_hd__dfrbp_1 $ as xseen4
+
+* merge the first-store flags
+* All seven arbiter outputs go through the same OR2 so that every FF pin has the same load and delay.
+xor0 FF0 tie_lo VSS VSS VDD VDD dd0 sky130_fd_sc_hd__or2_1 $ unit drive, one D pin of load
+xor1 FF1 tie_lo VSS VSS VDD VDD dd1 sky130_fd_sc_hd__or2_1 $ as xor0
+xor2 FF2 tie_lo VSS VSS VDD VDD dd2 sky130_fd_sc_hd__or2_1 $ as xor0
+xor3 FF3 tie_lo VSS VSS VDD VDD dd3 sky130_fd_sc_hd__or2_1 $ as xor0
+xor4 FF4 unseen4 VSS VSS VDD VDD dd4 sky130_fd_sc_hd__or2_1 $ as xor0
+xor5 FF5 tie_lo VSS VSS VDD VDD dd5 sky130_fd_sc_hd__or2_1 $ as xor0
+xor6 FF6 unseen6 VSS VSS VDD VDD dd6 sky130_fd_sc_hd__or2_1 $ as xor0
+
+* store decisions, D_k on tap k+4
+xd0 tfb4 dd0 CLR_N VSS VSS VDD VDD dq0 dqn0 sky130_fd_sc_hd__dfsbp_1 $ set flop with both outputs, Q_N feeds its own coincidence gate directly
+xd1 tfb5 dd1 CLR_N VSS VSS VDD VDD dq1 dqn1 sky130_fd_sc_hd__dfsbp_1 $ as xd0
+xd2 tfb6 dd2 CLR_N VSS VSS VDD VDD dq2 dqn2 sky130_fd_sc_hd__dfsbp_1 $ as xd0
+xd3 tfb0 dd3 CLR_N VSS VSS VDD VDD dq3 dqn3 sky130_fd_sc_hd__dfsbp_1 $ as xd0
+xd4 tfb1 dd4 CLR_N VSS VSS VDD VDD dq4 dqn4 sky130_fd_sc_hd__dfsbp_1 $ as xd0
+xd5 tfb2 dd5 CLR_N VSS VSS VDD VDD dq5 dqn5 sky130_fd_sc_hd__dfsbp_1 $ as xd0
+xd6 tfb3 dd6 CLR_N VSS VSS VDD VDD dq6 dqn6 sky130_fd_sc_hd__dfsbp_1 $ as xd0
+
+* form D_k and not D_k-2
+xa0 dqn0 dq5 VSS VSS VDD VDD cd0 sky130_fd_sc_hd__nor2_1 $ single stage on the critical D_k path, one D pin of load
+xa1 dqn1 dq6 VSS VSS VDD VDD cd1 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa2 dqn2 dq0 VSS VSS VDD VDD cd2 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa3 dqn3 dq1 VSS VSS VDD VDD cd3 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa4 dqn4 dq2 VSS VSS VDD VDD cd4 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa5 dqn5 dq3 VSS VSS VDD VDD cd5 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa6 dqn6 dq4 VSS VSS VDD VDD cd6 sky130_fd_sc_hd__nor2_1 $ as xa0
+
+* gate the compare clocks with FIRE
+* C_k samples on the falling edge of tap k+1, 15 fast stage delays after fast node k rose.
+* Tap k+6 with a hold gate in the data path missed setup at ss_cold, and tap k+1 still comes before D_k-2 is overwritten.
+* Once FIRE is high no compare clock can rise, so the set flop holds without a feedback term.
+xg0 tfb1 FIRE VSS VSS VDD VDD cclk0 sky130_fd_sc_hd__nor2_1 $ unit drive, one clock pin; its delay is common to the data path too
+xg1 tfb2 FIRE VSS VSS VDD VDD cclk1 sky130_fd_sc_hd__nor2_1 $ as xg0
+xg2 tfb3 FIRE VSS VSS VDD VDD cclk2 sky130_fd_sc_hd__nor2_1 $ as xg0
+xg3 tfb4 FIRE VSS VSS VDD VDD cclk3 sky130_fd_sc_hd__nor2_1 $ as xg0
+xg4 tfb5 FIRE VSS VSS VDD VDD cclk4 sky130_fd_sc_hd__nor2_1 $ as xg0
+xg5 tfb6 FIRE VSS VSS VDD VDD cclk5 sky130_fd_sc_hd__nor2_1 $ as xg0
+xg6 tfb0 FIRE VSS VSS VDD VDD cclk6 sky130_fd_sc_hd__nor2_1 $ as xg0
+
+* register the coincidence
+xc0 cclk0 cd0 CLR_N VSS VSS VDD VDD c0 sky130_fd_sc_hd__dfrtp_1 $ unit drive, loads are one OR input and one POS gate
+xc1 cclk1 cd1 CLR_N VSS VSS VDD VDD c1 sky130_fd_sc_hd__dfrtp_1 $ as xc0
+xc2 cclk2 cd2 CLR_N VSS VSS VDD VDD c2 sky130_fd_sc_hd__dfrtp_1 $ as xc0
+xc3 cclk3 cd3 CLR_N VSS VSS VDD VDD c3 sky130_fd_sc_hd__dfrtp_1 $ as xc0
+xc4 cclk4 cd4 CLR_N VSS VSS VDD VDD c4 sky130_fd_sc_hd__dfrtp_1 $ as xc0
+xc5 cclk5 cd5 CLR_N VSS VSS VDD VDD c5 sky130_fd_sc_hd__dfrtp_1 $ as xc0
+xc6 cclk6 cd6 CLR_N VSS VSS VDD VDD c6 sky130_fd_sc_hd__dfrtp_1 $ as xc0
+
+* combine into FIRE
+xfl c0 c1 c2 c3 VSS VSS VDD VDD fire_lo sky130_fd_sc_hd__nor4_1 $ two levels to FIRE, unit drive into one NAND input
+xfh c4 c5 c6 VSS VSS VDD VDD fire_hi sky130_fd_sc_hd__nor3_1 $ as xfl
+xfire fire_lo fire_hi VSS VSS VDD VDD FIRE sky130_fd_sc_hd__nand2_2 $ double drive for seven clock gates here, four in the lap counters and the control input
+
+* encode POS
+xp0 c1 c3 c5 VSS VSS VDD VDD POS0 sky130_fd_sc_hd__or3_1 $ static once FIRE is set, unit drive is enough
+xp1 c2 c3 c6 VSS VSS VDD VDD POS1 sky130_fd_sc_hd__or3_1 $ as xp0
+xp2 c4 c5 c6 VSS VSS VDD VDD POS2 sky130_fd_sc_hd__or3_1 $ as xp0
+
+* delay QARM behind FIRE
+* QARM trails FIRE by three gates so that the lap counter clocks are gated before the ring enables fall.
+xqi FIRE VSS VSS VDD VDD fire_n sky130_fd_sc_hd__inv_1 $ first delay stage, unit drive
+xqa ARM fire_n VSS VSS VDD VDD qarm_pre sky130_fd_sc_hd__and2_1 $ second and third stages in one cell
+xqb qarm_pre VSS VSS VDD VDD QARM sky130_fd_sc_hd__buf_2 $ drives the qualifier input and its wire
+
+.ends detect

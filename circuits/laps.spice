@@ -1,0 +1,46 @@
+* Lap counters
+
+.subckt laps TS0 TF0 FIRE CLR_N NS_R0 NS_R1 NS_R2 NS_R3 NS_R4 NS_R5 NS_F0 NS_F1 NS_F2 NS_F3 NS_F4 NS_F5 NF_R0 NF_R1 NF_R2 NF_R3 NF_R4 NF_R5 NF_F0 NF_F1 NF_F2 NF_F3 NF_F4 NF_F5 VDD VSS
+
+* gate the count clocks with FIRE
+* FIRE only ever pulls a count clock low, so its rising edge can never be counted.
+xis TS0 VSS VSS VDD VDD ts0_n sky130_fd_sc_hd__inv_1 $ unit drive, one NOR input
+xif TF0 VSS VSS VDD VDD tf0_n sky130_fd_sc_hd__inv_1 $ as xis
+xgsr ts0_n FIRE VSS VSS VDD VDD clk_sr sky130_fd_sc_hd__nor2_1 $ rises on a rising TS0 while FIRE is low, one clock pin of load
+xgsf TS0 FIRE VSS VSS VDD VDD clk_sf sky130_fd_sc_hd__nor2_1 $ rises on a falling TS0 while FIRE is low
+xgfr tf0_n FIRE VSS VSS VDD VDD clk_fr sky130_fd_sc_hd__nor2_1 $ rises on a rising TF0 while FIRE is low
+xgff TF0 FIRE VSS VSS VDD VDD clk_ff sky130_fd_sc_hd__nor2_1 $ rises on a falling TF0 while FIRE is low
+
+* count slow-ring rising edges
+xsr0 clk_sr sr_n0 CLR_N VSS VSS VDD VDD NS_R0 sr_n0 sky130_fd_sc_hd__dfrbp_1 $ toggles every lap, Q_N closes the toggle loop without an inverter; clock-to-Q plus setup is set against T_F at ss_cold
+xsr1 sr_n0 sr_n1 CLR_N VSS VSS VDD VDD NS_R1 sr_n1 sky130_fd_sc_hd__dfrbp_1 $ ripple stage, half the rate of the one before
+xsr2 sr_n1 sr_n2 CLR_N VSS VSS VDD VDD NS_R2 sr_n2 sky130_fd_sc_hd__dfrbp_1 $ as xsr1
+xsr3 sr_n2 sr_n3 CLR_N VSS VSS VDD VDD NS_R3 sr_n3 sky130_fd_sc_hd__dfrbp_1 $ as xsr1
+xsr4 sr_n3 sr_n4 CLR_N VSS VSS VDD VDD NS_R4 sr_n4 sky130_fd_sc_hd__dfrbp_1 $ as xsr1
+xsr5 sr_n4 sr_n5 CLR_N VSS VSS VDD VDD NS_R5 sr_n5 sky130_fd_sc_hd__dfrbp_1 $ as xsr1
+
+* count slow-ring falling edges
+xsf0 clk_sf sf_n0 CLR_N VSS VSS VDD VDD NS_F0 sf_n0 sky130_fd_sc_hd__dfrbp_1 $ as xsr0
+xsf1 sf_n0 sf_n1 CLR_N VSS VSS VDD VDD NS_F1 sf_n1 sky130_fd_sc_hd__dfrbp_1 $ ripple stage, half the rate of the one before
+xsf2 sf_n1 sf_n2 CLR_N VSS VSS VDD VDD NS_F2 sf_n2 sky130_fd_sc_hd__dfrbp_1 $ as xsf1
+xsf3 sf_n2 sf_n3 CLR_N VSS VSS VDD VDD NS_F3 sf_n3 sky130_fd_sc_hd__dfrbp_1 $ as xsf1
+xsf4 sf_n3 sf_n4 CLR_N VSS VSS VDD VDD NS_F4 sf_n4 sky130_fd_sc_hd__dfrbp_1 $ as xsf1
+xsf5 sf_n4 sf_n5 CLR_N VSS VSS VDD VDD NS_F5 sf_n5 sky130_fd_sc_hd__dfrbp_1 $ as xsf1
+
+* count fast-ring rising edges
+xfr0 clk_fr fr_n0 CLR_N VSS VSS VDD VDD NF_R0 fr_n0 sky130_fd_sc_hd__dfrbp_1 $ toggles every fast lap, the tightest loop in the block; margin against T_F from laps_counter at ss_cold and ff_cold
+xfr1 fr_n0 fr_n1 CLR_N VSS VSS VDD VDD NF_R1 fr_n1 sky130_fd_sc_hd__dfrbp_1 $ ripple stage, half the rate of the one before
+xfr2 fr_n1 fr_n2 CLR_N VSS VSS VDD VDD NF_R2 fr_n2 sky130_fd_sc_hd__dfrbp_1 $ as xfr1
+xfr3 fr_n2 fr_n3 CLR_N VSS VSS VDD VDD NF_R3 fr_n3 sky130_fd_sc_hd__dfrbp_1 $ as xfr1
+xfr4 fr_n3 fr_n4 CLR_N VSS VSS VDD VDD NF_R4 fr_n4 sky130_fd_sc_hd__dfrbp_1 $ as xfr1
+xfr5 fr_n4 fr_n5 CLR_N VSS VSS VDD VDD NF_R5 fr_n5 sky130_fd_sc_hd__dfrbp_1 $ as xfr1
+
+* count fast-ring falling edges
+xff0 clk_ff ff_n0 CLR_N VSS VSS VDD VDD NF_F0 ff_n0 sky130_fd_sc_hd__dfrbp_1 $ toggles every fast lap, the tightest loop in the block; margin against T_F from laps_counter at ss_cold and ff_cold
+xff1 ff_n0 ff_n1 CLR_N VSS VSS VDD VDD NF_F1 ff_n1 sky130_fd_sc_hd__dfrbp_1 $ ripple stage, half the rate of the one before
+xff2 ff_n1 ff_n2 CLR_N VSS VSS VDD VDD NF_F2 ff_n2 sky130_fd_sc_hd__dfrbp_1 $ as xff1
+xff3 ff_n2 ff_n3 CLR_N VSS VSS VDD VDD NF_F3 ff_n3 sky130_fd_sc_hd__dfrbp_1 $ as xff1
+xff4 ff_n3 ff_n4 CLR_N VSS VSS VDD VDD NF_F4 ff_n4 sky130_fd_sc_hd__dfrbp_1 $ as xff1
+xff5 ff_n4 ff_n5 CLR_N VSS VSS VDD VDD NF_F5 ff_n5 sky130_fd_sc_hd__dfrbp_1 $ as xff1
+
+.ends laps

@@ -1,0 +1,139 @@
+// Conversion control testbench
+
+`timescale 1ns / 1ps
+
+module control_tb;
+
+  logic clk = 1'b0;
+  logic rst_n;
+  logic start = 1'b0;
+  logic hit = 1'b0;
+  logic fire = 1'b0;
+  logic launch = 1'b0;
+  logic arm, clr_n, done, ready, valid;
+  integer errors = 0;
+  integer cycle = 0;
+
+  control dut (.*);
+
+  always #2.5 clk = ~clk;
+  always @(posedge clk) cycle <= cycle + 1;
+
+  // stand-ins for the qualifier and detect
+  always @(posedge start or negedge arm)
+    if (!arm) launch <= 1'b0;
+    else launch <= 1'b1;
+  always @(posedge hit or negedge clr_n)
+    if (!clr_n) fire <= 1'b0;
+    else fire <= 1'b1;
+
+  // fail on any unknown output once reset has been applied
+  always @(posedge clk)
+    if ($time > 1 && ((^{arm, clr_n, done, ready, valid}) === 1'bx)) begin
+      $display("control_tb: FAIL unknown output at %0t: %b", $time, {arm, clr_n, done, ready, valid});
+      errors = errors + 1;
+    end
+
+  task automatic expect_level(input string name, input logic got, input logic want);
+    if (got !== want) begin
+      $display("control_tb: FAIL %s is %b, expected %b at %0t", name, got, want, $time);
+      errors = errors + 1;
+    end
+  endtask
+
+  // run one conversion and return the cycles from the event to DONE and to READY
+  task automatic convert(input bit with_fire, input bit want_valid, output integer to_done,
+                         output integer to_ready);
+    integer start_cycle;
+    #0.7 start = 1'b1;
+    #1 start = 1'b0;
+    if (with_fire) begin
+      repeat (2) @(posedge clk);
+      #1.3 hit = 1'b1;
+      #1 hit = 1'b0;
+    end
+    start_cycle = cycle;
+    wait (done === 1'b1);
+    to_done = cycle - start_cycle;
+    expect_level("VALID at DONE", valid, want_valid);
+    expect_level("CLR_N at DONE", clr_n, 1'b1);
+    @(posedge clk);
+    #0.5;
+    expect_level("DONE after one cycle", done, 1'b0);
+    expect_level("CLR_N in the clear cycle", clr_n, 1'b0);
+    expect_level("ARM in the clear cycle", arm, 1'b0);
+    @(posedge clk);
+    #0.5;
+    expect_level("ARM after the clear", arm, 1'b1);
+    expect_level("READY after the clear", ready, 1'b1);
+    expect_level("VALID held after the clear", valid, want_valid);
+    to_ready = cycle - start_cycle;
+  endtask
+
+  integer to_done, to_ready;
+
+  initial begin
+    // check reset
+    rst_n = 1'b0;
+    #1;
+    expect_level("ARM in reset", arm, 1'b0);
+    expect_level("CLR_N in reset", clr_n, 1'b0);
+    expect_level("DONE in reset", done, 1'b0);
+    expect_level("READY in reset", ready, 1'b0);
+    expect_level("VALID in reset", valid, 1'b0);
+    #11 rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #0.5;
+    expect_level("ARM after reset", arm, 1'b1);
+    expect_level("READY after reset", ready, 1'b1);
+
+    // normal conversion
+    $display("control_tb: conversion with FIRE");
+    convert(1'b1, 1'b1, to_done, to_ready);
+    $display("control_tb: FIRE to DONE %0d cycles, to READY %0d cycles", to_done, to_ready);
+    if (to_ready > 5) begin
+      $display("control_tb: FAIL FIRE to READY over 5 cycles");
+      errors = errors + 1;
+    end
+
+    // timeout
+    repeat (3) @(posedge clk);
+    $display("control_tb: conversion with no FIRE");
+    convert(1'b0, 1'b0, to_done, to_ready);
+    $display("control_tb: START to DONE %0d cycles, to READY %0d cycles", to_done, to_ready);
+
+    // conversion after timeout sets VALID again
+    repeat (3) @(posedge clk);
+    convert(1'b1, 1'b1, to_done, to_ready);
+
+    // reset in the middle of a conversion
+    repeat (3) @(posedge clk);
+    $display("control_tb: reset during a conversion");
+    #0.7 start = 1'b1;
+    #1 start = 1'b0;
+    repeat (2) @(posedge clk);
+    #1 rst_n = 1'b0;
+    #0.5;
+    expect_level("ARM in reset", arm, 1'b0);
+    expect_level("READY in reset", ready, 1'b0);
+    expect_level("VALID in reset", valid, 1'b0);
+    repeat (2) @(posedge clk);
+    #1 rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #0.5;
+    expect_level("ARM after reset", arm, 1'b1);
+    expect_level("READY after reset", ready, 1'b1);
+
+    if (errors == 0) $display("control_tb: PASS");
+    else $display("control_tb: FAIL %0d errors", errors);
+    $finish;
+  end
+
+  // bound the run
+  initial begin
+    #2000;
+    $display("control_tb: FAIL time limit");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,148 @@
+"""Event-level converter model"""
+
+import bisect
+from dataclasses import dataclass, field
+
+from .decoder import COMPARISONS_PER_LAP, Counts
+
+NODES = 7
+
+
+@dataclass
+class Ring:
+    """A launched ring with fixed stage delays, edge times in ns."""
+
+    launch: float
+    stage_delays: tuple
+
+    def node_edges(self, node, until):
+        """Transition times of one node, with the level reached after each."""
+        # one edge runs round the ring, switching node m mod 7 at its m-th stage
+        edges = []
+        time = self.launch
+        level = 0 if node % 2 == 0 else 1
+        for stage in range(NODES * 400):
+            time += self.stage_delays[stage % NODES]
+            if time >= until:
+                break
+            if stage % NODES == node:
+                edges.append((time, level))
+                level ^= 1
+        return edges
+
+
+def grant_timeline(slow_edges, fast_edges, rest):
+    """Mutex grant changes of one arbiter: (time, 'slow' | 'fast' | None)."""
+    events = sorted([(t, "slow", v) for t, v in slow_edges] + [(t, "fast", v) for t, v in fast_edges])
+    levels = {"slow": rest, "fast": rest}
+    # both inputs high at rest: the arbiter keeps an old grant until one falls
+    grant = "slow" if rest else None
+    timeline = [(float("-inf"), grant)]
+    for event_time, side, value in events:
+        levels[side] = value
+        other = "fast" if side == "slow" else "slow"
+        if value == 1 and grant is None:
+            grant = side
+        elif value == 0 and grant == side:
+            grant = other if levels[other] else None
+        timeline.append((event_time, grant))
+    return timeline
+
+
+def grant_at(timeline, time):
+    index = bisect.bisect_right(timeline, (time, "~")) - 1
+    return timeline[index][1]
+
+
+@dataclass
+class Converter:
+    """Ideal rings, arbiters and detection logic, as built in transistors."""
+
+    slow_stage: float
+    fast_stage: float
+    tap_delay: float = 0.0
+    fire_delay: float = 0.3
+    launch_delay: float = 0.0
+    slow_mismatch: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    fast_mismatch: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    arbiter_offset: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    horizon: float = 40.0
+
+    def rings(self, interval):
+        slow = Ring(self.launch_delay, tuple(self.slow_stage + m for m in self.slow_mismatch))
+        fast = Ring(interval + self.launch_delay, tuple(self.fast_stage + m for m in self.fast_mismatch))
+        return slow, fast
+
+    def convert(self, interval):
+        """Counts and position read after FIRE, or None when nothing fires."""
+        slow, fast = self.rings(interval)
+        until = self.horizon
+        slow_edges = [slow.node_edges(k, until) for k in range(NODES)]
+        fast_edges = [fast.node_edges(k, until) for k in range(NODES)]
+        rest = [1 if k % 2 == 0 else 0 for k in range(NODES)]
+
+        # store decision k on the rising fast tap k+4, set to 1 while cleared
+        def rises(edges):
+            return [t for t, v in edges if v == 1]
+
+        stores = []
+        for k in range(NODES):
+            clock_node = (k + 4) % NODES
+            shifted = [(e + self.arbiter_offset[k], v) for e, v in slow_edges[k]]
+            timeline = grant_timeline(shifted, fast_edges[k], rest[k])
+            for count, t in enumerate(rises(fast_edges[clock_node])):
+                sample = t + self.tap_delay
+                grant = grant_at(timeline, sample)
+                decision = 1 if grant == "fast" else 0
+                # the first store of decisions 4 and 6 precedes their own fast edge
+                if count == 0 and k in (4, 6):
+                    decision = 1
+                stores.append((sample, k, decision))
+
+        # compare on the falling fast tap k+6
+        compares = []
+        for k in range(NODES):
+            clock_node = (k + 6) % NODES
+            for t, v in fast_edges[clock_node]:
+                if v == 0:
+                    compares.append((t + self.tap_delay, k))
+
+        decisions = [1] * NODES
+        events = sorted([(t, 0, k, d) for t, k, d in stores] + [(t, 1, k, None) for t, k in compares])
+        fire_time = None
+        position = None
+        for t, kind, k, d in events:
+            if kind == 0:
+                decisions[k] = d
+            elif decisions[k] == 1 and decisions[(k - 2) % NODES] == 0:
+                fire_time = t + self.fire_delay
+                position = k
+                break
+        if fire_time is None:
+            return None
+
+        def count(edges, level):
+            return sum(1 for t, v in edges if v == level and t + self.tap_delay < fire_time)
+
+        return Counts(
+            slow_rise=count(slow_edges[0], 1),
+            slow_fall=count(slow_edges[0], 0),
+            fast_rise=count(fast_edges[0], 1),
+            fast_fall=count(fast_edges[0], 0),
+            position=position,
+        )
+
+    def fire_latency(self):
+        """Counter gate after the coincidence edge, in fast comparisons."""
+        return (13 * self.fast_stage + self.fire_delay) / (2 * self.fast_stage)
+
+    @property
+    def lsb(self):
+        return 2 * (self.slow_stage - self.fast_stage)
+
+    @property
+    def periods(self):
+        return 2 * NODES * self.slow_stage, 2 * NODES * self.fast_stage
+
+
+assert COMPARISONS_PER_LAP == NODES

@@ -1,0 +1,208 @@
+"""Whole-converter testbench decks"""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from .decoder import Calibration, Counts
+from .spice import SimulationError, run
+
+COUNTERS = ("NS_R", "NS_F", "NF_R", "NF_F")
+OUTPUTS = ([f"{name}{bit}" for name in COUNTERS for bit in range(6)]
+           + ["POS0", "POS1", "POS2", "DONE", "READY", "VALID"])
+CLOCK_PERIOD = 5.0
+EDGE = 0.1
+SOURCE_OHMS = 50
+TRIM_TARGET = 0.020
+# five laps of the slowest ring searched (about 2.2 ns at ss_cold, code 20)
+RING_WINDOW = 11.0
+# conversions of one bench run side by side, each ngspice on one thread
+PARALLEL_RUNS = 3
+
+
+@dataclass
+class Stimulus:
+    """Input edges of one run, times in ns (the middle of each 100 ps edge)."""
+
+    reset_release: float = 4.0
+    free: bool = False
+    starts: tuple = ()
+    stops: tuple = ()
+    clock: bool = True
+
+
+def _steps(times, vdd, initial=0.0):
+    """PWL points for a level that toggles at each time, 100 ps edges."""
+    points = [(0.0, initial)]
+    level = initial
+    for time in sorted(times):
+        points.append((time - EDGE / 2, level))
+        level = vdd - level
+        points.append((time + EDGE / 2, level))
+    return " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
+
+
+def _pulses(times, vdd, width=2.0):
+    edges = []
+    for time in times:
+        edges += [time, time + width]
+    return _steps(edges, vdd)
+
+
+def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
+    vdd = context.vdd
+    lines = [context.preamble(title)]
+    lines.append(f"vsupply vdd 0 {vdd}")
+
+    # logic inputs through 50 ohm with 100 ps edges
+    drives = {
+        "START": _pulses(stimulus.starts, vdd),
+        "STOP": _pulses(stimulus.stops, vdd),
+        "RST_N": _steps([stimulus.reset_release], vdd),
+        "FREE": _steps([1.0] if stimulus.free else [], vdd),
+    }
+    for bit in range(5):
+        level = vdd if (code >> bit) & 1 else 0.0
+        drives[f"TRIM{bit}"] = f"0 {level}"
+    for name, pwl in drives.items():
+        lines.append(f"v{name.lower()} {name.lower()}_source 0 pwl({pwl})")
+        lines.append(f"r{name.lower()} {name.lower()}_source {name.lower()} {SOURCE_OHMS}")
+    if stimulus.clock:
+        half = CLOCK_PERIOD / 2
+        lines.append(f"vclk clk_source 0 pulse(0 {vdd} {half - EDGE / 2}n {EDGE}n {EDGE}n "
+                     f"{half - EDGE}n {CLOCK_PERIOD}n)")
+    else:
+        lines.append("vclk clk_source 0 0")
+    lines.append(f"rclk clk_source clk {SOURCE_OHMS}")
+
+    ports = ["start", "stop", "clk", "rst_n", "free"] + [f"trim{b}" for b in range(5)]
+    ports += [name.lower() for name in OUTPUTS] + ["vdd", "0"]
+    lines.append("xdut " + " ".join(ports) + " sawvern")
+
+    # next-stage loads on the outputs
+    for name in OUTPUTS:
+        lines.append(f"xload_{name.lower()} {name.lower()} 0 0 vdd vdd {name.lower()}_load "
+                     "sky130_fd_sc_hd__inv_1")
+
+    lines += [".control", "set num_threads=1", f"tran {step}n {stop_time}n"] + controls + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def rings_deck(context, code, stop_time, controls, step):
+    """Qualifier, trim DAC and core alone, both rings free-running from FREE."""
+    vdd = context.vdd
+    lines = [context.preamble(f"free-running rings, code {code}")]
+    lines.append(f"vsupply vdd 0 {vdd}")
+    drives = {"FREE": _steps([1.0], vdd), "START": "0 0", "STOP": "0 0", "ARM": "0 0"}
+    for bit in range(5):
+        drives[f"TRIM{bit}"] = f"0 {vdd if (code >> bit) & 1 else 0.0}"
+    for name, pwl in drives.items():
+        lines.append(f"v{name.lower()} {name.lower()}_source 0 pwl({pwl})")
+        lines.append(f"r{name.lower()} {name.lower()}_source {name.lower()} {SOURCE_OHMS}")
+    lines.append("xqualifier start stop arm free launch_s launch_f vdd 0 qualifier")
+    lines.append("xdac trim0 trim1 trim2 trim3 trim4 vbn vdd 0 trim_dac")
+    taps = " ".join([f"tf{k}" for k in range(7)] + [f"ff{k}" for k in range(7)])
+    lines.append(f"xcore launch_s launch_f vbn ts0 {taps} vdd 0 core")
+    lines += [".control", "set num_threads=1", f"tran {step}n {stop_time}n"] + controls + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_periods(context, code, step=0.02):
+    """Free-running slow and fast periods at one TRIM code, in ns."""
+    half = context.vdd / 2
+    controls = []
+    for ring, node in (("slow", "xcore.s0"), ("fast", "xcore.f0")):
+        # skip one settling lap, then time three
+        controls.append(f"meas tran {ring}_a when v({node})={half} rise=2")
+        controls.append(f"meas tran {ring}_b when v({node})={half} rise=5")
+    deck = rings_deck(context, code, 1.0 + RING_WINDOW, controls, step)
+    # a heavily starved slow ring may not finish its laps in the window
+    values = run(context, f"rings_code{code:02d}", deck, ["slow_a", "slow_b", "fast_a", "fast_b"],
+                 optional=("slow_a", "slow_b"))
+    if "slow_b" not in values or "slow_a" not in values:
+        return None
+    slow = (values["slow_b"] - values["slow_a"]) / 3 * 1e9
+    fast = (values["fast_b"] - values["fast_a"]) / 3 * 1e9
+    return Calibration(slow, fast)
+
+
+def trim_search(context, target=TRIM_TARGET):
+    """TRIM code whose LSB lies nearest the target, by bisection on transistors."""
+    measured = {}
+
+    def lsb(code):
+        if code not in measured:
+            measured[code] = ring_periods(context, code)
+            cal = measured[code]
+            if cal is None:
+                print(f"code {code:2d}: slow ring under five laps in the window", flush=True)
+            else:
+                print(f"code {code:2d}: T_S {cal.slow_period:.4f} ns  T_F {cal.fast_period:.4f} ns  "
+                      f"LSB {cal.lsb * 1e3:.2f} ps", flush=True)
+        return math.inf if measured[code] is None else measured[code].lsb
+
+    # the LSB rises with the code
+    low, high = 0, 31
+    while high - low > 1:
+        middle = (low + high) // 2
+        if lsb(middle) < target:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: abs(lsb(code) - target))
+    if measured[best] is None:
+        raise SimulationError(f"no TRIM code brings the LSB near {target * 1e3:.0f} ps")
+    return best, measured[best]
+
+
+def catch_up(calibration, interval):
+    """STOP to the coincidence edge, in ns, for ideal rings."""
+    lsb = calibration.lsb
+    residue = interval % calibration.slow_period
+    comparisons = math.ceil(residue / lsb)
+    # a residue under one LSB is blanked and caught a relative lap later
+    if comparisons <= 1:
+        comparisons += math.ceil(calibration.slow_period / lsb)
+    return (comparisons + 1) * calibration.fast_period / 7
+
+
+def conversion(context, code, calibration, interval, start=10.3, ready=False):
+    """One conversion: output bits while DONE is high, and the event times."""
+    stop = start + interval
+    stimulus = Stimulus(starts=(start,), stops=(stop,))
+    half = context.vdd / 2
+    controls = [f"meas tran t_done when v(done)={half} rise=1 td={stop}n",
+                "let t_sample = t_done + 1e-9"]
+    names = ["t_done"]
+    if ready:
+        controls.append(f"meas tran t_ready when v(ready)={half} rise=1 td={stop}n")
+        names.append("t_ready")
+    for name in OUTPUTS:
+        if name in ("DONE", "READY"):
+            continue
+        controls.append(f"meas tran b_{name.lower()} find v({name.lower()}) at=$&t_sample")
+        names.append(f"b_{name.lower()}")
+
+    # end a little after DONE: FIRE latency, two synchroniser cycles and one spare
+    end = stop + catch_up(calibration, interval) + 4 * CLOCK_PERIOD + (3 * CLOCK_PERIOD if ready else 0)
+    deck = top_deck(context, f"conversion of {interval} ns, code {code}", code, stimulus, end, controls)
+    values = run(context, f"convert_{interval:.4f}ns".replace(".", "p"), deck, names)
+    bits = {name: values[f"b_{name.lower()}"] > half for name in OUTPUTS if name not in ("DONE", "READY")}
+
+    def word(prefix, width):
+        return sum(1 << bit for bit in range(width) if bits[f"{prefix}{bit}"])
+
+    counts = Counts(slow_rise=word("NS_R", 6), slow_fall=word("NS_F", 6), fast_rise=word("NF_R", 6),
+                    fast_fall=word("NF_F", 6), position=word("POS", 3))
+    result = {"counts": counts, "valid": bits["VALID"], "done_ns": values["t_done"] * 1e9 - stop}
+    if ready:
+        result["stop_to_ready_ns"] = values["t_ready"] * 1e9 - stop
+    return result
+
+
+def conversions(context, code, calibration, intervals, ready=False):
+    """Several conversions, one ngspice run each, run side by side."""
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = [pool.submit(conversion, context, code, calibration, interval, ready=ready)
+                   for interval in intervals]
+        return [future.result() for future in futures]

@@ -1,0 +1,130 @@
+# Logic blocks
+
+Three blocks of Sawvern are built from sky130_fd_sc_hd cells. The coincidence detect (circuits/detect.spice) turns the arbiter grants into FIRE and a position, the lap counters (circuits/laps.spice) count node-0 edges of both rings, and the control (circuits/control.spice) runs the conversion on CLK. Each is a hand-written subcircuit of kit cells, simulated on the kit's transistor netlists. The kit's cell netlists carry no junction areas, and no wire load has been added to any of the three blocks yet.
+
+All figures below are from the schematic, that is, the kit cell netlists in ngspice with the benches in benches/blocks. Each names the deck and corner that made it.
+
+## Coincidence detect
+
+| port | direction | function |
+|---|---|---|
+| TF0 to TF6 | input | fast-ring taps, buffered copies of fast nodes 0 to 6 |
+| FF0 to FF6 | input | fast-first grant of arbiter k |
+| ARM | input | armed, from the control |
+| CLR_N | input | clear, active low |
+| FIRE | output | coincidence found, held until CLR_N |
+| POS0 to POS2 | output | binary index k of the coincidence, held until CLR_N |
+| QARM | output | ARM and not FIRE, to the qualifier |
+| VDD, VSS | supply | |
+
+Each tap enters through one clkbuf_1, so the seven tap buffers of the core carry equal loads. Each arbiter output enters through one or2_1 for the same reason.
+
+The decision of arbiter k is stored once per comparison in register D_k (dfsbp_1), on the rising edge of tap k + 4, four fast stage delays after fast node k rose. Both coincidence terms that need D_k read this stored bit. The first store of D_4 and D_6 comes from taps 1 and 3 before fast nodes 4 and 6 have risen, so a seen flop (dfrbp_1) on each of those taps forces that first store to fast-first. CLR_N sets every D_k.
+
+Coincidence flop C_k (dfrtp_1) samples D_k and not D_k-2 on the falling edge of tap k + 1, 15 fast stage delays after fast node k rose. D_k-2 is overwritten on the next rising edge of tap k + 2, one stage delay and a clock-to-Q later. Every compare clock is a NOR of its buffered tap and FIRE, so no compare clock can rise once FIRE is high and the set flop holds without a feedback term. FIRE is a NOR4, NOR3 and NAND2 of C_0 to C_6, POS is three OR3 gates, and QARM is ARM and not FIRE through an inverter, an AND2 and a buffer. QARM falls after FIRE, so the lap counter clocks are gated before the ring enables drop.
+
+Cells: 7 clkbuf_1, 7 or2_1, 7 dfsbp_1, 2 dfrbp_1, 14 nor2_1, 7 dfrtp_1, nor4_1, nor3_1, nand2_2, 3 or3_1, inv_1, and2_1, buf_2, conb_1.
+
+The detect benches (detect_tt.sp, detect_ss_cold.sp and detect_ff_cold.sp, sharing detect_common.sp) drive the seven fast taps through 50 Ω with the ring timing of the corner, build seven arbiters from kit NAND2 cells on the fast and slow taps, and start arbiters 0, 2, 4 and 6 with the grant on the slow side. The slow stage delay is t_f + 10 ps. The expected comparison is the first at which the fast edge leads the slow edge, counting the slow lead modulo one slow lap. The latency is taken from the 50% point of the coincidence fast tap edge at the detect input to the 50% point of FIRE. The setup margin is the time by which the C_k data precedes its clock, less the setup time of the same flop found by bisection in that deck (clock-to-Q within 10% of nominal).
+
+| deck | t_f | interval | comparison | POS | FIRE latency | in comparisons | setup margin | data hold after clock |
+|---|---|---|---|---|---|---|---|---|
+| detect_tt | 60 ps | 0.11 ns | 5 | 4 | 1395 ps | 11.63 | 518 ps | 423 ps |
+| detect_tt | 60 ps | 0.51 ns | 25 | 2 | 1395 ps | 11.63 | 287 ps | 415 ps |
+| detect_tt | 60 ps | 2.25 ns | 14 | 1 | 1390 ps | 11.59 | 279 ps | 442 ps |
+| detect_tt | 60 ps | 4.89 ns | 48 | 6 | 1400 ps | 11.66 | 262 ps | 442 ps |
+| detect_ss_cold | 80 ps | 0.11 ns | 5 | 4 | 1899 ps | 11.87 | 654 ps | 654 ps |
+| detect_ss_cold | 80 ps | 0.51 ns | 25 | 2 | 1895 ps | 11.85 | 297 ps | 645 ps |
+| detect_ss_cold | 80 ps | 2.25 ns | 49 | 1 | 1890 ps | 11.81 | 287 ps | 683 ps |
+| detect_ss_cold | 80 ps | 4.89 ns | 55 | 6 | 1910 ps | 11.94 | 260 ps | 683 ps |
+| detect_ff_cold | 45 ps | 0.11 ns | 5 | 4 | 1077 ps | 11.96 | 399 ps | 303 ps |
+| detect_ff_cold | 45 ps | 0.51 ns | 25 | 2 | 1074 ps | 11.94 | 228 ps | 297 ps |
+| detect_ff_cold | 45 ps | 2.25 ns | 35 | 1 | 1071 ps | 11.90 | 222 ps | 318 ps |
+| detect_ff_cold | 45 ps | 4.89 ns | 13 | 6 | 1082 ps | 12.02 | 208 ps | 318 ps |
+
+FIRE came at the expected comparison with the expected POS in all twelve runs. The latency spans 11.59 to 12.02 comparisons over the three corners, which the decoder must allow for when it picks a counter pair. The margin at 0.11 ns is larger because D_4 already held its forced first store, so the data edge came from D_2 instead. The hold column is the time from the compare clock to the next change of the C_k data, with no hold time subtracted. QARM fell 225 ps after FIRE in detect_tt, 341 ps in detect_ss_cold and 161 ps in detect_ff_cold.
+
+## Lap counters
+
+| port | direction | function |
+|---|---|---|
+| TS0, TF0 | input | node-0 taps of the slow and fast ring |
+| FIRE | input | stops every count |
+| CLR_N | input | clears every count, active low |
+| NS_R0 to NS_R5 | output | rising edges of TS0 |
+| NS_F0 to NS_F5 | output | falling edges of TS0 |
+| NF_R0 to NF_R5 | output | rising edges of TF0 |
+| NF_F0 to NF_F5 | output | falling edges of TF0 |
+| VDD, VSS | supply | |
+
+Each count is a 6-bit ripple counter of dfrbp_1 flops, bit 0 first, with Q_N fed back to D and on to the next clock. The rising-edge clocks are NOR(not tap, FIRE) and the falling-edge clocks NOR(tap, FIRE), so FIRE can only pull a count clock low and its rising edge is never counted. The first falling edge of TF0 comes at launch and is counted. The counts ripple for up to six clock-to-Q delays after the last edge, which is 2.6 ns at ss_cold, so read them only after FIRE.
+
+Cells: 2 inv_1, 4 nor2_1, 24 dfrbp_1.
+
+The lap benches (laps_ss_cold.sp, laps_ss_hot.sp and laps_ff_cold.sp, sharing laps_common.sp) drive TS0 and TF0 through 50 Ω at the fastest design point (t_f of 80 ps at ss, so T_F is 1.12 ns, and 45 ps at ff), count 64 fast laps and raise FIRE a quarter lap later. A copy of the NF_R gate and first flop then runs eight clock periods per trial, and bisection finds the shortest period at which it still counts and its clock-to-Q stays within 10% of the value at T_F. That period is the clock-to-Q plus setup of the first flop.
+
+| deck | T_F | counts NF_R, NF_F, NS_R, NS_F (expected) | first-flop clock-to-Q | shortest period | margin |
+|---|---|---|---|---|---|
+| laps_ss_cold | 1.12 ns | 0, 1, 57, 58 (0, 1, 57, 58) | 439 ps | 825 ps | 26.4% |
+| laps_ss_hot | 1.12 ns | 0, 1, 57, 58 (0, 1, 57, 58) | 426 ps | 820 ps | 26.8% |
+| laps_ff_cold | 0.63 ns | 0, 1, 53, 53 (0, 1, 53, 53) | 219 ps | 426 ps | 32.4% |
+
+The 64 rising edges of TF0 wrap NF_R to 0, and bit 5 of NF_R fell 2.6 ns after the 64th edge in laps_ss_cold.
+
+## Control
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | 200 MHz reference clock |
+| RST_N | input | asynchronous reset, active low |
+| FIRE | input | from the detect, asynchronous |
+| LAUNCH | input | slow-ring enable, asynchronous |
+| ARM | output | armed, low in reset and in the clear cycle |
+| CLR_N | output | clears detect, lap counters and its own synchronisers |
+| DONE | output | result held, one CLK cycle |
+| READY | output | converter armed and idle |
+| VALID | output | the last DONE came from FIRE, held until the next DONE |
+| VDD, VSS | supply | |
+
+FIRE and LAUNCH each pass two dfrtp_1 flops. While the synchronised LAUNCH is high a 3-bit counter runs, and a count of six is the timeout. The sequence is as follows.
+
+| CLK edge | state |
+|---|---|
+| RST_N low | ARM, CLR_N, DONE, READY and VALID low |
+| first edge after RST_N rises | ARM, CLR_N and READY high |
+| second edge after LAUNCH | LAUNCH synchronised, timeout count starts |
+| third edge after LAUNCH | READY low |
+| second edge after FIRE | FIRE synchronised |
+| third edge after FIRE, or the edge after a count of six | DONE high for one cycle, VALID loaded with the synchronised FIRE |
+| next edge | DONE low, CLR_N and ARM low for one cycle, synchronisers and count cleared |
+| next edge | ARM, CLR_N and READY high |
+
+VALID is reset by RST_N only, so it holds through the clear. Because READY is registered, it falls one cycle after the synchronised LAUNCH. The clear drives ARM low and resets FIRE in the same cycle, and QARM cannot glitch high because FIRE falls through the C_k reset and two gates after ARM has already fallen. One flop drives both ARM and CLR_N, through a buf_2 and a buf_4.
+
+Cells: clkbuf_2, 10 dfrtp_1, dfrbp_1, 2 xor2_1, 2 and2_1, a31o_1, o21a_1, mux2_1, nor3_1, buf_4, buf_2.
+
+The control bench (control_tt.sp) drives CLK through 50 Ω with 100 ps edges and uses two kit flops as stand-ins for the qualifier and the detect. LAUNCH holds from START until ARM falls, and FIRE holds from a hit until CLR_N falls. It runs a conversion, a timeout, a second conversion, a reset during a conversion and 100 ns of idle, with CLR_N loaded by twelve inv_4 inputs. The DUT has its own supply.
+
+| quantity (control_tt, tt) | result |
+|---|---|
+| FIRE to DONE | third CLK edge, 2.39 cycles for this FIRE phase |
+| FIRE to READY | fifth CLK edge, 4.39 cycles, and fifth edge again in the second conversion |
+| DONE, CLR_N and ARM low widths | 1.00, 1.02 and 1.00 cycles |
+| VALID at the end of DONE | high after FIRE, low after the timeout |
+| LAUNCH to DONE with no FIRE | ninth CLK edge, READY back on the eleventh |
+| outputs during reset | all under 2 mV, ARM and READY high after release |
+| average power at 200 MHz | 50.1 µW idle, 73.1 µW during the timeout conversion |
+
+The reference sequence is also written in rtl/control.sv with a self-checking Icarus bench (rtl/control_tb.sv) that checks reset, a conversion, a timeout and a reset during a conversion, and fails on any unknown output after reset. Run it with `iverilog -g2012 -o control_tb.vvp rtl/control.sv rtl/control_tb.sv && vvp -n control_tb.vvp`. It reports FIRE to DONE in 3 cycles and FIRE to READY in 5. It has not been through the OpenROAD flow.
+
+## Running the benches
+
+Run every deck from your own run folder, for example `ngspice -b benches/blocks/detect_ss_cold.sp`. Each deck loads the PDK library for its corner, prints its progress and figures on lines that start with the block name, and ends with PASS or FAIL. A failed measure counts as a failure.
+
+## Not yet run
+
+- No bench has estimated wire loads, and the blocks are not drawn.
+- The detect is run at tt, ss_cold and ff_cold only, and the lap counters at ss_cold, ss_hot and ff_cold only. The control is run at tt only.
+- The detect is driven by ideal tap waveforms and kit-cell stand-in arbiters, not by the rings and arbiters of the core. An arbiter resolving late near metastability is not exercised.
+- The hold time of the coincidence flop is not characterised, so the hold column has no margin subtracted.
+- Power of the detect and the lap counters is not measured.
