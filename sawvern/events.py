@@ -99,10 +99,10 @@ class Converter:
                     decision = 1
                 stores.append((sample, k, decision))
 
-        # compare on the falling fast tap k+6
+        # compare on the falling fast tap k+1, fifteen fast stages after the edge judged
         compares = []
         for k in range(NODES):
-            clock_node = (k + 6) % NODES
+            clock_node = (k + 1) % NODES
             for t, v in fast_edges[clock_node]:
                 if v == 0:
                     compares.append((t + self.tap_delay, k))
@@ -134,7 +134,7 @@ class Converter:
 
     def fire_latency(self):
         """Counter gate after the coincidence edge, in fast comparisons."""
-        return (13 * self.fast_stage + self.fire_delay) / (2 * self.fast_stage)
+        return (15 * self.fast_stage + self.fire_delay) / (2 * self.fast_stage)
 
     @property
     def lsb(self):
