@@ -3,11 +3,26 @@
 import sys
 
 import _path  # noqa: F401
-from sawvern.decoder import FIRE_LATENCY, DecodeError, decode
+from sawvern.decoder import FIRE_LATENCY, DecodeError, decode, lap_count, tap_index
 from sawvern.spice import Context, SimulationError
 from sawvern.top import conversions, trim_search
 
 INTERVALS = (0.1, 2.5, 4.9)
+
+
+def report_nodes(interval, counts, calibration, nodes):
+    """Compare POS and the decoded laps with the coincidence read from the ring nodes."""
+    if nodes is None:
+        print(f"interval {interval} ns: the ring-node edges show no coincidence", flush=True)
+        return
+    j = tap_index(counts.position)
+    slow_latency = FIRE_LATENCY * calibration.fast_period / calibration.slow_period
+    slow_laps, slow_counter = lap_count(counts.slow_rise, counts.slow_fall, j, slow_latency)
+    fast_laps, fast_counter = lap_count(counts.fast_rise, counts.fast_fall, j, FIRE_LATENCY)
+    print(f"interval {interval} ns: ring nodes give node {nodes['position']}, N_S {nodes['slow_laps']}, "
+          f"N_F {nodes['fast_laps']} (fast edge {nodes['lead_ps']:.1f} ps ahead); the outputs give "
+          f"node {counts.position}, N_S {slow_laps} ({slow_counter}), N_F {fast_laps} ({fast_counter})",
+          flush=True)
 
 
 def main():
@@ -26,6 +41,7 @@ def main():
         counts = result["counts"]
         print(f"interval {interval} ns: {counts}, valid {result['valid']}, "
               f"DONE {result['done_ns']:.2f} ns after STOP", flush=True)
+        report_nodes(interval, counts, calibration, result["nodes"])
         if not result["valid"]:
             failures.append(f"{interval} ns: VALID low")
             continue

@@ -100,16 +100,21 @@ entry says so, and the item stands in ``signoff/pending``.
        switching, which bends the transfer curve within a slow lap.
      - The arbiters are driven from the tap buffers, so a ring node sees only the next stage
        and one tap buffer.
-     - Built into ``circuits/core.spice``. The transistor sweep across one slow lap is not run
-       yet.
+     - ``benches/blocks/case_r1_node_load.sp`` at ss_cold: with this arbiter (input NMOS at
+       the source end, 1.7 fF) an arbiter input on the ring node moves the stage delay by 0.02 ps
+       between the blocked and the open state, and by 0.00 ps behind a tap buffer, so the case
+       is far smaller than the 1.6 ps assumed. The transistor sweep across one slow lap is not
+       run yet.
    * - R2
      - medium
      - A late arbiter decision read differently by two coincidence flip-flops loses the
        coincidence.
      - The decision of each arbiter is stored once, and both comparisons that need it read the
        stored bit.
-     - Built into ``circuits/detect.spice``. A fine transistor sweep through a tie is not run
-       yet.
+     - Built into ``circuits/detect.spice``. ``tests/test_events.py`` sweeps 3.00 to 3.06 ns in
+       0.1 ps steps on the event model at t_s 100 ps and t_f 90 ps with every decision within 3 ps
+       of a tie read as slow-first: no coincidence is lost and the worst error is 0.65 LSB. A fine
+       transistor sweep through a tie is not run yet.
    * - R3
      - medium
      - A 0.2 LSB calibration error on frac(T_S/LSB) lets the seam rule exceed the DNL limit.

@@ -67,6 +67,7 @@ class Converter:
     fast_mismatch: tuple = field(default_factory=lambda: (0.0,) * NODES)
     arbiter_offset: tuple = field(default_factory=lambda: (0.0,) * NODES)
     horizon: float = 40.0
+    unresolved: float = 0.0
 
     def rings(self, interval):
         slow = Ring(self.launch_delay, tuple(self.slow_stage + m for m in self.slow_mismatch))
@@ -79,6 +80,10 @@ class Converter:
         until = self.horizon
         slow_edges = [slow.node_edges(k, until) for k in range(NODES)]
         fast_edges = [fast.node_edges(k, until) for k in range(NODES)]
+        return self.detect(slow_edges, fast_edges)
+
+    def detect(self, slow_edges, fast_edges):
+        """Apply the detection rule to the edges of both rings' nodes (time, level)."""
         rest = [1 if k % 2 == 0 else 0 for k in range(NODES)]
 
         # store decision k on the rising fast tap k+4, set to 1 while cleared
@@ -94,6 +99,9 @@ class Converter:
                 sample = t + self.tap_delay
                 grant = grant_at(timeline, sample)
                 decision = 1 if grant == "fast" else 0
+                # a near tie is still unresolved at the store and reads as not fast-first
+                if self.unresolved > 0 and self._tie(shifted, fast_edges[k], sample):
+                    decision = 0
                 # the first store of decisions 4 and 6 precedes their own fast edge
                 if count == 0 and k in (4, 6):
                     decision = 1
@@ -117,6 +125,7 @@ class Converter:
             elif decisions[k] == 1 and decisions[(k - 2) % NODES] == 0:
                 fire_time = t + self.fire_delay
                 position = k
+                self.compare_time = t
                 break
         if fire_time is None:
             return None
@@ -131,6 +140,11 @@ class Converter:
             fast_fall=count(fast_edges[0], 0),
             position=position,
         )
+
+    def _tie(self, slow_edges, fast_edges, sample):
+        slow = [t for t, v in slow_edges if v == 1 and t <= sample]
+        fast = [t for t, v in fast_edges if v == 1 and t <= sample]
+        return bool(slow and fast) and abs(slow[-1] - fast[-1]) < self.unresolved
 
     def fire_latency(self):
         """Counter gate after the coincidence edge, in fast comparisons."""

@@ -5,7 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from .decoder import Calibration, Counts
+from .events import Converter
 from .spice import SimulationError, run
+from .waveforms import edges, read_table
 
 COUNTERS = ("NS_R", "NS_F", "NF_R", "NF_F")
 OUTPUTS = ([f"{name}{bit}" for name in COUNTERS for bit in range(6)]
@@ -29,6 +31,7 @@ class Stimulus:
     starts: tuple = ()
     stops: tuple = ()
     clock: bool = True
+    start_pwl: str = ""
 
 
 def _steps(times, vdd, initial=0.0):
@@ -56,7 +59,7 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
 
     # logic inputs through 50 ohm with 100 ps edges
     drives = {
-        "START": _pulses(stimulus.starts, vdd),
+        "START": stimulus.start_pwl or _pulses(stimulus.starts, vdd),
         "STOP": _pulses(stimulus.stops, vdd),
         "RST_N": _steps([stimulus.reset_release], vdd),
         "FREE": _steps([1.0] if stimulus.free else [], vdd),
@@ -183,10 +186,15 @@ def conversion(context, code, calibration, interval, start=10.3, ready=False):
         controls.append(f"meas tran b_{name.lower()} find v({name.lower()}) at=$&t_sample")
         names.append(f"b_{name.lower()}")
 
+    # keep the ring nodes, to read the coincidence from their edges
+    nodes = " ".join(f"v(xdut.xcore.{ring}{k})" for ring in "sf" for k in range(7))
+    controls += ["set wr_singlescale", "set wr_vecnames", f"wrdata nodes.txt {nodes}"]
+
     # end a little after DONE: FIRE latency, two synchroniser cycles and one spare
     end = stop + catch_up(calibration, interval) + 4 * CLOCK_PERIOD + (3 * CLOCK_PERIOD if ready else 0)
     deck = top_deck(context, f"conversion of {interval} ns, code {code}", code, stimulus, end, controls)
-    values = run(context, f"convert_{interval:.4f}ns".replace(".", "p"), deck, names)
+    name = f"convert_{interval:.4f}ns".replace(".", "p")
+    values = run(context, name, deck, names)
     bits = {name: values[f"b_{name.lower()}"] > half for name in OUTPUTS if name not in ("DONE", "READY")}
 
     def word(prefix, width):
@@ -194,10 +202,39 @@ def conversion(context, code, calibration, interval, start=10.3, ready=False):
 
     counts = Counts(slow_rise=word("NS_R", 6), slow_fall=word("NS_F", 6), fast_rise=word("NF_R", 6),
                     fast_fall=word("NF_F", 6), position=word("POS", 3))
-    result = {"counts": counts, "valid": bits["VALID"], "done_ns": values["t_done"] * 1e9 - stop}
+    result = {"counts": counts, "valid": bits["VALID"], "done_ns": values["t_done"] * 1e9 - stop,
+              "nodes": node_coincidence(context.folder / name / "nodes.txt", half)}
     if ready:
         result["stop_to_ready_ns"] = values["t_ready"] * 1e9 - stop
     return result
+
+
+def node_coincidence(path, threshold):
+    """Coincidence read from the ring-node edges of a run: node and laps at the coincidence.
+
+    The detection rule is applied to the node edges; the coincidence fast edge is the last
+    rise of its node at least half a lap before the compare clock, and the laps are the
+    node-0 rises up to it (fast) and up to the slow edge it overtook (slow).
+    """
+    table = read_table(path)
+    times = table["time"] * 1e9
+    slow = [edges(times, table[f"v(xdut.xcore.s{k})"], threshold) for k in range(7)]
+    fast = [edges(times, table[f"v(xdut.xcore.f{k})"], threshold) for k in range(7)]
+    model = Converter(0.0, 0.0, fire_delay=0.0)
+    found = model.detect(slow, fast)
+    if found is None:
+        return None
+    k = found.position
+    fast_rises = [t for t, level in fast[k] if level == 1]
+    half_lap = (fast_rises[-1] - fast_rises[0]) / max(len(fast_rises) - 1, 1) / 2
+    fast_edge = max(t for t in fast_rises if t <= model.compare_time - half_lap)
+    slow_edge = max(t for t, level in slow[k] if level == 1 and t <= fast_edge)
+
+    def rises_until(node_edges, time):
+        return sum(1 for t, level in node_edges if level == 1 and t <= time)
+
+    return {"position": k, "slow_laps": rises_until(slow[0], slow_edge),
+            "fast_laps": rises_until(fast[0], fast_edge), "lead_ps": (slow_edge - fast_edge) * 1e3}
 
 
 def conversions(context, code, calibration, intervals, ready=False):

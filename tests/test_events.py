@@ -39,3 +39,19 @@ def test_fire_comes_at_the_residue():
     assert converter.convert(0.09).position == 2
     assert converter.convert(0.11).position == 4
     assert converter.convert(0.13).position == 6
+
+
+def test_unresolved_tie_costs_one_code_at_most():
+    # every decision within 3 ps of a tie reads as slow-first at its single store
+    converter = Converter(0.100, 0.090, fire_delay=0.55, unresolved=0.003, horizon=40.0)
+    calibration = Calibration(*converter.periods)
+    latency = converter.fire_latency()
+    worst = 0.0
+    for step in range(0, 600):
+        interval = 3.0 + step * 0.0001
+        counts = converter.convert(interval)
+        assert counts is not None, f"coincidence lost at {interval:.4f} ns"
+        error = (decode(counts, calibration, latency) - interval) / calibration.lsb
+        worst = max(worst, abs(error))
+        assert abs(error) <= 1.5 + 1e-6, f"{interval:.4f} ns reads {error:+.3f} LSB off"
+    print(f"worst error through ties: {worst:.3f} LSB")

@@ -1,0 +1,73 @@
+# Sawvern
+
+Sawvern is a Vernier ring-oscillator time-to-digital converter for SKY130 at 1.8 V. It measures the interval between a rising START edge and a rising STOP edge with a 20 ps LSB over a 5 ns range, and it is meant for timestamping a recovered frame edge against the local clock in an optical-link transceiver. A 5-bit trim DAC sets the slow ring's stage delay so that the LSB is 20 ps at every corner.
+
+```
+make convert
+make test
+```
+
+The first command installs the Python packages, searches the TRIM code on transistors at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading and its error. The second runs the tests of the decoder and of the event-level model.
+
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice with the SKY130 PDK under `$PDK_ROOT`. `make signoff` runs `signoff run signoff/sawvern.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+ START ─► ┌────────────┐ LAUNCH_S ┌──────────────────── core ─────────────────────┐
+          │ qualifier  │ ───────► │ slow ring: 7 starved NAND2 ─ S0..S6 ─► tap buffers ─► 7 arbiters ─► FF0..FF6
+ STOP  ─► │ one-shots, │ LAUNCH_F │ fast ring: 7 plain NAND2  ─ F0..F6 ─► tap buffers ─┘               │
+          │ order flop │ ───────► │ tap drivers ─► TS0, TF0..TF6                     │                  ▼
+          └────▲───────┘          └──────────────────────────────────────────────────┘           detect: stored
+               │ QARM                   │ TF taps clock the decisions and coincidences    decisions, FIRE, POS
+ TRIM[4:0] ─► trim DAC ─► VBN           │ TS0, TF0 ─► laps: four 6-bit ripple counters ◄── FIRE gates
+              res_high_po string, MIM   │                                                     │
+ CLK, RST_N ─► control: FIRE and launch synchronisers, DONE, clear, re-arm, timeout ◄────────┘
+```
+
+Both rings rest with even nodes high. START launches the slow ring and STOP the fast ring, and every comparison of a node's rising edges gains one LSB, LSB = (T_S − T_F)/7. Arbiter k judges slow tap k against fast tap k. Its decision is stored once, on fast tap k + 4, and a coincidence at position k is registered when decision k is fast-first while decision k − 2, the previous comparison, is slow-first. FIRE then gates the lap counters, stops both rings and is synchronised to CLK, after which DONE is high for one cycle with the counts and POS held. The interval is
+
+    Δt = N_S·T_S − N_F·T_F + (j − 3.5)·LSB + t_0
+
+where j is the position in comparison order from the rising node-0 tap and t_0 is the untrimmed launch offset. `sawvern/decoder.py` chooses, for each j, the counter pair whose edges lie away from the counter gate and takes off the laps it counted after the coincidence.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| START, STOP | input | interval edges, rising |
+| CLK | input | 200 MHz reference clock |
+| RST_N | input | asynchronous reset, active low |
+| FREE | input | both rings run free, for calibration |
+| TRIM[4:0] | input | DAC code, LSB rises with the code |
+| NS_R, NS_F, NF_R, NF_F [5:0] | output | node-0 counts of the slow (S) and fast (F) rings, rising (R) and falling (F) edges |
+| POS[2:0] | output | node of the coincidence |
+| DONE | output | counts and POS are valid for this CLK cycle |
+| READY | output | converter armed |
+| VALID | output | the last result came from a coincidence, not from the 6-cycle timeout |
+| VDD, VSS | supply | 1.71 to 1.89 V |
+
+## Results
+
+Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads), from the run named beside it. Nothing has been drawn or extracted yet.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| conversion error at 0.1, 2.5, 4.9 ns, tt | −0.52, −0.76, +0.00 LSB | ±1.5 LSB | `signoff sim signoff/sawvern.toml convert --corner tt` |
+| LSB at the trimmed code, tt | 19.91 ps at code 12 | 18 to 22 ps | same run |
+| T_S, T_F at code 12, tt | 1.0882 ns, 0.9488 ns | | same run |
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block; core.spice and sawvern.spice are the levels above the leaf blocks |
+| benches/ | command benches that signoff runs (convert, lsb, deadtime, power, abnormal), and block decks in benches/blocks/ |
+| sawvern/ | decoder, event-level model and the ngspice runner used by the benches |
+| tools/ | sizing-table generator and block sweep drivers |
+| doc/ | block notes, sizing tables, design review, design failures in doc/failures/ |
+| rtl/ | SystemVerilog reference of the control sequence and its Icarus bench |
+| signoff/ | configuration, locked limits and the pending list |
+| tests/ | pytest tests; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
+
+The sizing tables in doc/tables/ are generated by `make tables` (`tools/tables.py`), and `make build` regenerates them into build/ and compares.
