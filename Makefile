@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables build signoff blocks clean
+.PHONY: setup convert test tables build signoff review clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +27,12 @@ build:
 
 signoff: build
 	signoff run $(CONFIG)
+
+# design-review runs that no locked row reads, one bench at one corner each
+review: setup
+	signoff sim $(CONFIG) abnormal --corner ss_cold
+	signoff sim $(CONFIG) positions --corner tt
+	signoff sim $(CONFIG) lapsweep --corner ss_cold
 
 clean:
 	rm -rf build

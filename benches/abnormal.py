@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import _path  # noqa: F401
-from sawvern.spice import Context, SimulationError, run
+from sawvern.spice import Context, bench_main, run
 from sawvern.top import Stimulus, top_deck
 
 EVENT = 10.3
@@ -60,8 +60,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(2)
+    bench_main(main)

@@ -4,8 +4,8 @@ import sys
 
 import _path  # noqa: F401
 from sawvern.decoder import FIRE_LATENCY, DecodeError, decode, lap_count, tap_index
-from sawvern.spice import Context, SimulationError
-from sawvern.top import conversions, trim_search
+from sawvern.spice import Context, bench_main
+from sawvern.top import conversions, print_trim, trim_search
 
 INTERVALS = (0.1, 2.5, 4.9)
 
@@ -20,7 +20,8 @@ def report_nodes(interval, counts, calibration, nodes):
     slow_laps, slow_counter = lap_count(counts.slow_rise, counts.slow_fall, j, slow_latency)
     fast_laps, fast_counter = lap_count(counts.fast_rise, counts.fast_fall, j, FIRE_LATENCY)
     print(f"interval {interval} ns: ring nodes give node {nodes['position']}, N_S {nodes['slow_laps']}, "
-          f"N_F {nodes['fast_laps']} (fast edge {nodes['lead_ps']:.1f} ps ahead); the outputs give "
+          f"N_F {nodes['fast_laps']} (fast edge {nodes['lead_ps']:.1f} ps ahead, FIRE "
+          f"{nodes['fire_latency']:.2f} comparisons after it); the outputs give "
           f"node {counts.position}, N_S {slow_laps} ({slow_counter}), N_F {fast_laps} ({fast_counter})",
           flush=True)
 
@@ -30,10 +31,7 @@ def main():
 
     # trim the LSB on the free-running rings
     code, calibration = trim_search(context)
-    print(f"trim_code = {code}")
-    print(f"slow_period_ns = {calibration.slow_period:.5f}")
-    print(f"fast_period_ns = {calibration.fast_period:.5f}")
-    print(f"lsb_ps = {calibration.lsb * 1e3:.3f}")
+    print_trim(code, calibration)
 
     # convert the three test intervals, gain-corrected by the measured LSB
     failures = []
@@ -59,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(2)
+    bench_main(main)

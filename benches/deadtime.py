@@ -1,9 +1,8 @@
 """STOP to READY at the worst residue"""
 
-import sys
 
 import _path  # noqa: F401
-from sawvern.spice import Context, SimulationError
+from sawvern.spice import Context, bench_main
 from sawvern.top import conversions, trim_search
 
 
@@ -22,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(2)
+    bench_main(main)

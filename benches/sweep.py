@@ -1,12 +1,11 @@
 """Conversions swept across a slow lap or through every position"""
 
 import argparse
-import sys
 
 import _path  # noqa: F401
 from convert import report_nodes
 from sawvern.decoder import FIRE_LATENCY, DecodeError, decode
-from sawvern.spice import Context, SimulationError
+from sawvern.spice import Context, bench_main
 from sawvern.top import conversions, trim_search
 
 
@@ -48,8 +47,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(2)
+    bench_main(main)

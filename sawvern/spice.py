@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -88,3 +89,12 @@ def run(context, name, deck, measures, optional=(), timeout=1800):
                 measure in line.lower() for measure in optional):
             raise SimulationError(f"{name}: {line.strip()}")
     return parse_measures(log, [m.lower() for m in measures], optional)
+
+
+def bench_main(main):
+    """Run a bench's main; a failed simulation exits 2 with its reason."""
+    try:
+        sys.exit(main())
+    except SimulationError as error:
+        print(f"simulation failed: {error}", file=sys.stderr)
+        sys.exit(2)

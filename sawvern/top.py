@@ -91,6 +91,13 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
     return "\n".join(lines)
 
 
+def print_trim(code, calibration):
+    print(f"trim_code = {code}")
+    print(f"slow_period_ns = {calibration.slow_period:.5f}")
+    print(f"fast_period_ns = {calibration.fast_period:.5f}")
+    print(f"lsb_ps = {calibration.lsb * 1e3:.3f}")
+
+
 def rings_deck(context, code, stop_time, controls, step):
     """Qualifier, trim DAC and core alone, both rings free-running from FREE."""
     vdd = context.vdd
@@ -188,7 +195,7 @@ def conversion(context, code, calibration, interval, start=10.3, ready=False):
 
     # keep the ring nodes, to read the coincidence from their edges
     nodes = " ".join(f"v(xdut.xcore.{ring}{k})" for ring in "sf" for k in range(7))
-    controls += ["set wr_singlescale", "set wr_vecnames", f"wrdata nodes.txt {nodes}"]
+    controls += ["set wr_singlescale", "set wr_vecnames", f"wrdata nodes.txt {nodes} v(xdut.fire)"]
 
     # end a little after DONE: FIRE latency, two synchroniser cycles and one spare
     end = stop + catch_up(calibration, interval) + 4 * CLOCK_PERIOD + (3 * CLOCK_PERIOD if ready else 0)
@@ -226,15 +233,17 @@ def node_coincidence(path, threshold):
         return None
     k = found.position
     fast_rises = [t for t, level in fast[k] if level == 1]
-    half_lap = (fast_rises[-1] - fast_rises[0]) / max(len(fast_rises) - 1, 1) / 2
-    fast_edge = max(t for t in fast_rises if t <= model.compare_time - half_lap)
-    slow_edge = max(t for t, level in slow[k] if level == 1 and t <= fast_edge)
+    lap = (fast_rises[-1] - fast_rises[0]) / max(len(fast_rises) - 1, 1)
+    fast_edge = max(t for t in fast_rises if t <= model.compare_time - lap / 2)
+    slow_edge = min((t for t, level in slow[k] if level == 1), key=lambda t: abs(t - fast_edge))
+    fire = [t for t, level in edges(times, table["v(xdut.fire)"], threshold) if level == 1]
 
     def rises_until(node_edges, time):
         return sum(1 for t, level in node_edges if level == 1 and t <= time)
 
     return {"position": k, "slow_laps": rises_until(slow[0], slow_edge),
-            "fast_laps": rises_until(fast[0], fast_edge), "lead_ps": (slow_edge - fast_edge) * 1e3}
+            "fast_laps": rises_until(fast[0], fast_edge), "lead_ps": (slow_edge - fast_edge) * 1e3,
+            "fire_latency": (fire[0] - fast_edge) / (lap / 7) if fire else float("nan")}
 
 
 def conversions(context, code, calibration, intervals, ready=False):

@@ -14,6 +14,8 @@ def cells(path):
 
 
 def same(a, b):
+    if a == b:
+        return True
     try:
         x, y = float(a), float(b)
     except ValueError:

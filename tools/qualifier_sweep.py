@@ -14,7 +14,6 @@ T0_BAND_PS = 2.0
 
 def parse(log, supply):
     """Check every measure of a qualifier log and return points, threshold and problems."""
-    half = supply / 2
     points, problems = [], []
     for line in log.splitlines():
         if not line.startswith("POINT "):

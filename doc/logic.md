@@ -57,9 +57,9 @@ FIRE came at the expected comparison with the expected POS in all twelve runs. T
 | NF_F0 to NF_F5 | output | falling edges of TF0 |
 | VDD, VSS | supply | |
 
-Each count is a 6-bit ripple counter of dfrbp_1 flops, bit 0 first, with Q_N fed back to D and on to the next clock. The rising-edge clocks are NOR(not tap, FIRE) and the falling-edge clocks NOR(tap, FIRE), so FIRE can only pull a count clock low and its rising edge is never counted. The first falling edge of TF0 comes at launch and is counted. The counts ripple for up to six clock-to-Q delays after the last edge, which is 2.6 ns at ss_cold, so read them only after FIRE.
+Each count is a 6-bit ripple counter of dfrbp_1 flops, bit 0 first, with Q_N fed back to D and on to the next clock. Each count clock passes through a clock-gating latch (dlclkp_1) enabled by not FIRE, fed with the tap for rising edges and with the inverted tap for falling edges. The latch holds FIRE while the count clock is high, so a count pulse that has started always completes, and FIRE rising is never counted. The first build gated the clocks with NOR gates, which cut a pulse short and lost a count (doc/failures/laps-truncated-count.md); the lap-bench figures below were taken with that first build. The first falling edge of TF0 comes at launch and is counted. The counts ripple for up to six clock-to-Q delays after the last edge, which is 2.6 ns at ss_cold, so read them only after FIRE.
 
-Cells: 2 inv_1, 4 nor2_1, 24 dfrbp_1.
+Cells: 3 inv_1, 4 dlclkp_1, 24 dfrbp_1.
 
 The lap benches (laps_ss_cold.sp, laps_ss_hot.sp and laps_ff_cold.sp, sharing laps_common.sp) drive TS0 and TF0 through 50 Ω at the fastest design point (t_f of 80 ps at ss, so T_F is 1.12 ns, and 45 ps at ff), count 64 fast laps and raise FIRE a quarter lap later. A copy of the NF_R gate and first flop then runs eight clock periods per trial, and bisection finds the shortest period at which it still counts and its clock-to-Q stays within 10% of the value at T_F. That period is the clock-to-Q plus setup of the first flop.
 
