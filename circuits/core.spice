@@ -1,6 +1,6 @@
 * Vernier core
 
-.subckt core EN_S EN_F VBN TS0 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 VDD VSS
+.subckt core EN_S EN_F VBN CS0 CF0 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 VDD VSS
 
 * rings
 xslow EN_S VBN S0 S1 S2 S3 S4 S5 S6 VDD VSS ring_slow
@@ -34,8 +34,10 @@ xarb5 AS5 AF5 SF5 FF5 VDD VSS arbiter
 xarb6 AS6 AF6 SF6 FF6 VDD VSS arbiter
 
 * digital tap drivers
-* Every tap gets the same driver so that the arbiter inputs of both rings see equal loads;
-* only the node-0 slow tap and the fast taps are used outside.
+* Every tap gets the same two drivers so that the arbiter inputs of both rings see equal loads.
+* The fast taps clock the detect registers and the node-0 taps of both rings feed the lap counters
+* through drivers of their own, because the counter load on a store clock moved its decision
+* threshold by more than an LSB (doc/failures/detect-store-clock-load.md).
 xdrv_s0 AS0 VSS VSS VDD VDD TS0 sky130_fd_sc_hd__buf_2
 xdrv_s1 AS1 VSS VSS VDD VDD TS1 sky130_fd_sc_hd__buf_2
 xdrv_s2 AS2 VSS VSS VDD VDD TS2 sky130_fd_sc_hd__buf_2
@@ -50,6 +52,20 @@ xdrv_f3 AF3 VSS VSS VDD VDD TF3 sky130_fd_sc_hd__buf_2
 xdrv_f4 AF4 VSS VSS VDD VDD TF4 sky130_fd_sc_hd__buf_2
 xdrv_f5 AF5 VSS VSS VDD VDD TF5 sky130_fd_sc_hd__buf_2
 xdrv_f6 AF6 VSS VSS VDD VDD TF6 sky130_fd_sc_hd__buf_2
+xcnt_s0 AS0 VSS VSS VDD VDD CS0 sky130_fd_sc_hd__buf_2
+xcnt_s1 AS1 VSS VSS VDD VDD CS1 sky130_fd_sc_hd__buf_2
+xcnt_s2 AS2 VSS VSS VDD VDD CS2 sky130_fd_sc_hd__buf_2
+xcnt_s3 AS3 VSS VSS VDD VDD CS3 sky130_fd_sc_hd__buf_2
+xcnt_s4 AS4 VSS VSS VDD VDD CS4 sky130_fd_sc_hd__buf_2
+xcnt_s5 AS5 VSS VSS VDD VDD CS5 sky130_fd_sc_hd__buf_2
+xcnt_s6 AS6 VSS VSS VDD VDD CS6 sky130_fd_sc_hd__buf_2
+xcnt_f0 AF0 VSS VSS VDD VDD CF0 sky130_fd_sc_hd__buf_2
+xcnt_f1 AF1 VSS VSS VDD VDD CF1 sky130_fd_sc_hd__buf_2
+xcnt_f2 AF2 VSS VSS VDD VDD CF2 sky130_fd_sc_hd__buf_2
+xcnt_f3 AF3 VSS VSS VDD VDD CF3 sky130_fd_sc_hd__buf_2
+xcnt_f4 AF4 VSS VSS VDD VDD CF4 sky130_fd_sc_hd__buf_2
+xcnt_f5 AF5 VSS VSS VDD VDD CF5 sky130_fd_sc_hd__buf_2
+xcnt_f6 AF6 VSS VSS VDD VDD CF6 sky130_fd_sc_hd__buf_2
 
 * slow-first grants, loaded like the fast-first ones (one flip-flop D input)
 xsf_load0 SF0 VSS VSS VDD VDD SFL0 sky130_fd_sc_hd__inv_1

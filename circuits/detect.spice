@@ -20,6 +20,16 @@ xtb6 TF6 VSS VSS VDD VDD tfb6 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
 xseen4 tfb1 tie_hi CLR_N VSS VSS VDD VDD seen4 unseen4 sky130_fd_sc_hd__dfrbp_1 $ Q_N gives the unseen flag without an inverter
 xseen6 tfb3 tie_hi CLR_N VSS VSS VDD VDD seen6 unseen6 sky130_fd_sc_hd__dfrbp_1 $ as xseen4
 
+* balance the store clocks
+* Taps 1 and 3 also clock the seen flops, so every other buffered tap carries the same clock pin.
+* Unequal store-clock loads shift the decision thresholds apart, which can make the stored
+* decisions non-monotonic near the grant-transfer point and fire a false coincidence.
+xbal0 tfb0 tie_lo CLR_N VSS VSS VDD VDD bal_q0 bal_qn0 sky130_fd_sc_hd__dfrbp_1 $ load only, the same cell as xseen4
+xbal2 tfb2 tie_lo CLR_N VSS VSS VDD VDD bal_q2 bal_qn2 sky130_fd_sc_hd__dfrbp_1 $ load only
+xbal4 tfb4 tie_lo CLR_N VSS VSS VDD VDD bal_q4 bal_qn4 sky130_fd_sc_hd__dfrbp_1 $ load only
+xbal5 tfb5 tie_lo CLR_N VSS VSS VDD VDD bal_q5 bal_qn5 sky130_fd_sc_hd__dfrbp_1 $ load only
+xbal6 tfb6 tie_lo CLR_N VSS VSS VDD VDD bal_q6 bal_qn6 sky130_fd_sc_hd__dfrbp_1 $ load only
+
 * merge the first-store flags
 * All seven arbiter outputs go through the same OR2 so that every FF pin has the same load and delay.
 xor0 FF0 tie_lo VSS VSS VDD VDD dd0 sky130_fd_sc_hd__or2_1 $ unit drive, one D pin of load

@@ -24,8 +24,10 @@ entry says so, and the item stands in ``signoff/pending``.
        slot from the stored decisions k and k - 2, with the first comparison blanked. FIRE and
        POS are held until the clear.
      - ``tests/test_events.py`` sweeps 0 to 5 ns in 1 ps steps on the event model and every
-       reading stays in its bin. The ``convert`` bench reads POS at 0.1, 2.5 and 4.9 ns on
-       transistors.
+       reading stays in its bin. On transistors the ``convert``, ``positions`` and ``lapsweep``
+       benches apply the detection rule to the ring-node waveforms and print the node it finds
+       beside POS. They agreed in every run that printed both (positions at tt, convert at
+       ff_hot, lapsweep at ff_cold and ss_cold, schematic).
    * - 2
      - high
      - A decision register clocked by the edge its arbiter was still resolving declared the
@@ -43,8 +45,12 @@ entry says so, and the item stands in ``signoff/pending``.
        whose edges lie away from the gate and takes off the edges it counted after the
        coincidence.
      - ``tests/test_decoder.py`` checks the counter choice in both orders, and the event sweep
-       of finding 1 covers every j. The transistor sweep by one LSB over two slow laps is not
-       run yet.
+       of finding 1 covers every j. On transistors the benches compare the decoded N_S and N_F
+       with the node-0 rises read from the waveforms. The ``positions`` bench (one LSB steps at
+       every j from 2.5 ns, tt) and the ``lapsweep`` bench at ff_cold each lost one count at
+       j = 4, because FIRE cut a count pulse short (doc/failures/laps-truncated-count.md). With
+       clock-gating latches on the counter clocks the ``positions`` bench decodes all seven
+       positions at tt. The sweep over two slow laps at three corners is not run.
    * - 4
      - high
      - The STOP path waited for the order decision while START did not, and a rejected STOP
@@ -53,8 +59,10 @@ entry says so, and the item stands in ``signoff/pending``.
        fast START flag ahead of the delayed STOP edge. A 6-cycle CLK timeout stops the rings,
        clears VALID and re-arms.
      - ``benches/blocks/qualifier_*.sp`` sweep 0 to 400 ps at ss_cold (see
-       ``doc/qualifier.md``). The whole-converter run with STOP before START, START alone and a
-       runt START is not run yet.
+       ``doc/qualifier.md``). The ``abnormal`` bench runs the whole converter at ss_cold
+       (schematic): with STOP 20 ps before START and with START alone the timeout brought READY
+       back 52.7 ns after START with VALID low, and a runt START of half the supply for 150 ps
+       launched nothing, so READY never fell.
    * - 5
      - high
      - The interval equation had no tap-position term and read the top of the bin.
@@ -77,7 +85,7 @@ entry says so, and the item stands in ``signoff/pending``.
      - With a 45 ps fast stage the first counter flip-flop had about 1% margin at ss_cold.
      - Fast stage of 55 to 70 ps at tt and 80 to 100 ps at ss.
      - ``benches/blocks/laps_ss_cold.sp`` and ``laps_ss_hot.sp`` count 64 periods at the fastest
-       design point (see ``doc/logic.md``).
+       design point and bisect the first flop's toggle limit (see ``doc/logic.md``).
    * - 9
      - medium
      - The dead-time budget contradicted the catch-up formula, and a 4.9 ns bench misses the
@@ -106,8 +114,10 @@ entry says so, and the item stands in ``signoff/pending``.
      - ``benches/blocks/case_r1_node_load.sp`` at ss_cold: with this arbiter (input NMOS at
        the source end, 1.7 fF) an arbiter input on the ring node moves the stage delay by 0.02 ps
        between the blocked and the open state, and by 0.00 ps behind a tap buffer, so the case
-       is far smaller than the 1.6 ps assumed. The transistor sweep across one slow lap is not
-       run yet.
+       is far smaller than the 1.6 ps assumed. The ``lapsweep`` bench converts nine intervals
+       across one slow lap, half a lap among them. At ss_cold it found a false coincidence at
+       1.2475 ns that came from unequal store-clock loads, not from the node load
+       (doc/failures/detect-store-clock-load.md).
    * - R2
      - medium
      - A late arbiter decision read differently by two coincidence flip-flops loses the

@@ -54,13 +54,14 @@ xl6 nff0 vss vss vdd vdd l6 sky130_fd_sc_hd__buf_1
 xl7 nff5 vss vss vdd vdd l7 sky130_fd_sc_hd__buf_1
 
 * first-stage copy for the toggle limit, eight clock periods of toggle_period
-* It repeats the NF_R gate and first two flops of laps with two more ripple stages, enough to count eight edges.
+* It repeats the NF_R clock gate and first two flops of laps with two more ripple stages, enough to count eight edges.
 vtog tog_src 0 pulse({vdd} 0 {toggle_start} {edge} {edge} {toggle_period/2 - edge} {toggle_period})
 rtog tog_src tog 50
 vtfire tfire_src 0 pwl(0 0 {toggle_fire} 0 {toggle_fire + edge} {vdd})
 rtfire tfire_src tfire 50
 xti tog vss vss vdd vdd tog_n sky130_fd_sc_hd__inv_1
-xtg tog_n tfire vss vss vdd vdd tog_clk sky130_fd_sc_hd__nor2_1
+xtfn tfire vss vss vdd vdd tfire_n sky130_fd_sc_hd__inv_1
+xtg tog tfire_n vss vss vdd vdd tog_clk sky130_fd_sc_hd__dlclkp_1
 xt0 tog_clk tn0 clr_n vss vss vdd vdd tq0 tn0 sky130_fd_sc_hd__dfrbp_1
 xt1 tn0 tn1 clr_n vss vss vdd vdd tq1 tn1 sky130_fd_sc_hd__dfrbp_1
 xt2 tn1 tn2 clr_n vss vss vdd vdd tq2 tn2 sky130_fd_sc_hd__dfrbp_1

@@ -17,10 +17,10 @@ The project needs `signoff`, the sign-off command installed on this machine, and
  START ─► ┌────────────┐ LAUNCH_S ┌──────────────────── core ─────────────────────┐
           │ qualifier  │ ───────► │ slow ring: 7 starved NAND2 ─ S0..S6 ─► tap buffers ─► 7 arbiters ─► FF0..FF6
  STOP  ─► │ one-shots, │ LAUNCH_F │ fast ring: 7 plain NAND2  ─ F0..F6 ─► tap buffers ─┘               │
-          │ order flop │ ───────► │ tap drivers ─► TS0, TF0..TF6                     │                  ▼
+          │ order flop │ ───────► │ tap drivers ─► TF0..TF6, counter taps CS0, CF0   │                  ▼
           └────▲───────┘          └──────────────────────────────────────────────────┘           detect: stored
                │ QARM                   │ TF taps clock the decisions and coincidences    decisions, FIRE, POS
- TRIM[4:0] ─► trim DAC ─► VBN           │ TS0, TF0 ─► laps: four 6-bit ripple counters ◄── FIRE gates
+ TRIM[4:0] ─► trim DAC ─► VBN           │ CS0, CF0 ─► laps: four 6-bit ripple counters ◄── FIRE gates
               res_high_po string, MIM   │                                                     │
  CLK, RST_N ─► control: FIRE and launch synchronisers, DONE, clear, re-arm, timeout ◄────────┘
 ```

@@ -17,13 +17,13 @@ All figures below are from the schematic, that is, the kit cell netlists in ngsp
 | QARM | output | ARM and not FIRE, to the qualifier |
 | VDD, VSS | supply | |
 
-Each tap enters through one clkbuf_1, so the seven tap buffers of the core carry equal loads. Each arbiter output enters through one or2_1 for the same reason.
+Each tap enters through one clkbuf_1, so the seven tap drivers of the core carry equal loads. The lap counters take the node-0 taps from separate drivers in the core (CS0 and CF0), so no store clock carries their load. Each arbiter output enters through one or2_1 for the same reason.
 
 The decision of arbiter k is stored once per comparison in register D_k (dfsbp_1), on the rising edge of tap k + 4, four fast stage delays after fast node k rose. Both coincidence terms that need D_k read this stored bit. The first store of D_4 and D_6 comes from taps 1 and 3 before fast nodes 4 and 6 have risen, so a seen flop (dfrbp_1) on each of those taps forces that first store to fast-first. CLR_N sets every D_k.
 
 Coincidence flop C_k (dfrtp_1) samples D_k and not D_k-2 on the falling edge of tap k + 1, 15 fast stage delays after fast node k rose. D_k-2 is overwritten on the next rising edge of tap k + 2, one stage delay and a clock-to-Q later. Every compare clock is a NOR of its buffered tap and FIRE, so no compare clock can rise once FIRE is high and the set flop holds without a feedback term. FIRE is a NOR4, NOR3 and NAND2 of C_0 to C_6, POS is three OR3 gates, and QARM is ARM and not FIRE through an inverter, an AND2 and a buffer. QARM falls after FIRE, so the lap counter clocks are gated before the ring enables drop.
 
-Cells: 7 clkbuf_1, 7 or2_1, 7 dfsbp_1, 2 dfrbp_1, 14 nor2_1, 7 dfrtp_1, nor4_1, nor3_1, nand2_2, 3 or3_1, inv_1, and2_1, buf_2, conb_1.
+Cells: 7 clkbuf_1, 7 or2_1, 7 dfsbp_1, 7 dfrbp_1, 14 nor2_1, 7 dfrtp_1, nor4_1, nor3_1, nand2_2, 3 or3_1, inv_1, and2_1, buf_2, conb_1. Five of the dfrbp_1 are clock loads only, so that every buffered tap carries the same pins as taps 1 and 3, which also clock the seen flops (doc/failures/detect-store-clock-load.md). The figures in the table below were taken before those loads were added.
 
 The detect benches (detect_tt.sp, detect_ss_cold.sp and detect_ff_cold.sp, sharing detect_common.sp) drive the seven fast taps through 50 Ω with the ring timing of the corner, build seven arbiters from kit NAND2 cells on the fast and slow taps, and start arbiters 0, 2, 4 and 6 with the grant on the slow side. The slow stage delay is t_f + 10 ps. The expected comparison is the first at which the fast edge leads the slow edge, counting the slow lead modulo one slow lap. The latency is taken from the 50% point of the coincidence fast tap edge at the detect input to the 50% point of FIRE. The setup margin is the time by which the C_k data precedes its clock, less the setup time of the same flop found by bisection in that deck (clock-to-Q within 10% of nominal).
 
@@ -70,6 +70,8 @@ The lap benches (laps_ss_cold.sp, laps_ss_hot.sp and laps_ff_cold.sp, sharing la
 | laps_ff_cold | 0.63 ns | 0, 1, 53, 53 (0, 1, 53, 53) | 219 ps | 426 ps | 32.4% |
 
 The 64 rising edges of TF0 wrap NF_R to 0, and bit 5 of NF_R fell 2.6 ns after the 64th edge in laps_ss_cold.
+
+The rows above are from the NOR-gated first build. With the clock-gating latches, laps_ss_cold and laps_ss_hot were run again: the first flop still counted at 0.562 ns, the shortest period the bisection tries, so its margin is at least 49.8% at both corners, and its clock-to-Q at the lap rate was 420 ps (ss_cold) and 408 ps (ss_hot). Both runs end in FAIL, which is kept as a listed miss: NS_R read 58 against the 57 slow rising edges before FIRE, because the 58th edge comes 190 ps after FIRE and the gating latch still passes it. The decoder takes its gate time from the whole converter, where the counts are compared with the ring-node edges, so this shifts no reading. laps_ff_cold was not run again.
 
 ## Control
 
