@@ -117,7 +117,8 @@ entry says so, and the item stands in ``signoff/pending``.
        is far smaller than the 1.6 ps assumed. The ``lapsweep`` bench converts nine intervals
        across one slow lap, half a lap among them. At ss_cold it found a false coincidence at
        1.2475 ns that came from unequal store-clock loads, not from the node load
-       (doc/failures/detect-store-clock-load.md).
+       (doc/failures/detect-store-clock-load.md). After that fix all nine intervals decoded at
+       ss_cold, with errors from -0.67 to +0.05 LSB (schematic).
    * - R2
      - medium
      - A late arbiter decision read differently by two coincidence flip-flops loses the
@@ -126,8 +127,10 @@ entry says so, and the item stands in ``signoff/pending``.
        stored bit.
      - Built into ``circuits/detect.spice``. ``tests/test_events.py`` sweeps 3.00 to 3.06 ns in
        0.1 ps steps on the event model at t_s 100 ps and t_f 90 ps with every decision within 3 ps
-       of a tie read as slow-first: no coincidence is lost and the worst error is 0.65 LSB. A fine
-       transistor sweep through a tie is not run yet.
+       of a tie read as slow-first: no coincidence is lost and the worst error is 0.65 LSB. On
+       transistors the ``lapsweep`` run at ss_cold met a tie by chance at 1.2475 ns (fast edge
+       0.1 ps ahead at node 1): the coincidence registered one comparison later at node 3 and the
+       reading was +0.05 LSB off. A fine transistor sweep through a tie is not run.
    * - R3
      - medium
      - A 0.2 LSB calibration error on frac(T_S/LSB) lets the seam rule exceed the DNL limit.

@@ -3,9 +3,10 @@
 from dataclasses import dataclass
 
 COMPARISONS_PER_LAP = 7
-# Coincidence fast edge to the counter gate, in fast comparisons: 11.6 to 12.0 in the detect
-# bench at tt, ss_cold and ff_cold (schematic, doc/logic.md). The counter choice holds for
-# errors up to 1.5 comparisons.
+# Coincidence fast edge to the counter gate, in fast comparisons. On the whole converter
+# (schematic) FIRE came 12.2 to 14.0 comparisons after the coincidence ring-node edge at tt and
+# ss_cold, and every conversion of the positions (tt), convert (tt) and lapsweep (ss_cold)
+# benches decoded to the laps read from the ring nodes for any value from 10.8 to 13.4.
 FIRE_LATENCY = 11.8
 # rising-edge order of the ring nodes after launch
 NODE_ORDER = (1, 3, 5, 0, 2, 4, 6)

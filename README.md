@@ -53,14 +53,17 @@ Every figure below is from the schematic (transistor netlists with junction area
 
 | figure | value | limit | run |
 |---|---|---|---|
-| conversion error at 0.1, 2.5, 4.9 ns, tt | −0.52, −0.76, +0.00 LSB | ±1.5 LSB | `signoff sim signoff/sawvern.toml convert --corner tt` |
-| conversion error at 0.1, 2.5, 4.9 ns, ff_hot | −0.45, −0.93, −0.68 LSB | ±1.5 LSB | `convert --corner ff_hot` |
-| LSB at the trimmed code | 19.91 ps (tt, code 12), 19.35 ps (ss_cold, code 6), 20.19 ps (ff_hot, code 20) | 18 to 22 ps | `convert` and `deadtime` trim searches |
-| T_S, T_F at the trimmed code, tt | 1.0882 ns, 0.9488 ns | | `convert --corner tt` |
-| STOP to READY, ss_cold, at 2.61 ns (worst residue) and 4.9 ns | 35.0 ns, 32.8 ns | 80 ns | `deadtime --corner ss_cold` |
-| average power at 10 MS/s, 4.9 ns intervals, tt | 0.375 mW | 1 mW | `power --corner tt` |
-| supply current idle after reset, CLK running, tt | 38.9 µA | | `power --corner tt` |
+| conversion error at 0.1, 2.5, 4.9 ns, tt | −0.52, −0.76, +0.01 LSB | ±1.5 LSB | `signoff sim signoff/sawvern.toml convert --corner tt` |
+| conversion error over one slow lap (nine intervals, 0.1 to 1.41 ns), ss_cold | −0.67 to +0.05 LSB | ±1.5 LSB | `lapsweep --corner ss_cold` |
+| conversion error at one-LSB steps from 2.5 ns, all seven positions, tt | −0.76 LSB each | ±1.5 LSB | `positions --corner tt` |
+| LSB at the trimmed code | 19.91 ps (tt, code 12), 19.35 ps (ss_cold, code 6), 20.19 ps (ff_hot, code 20) | 18 to 22 ps | trim searches of the runs above and of `convert --corner ff_hot` |
+| T_S, T_F at the trimmed code, tt | 1.0882 ns, 0.9489 ns | | `convert --corner tt` |
+| STOP to READY, ss_cold, at 2.61 ns (worst residue) and 4.9 ns | 35.0 ns, 32.8 ns | 80 ns | `deadtime --corner ss_cold`, earlier netlist |
+| return to READY after STOP 20 ps early or START alone, ss_cold | 52.7 ns, VALID low | 80 ns | `abnormal --corner ss_cold`, earlier netlist |
+| average power at 10 MS/s, 4.9 ns intervals, tt | 0.375 mW | 1 mW | `power --corner tt`, earlier netlist |
+| supply current idle after reset, CLK running, tt | 38.9 µA | | `power --corner tt`, earlier netlist |
 
+Rows marked "earlier netlist" were run before the lap counters got their own tap drivers (doc/failures/detect-store-clock-load.md), and the deadtime and power rows also before the counter clocks got their gating latches (doc/failures/laps-truncated-count.md). The other rows are from the current netlists.
 The readings sit 0.4 to 0.6 LSB low on average because the launch offset t_0 is about −10 ps, larger than its 6 ps budget (doc/failures/launch-offset.md). The corners not listed here are run by `make signoff` and CI, and their figures are in `build/signoff/sawvern/spec/table.md` after a run. Block results are in doc/rings.md, doc/arbiter.md, doc/qualifier.md and doc/logic.md.
 
 ## Layout of the project
