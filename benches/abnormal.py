@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import _path  # noqa: F401
 from sawvern.spice import Context, bench_main, run
-from sawvern.top import Stimulus, top_deck
+from sawvern.top import SWEEP_RUNS, Stimulus, top_deck
 
 EVENT = 10.3
 END = EVENT + 85.0
@@ -43,7 +43,7 @@ def one_case(context, name):
 def main():
     context = Context.from_environment()
     cases = ("stop_first", "start_alone", "runt_start")
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=SWEEP_RUNS) as pool:
         results = list(pool.map(lambda name: one_case(context, name), cases))
     status = 0
     for name, ready_ns, values in results:

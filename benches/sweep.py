@@ -6,7 +6,7 @@ import _path  # noqa: F401
 from convert import report_nodes
 from sawvern.decoder import FIRE_LATENCY, DecodeError, decode
 from sawvern.spice import Context, bench_main
-from sawvern.top import conversions, trim_search
+from sawvern.top import SWEEP_RUNS, conversions, trim_search
 
 
 def intervals(kind, calibration):
@@ -28,7 +28,7 @@ def main():
 
     misses = 0
     points = intervals(kind, calibration)
-    for interval, result in zip(points, conversions(context, code, calibration, points)):
+    for interval, result in zip(points, conversions(context, code, calibration, points, parallel=SWEEP_RUNS)):
         counts = result["counts"]
         report_nodes(interval, counts, calibration, result["nodes"])
         try:

@@ -16,10 +16,14 @@ CLOCK_PERIOD = 5.0
 EDGE = 0.1
 SOURCE_OHMS = 50
 TRIM_TARGET = 0.020
+RING_NODES = [f"v(xdut.xcore.{ring}{k})" for ring in "sf" for k in range(7)]
 # five laps of the slowest ring searched (about 2.2 ns at ss_cold, code 20)
 RING_WINDOW = 11.0
-# conversions of one bench run side by side, each ngspice on one thread
-PARALLEL_RUNS = 3
+# A whole-converter ngspice run holds about 1.9 GB, mostly per-device model copies, and signoff
+# runs every bench and corner at once, so the signed-off benches convert one interval at a time.
+# The review sweeps run alone and take three side by side.
+PARALLEL_RUNS = 1
+SWEEP_RUNS = 3
 
 
 @dataclass
@@ -87,6 +91,11 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
         lines.append(f"xload_{name.lower()} {name.lower()} 0 0 vdd vdd {name.lower()}_load "
                      "sky130_fd_sc_hd__inv_1")
 
+    # keep only what the benches read; all vectors of a run take about 2 GB
+    saved = [f"v({name.lower()})" for name in OUTPUTS] + RING_NODES + [
+        "v(xdut.fire)", "v(xdut.launch_s)", "i(vsupply)"]
+    lines.append(".save " + " ".join(saved))
+
     lines += [".control", "set num_threads=1", f"tran {step}n {stop_time}n"] + controls + [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -113,6 +122,7 @@ def rings_deck(context, code, stop_time, controls, step):
     lines.append("xdac trim0 trim1 trim2 trim3 trim4 vbn vdd 0 trim_dac")
     taps = " ".join([f"tf{k}" for k in range(7)] + [f"ff{k}" for k in range(7)])
     lines.append(f"xcore launch_s launch_f vbn cs0 cf0 {taps} vdd 0 core")
+    lines.append(".save v(xcore.s0) v(xcore.f0)")
     lines += [".control", "set num_threads=1", f"tran {step}n {stop_time}n"] + controls + [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -194,7 +204,7 @@ def conversion(context, code, calibration, interval, start=10.3, ready=False):
         names.append(f"b_{name.lower()}")
 
     # keep the ring nodes, to read the coincidence from their edges
-    nodes = " ".join(f"v(xdut.xcore.{ring}{k})" for ring in "sf" for k in range(7))
+    nodes = " ".join(RING_NODES)
     controls += ["set wr_singlescale", "set wr_vecnames", f"wrdata nodes.txt {nodes} v(xdut.fire)"]
 
     # end a little after DONE: FIRE latency, two synchroniser cycles and one spare
@@ -246,9 +256,9 @@ def node_coincidence(path, threshold):
             "fire_latency": (fire[0] - fast_edge) / (lap / 7) if fire else float("nan")}
 
 
-def conversions(context, code, calibration, intervals, ready=False):
-    """Several conversions, one ngspice run each, run side by side."""
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+def conversions(context, code, calibration, intervals, ready=False, parallel=PARALLEL_RUNS):
+    """Several conversions, one ngspice run each, `parallel` at a time."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
         futures = [pool.submit(conversion, context, code, calibration, interval, ready=ready)
                    for interval in intervals]
         return [future.result() for future in futures]
