@@ -92,13 +92,14 @@ entry says so, and the item stands in ``signoff/pending``.
        worst residue.
      - 20 ns STOP to FIRE, control in at most 5 CLK cycles, and a bench at the worst residue.
      - The ``deadtime`` bench at ss_cold and ss_hot, at 2 T_S - LSB/2 and at 4.9 ns. At ss_cold
-       (schematic) STOP to READY was 35.0 ns at 2.61 ns and 32.8 ns at 4.9 ns.
+       and ss_hot (schematic, CI run) STOP to READY was 35.0 and 35.0 ns at the worst residue and
+       32.8 and 32.8 ns at 4.9 ns.
    * - 10
      - medium
      - CLK-driven logic was missing from the power budget.
      - Clocked logic under 0.3 mW, calibration logic clock-gated after start-up.
      - The ``power`` bench at tt over three 100 ns cycles with the control on transistors:
-       0.375 mW average and 38.9 uA idle after reset (schematic). The control block alone drew
+       0.418 mW average and 39.0 uA idle after reset (schematic, CI run). The control block alone drew
        50 uW idle and 73 uW busy at 200 MHz in ``benches/blocks/control_tt.sp``.
    * - 11
      - low

@@ -49,22 +49,27 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads), from the run named beside it. Nothing has been drawn or extracted yet.
+Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads). Nothing has been drawn or extracted yet. The first table is from one clean-clone run of `.ci/run` (`signoff run signoff/sawvern.toml`, which runs the `convert`, `lsb`, `deadtime` and `power` benches at the corners of their rows).
 
-| figure | value | limit | run |
-|---|---|---|---|
-| conversion error at 0.1, 2.5, 4.9 ns, tt | −0.52, −0.76, +0.01 LSB | ±1.5 LSB | `signoff sim signoff/sawvern.toml convert --corner tt` |
-| conversion error over one slow lap (nine intervals, 0.1 to 1.41 ns), ss_cold | −0.67 to +0.05 LSB | ±1.5 LSB | `lapsweep --corner ss_cold` |
-| conversion error at one-LSB steps from 2.5 ns, all seven positions, tt | −0.76 LSB each | ±1.5 LSB | `positions --corner tt` |
-| LSB at the trimmed code | 19.91 ps (tt, code 12), 19.35 ps (ss_cold, code 6), 20.19 ps (ff_hot, code 20) | 18 to 22 ps | trim searches of the runs above and of `convert --corner ff_hot` |
-| T_S, T_F at the trimmed code, tt | 1.0882 ns, 0.9489 ns | | `convert --corner tt` |
-| STOP to READY, ss_cold, at 2.61 ns (worst residue) and 4.9 ns | 35.0 ns, 32.8 ns | 80 ns | `deadtime --corner ss_cold`, earlier netlist |
-| return to READY after STOP 20 ps early or START alone, ss_cold | 52.7 ns, VALID low | 80 ns | `abnormal --corner ss_cold`, earlier netlist |
-| average power at 10 MS/s, 4.9 ns intervals, tt | 0.375 mW | 1 mW | `power --corner tt`, earlier netlist |
-| supply current idle after reset, CLK running, tt | 38.9 µA | | `power --corner tt`, earlier netlist |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| conversion error at 0.1, 2.5, 4.9 ns (LSB) | −0.52, −0.76, +0.01 | −0.67, −0.91, −0.39 | −0.62, −1.09, −0.16 | −0.69, −0.02, −0.24 | −0.45, −0.92, −0.67 | ±1.5 |
+| LSB at the trimmed code (ps) | 19.91 | 19.36 | 19.53 | 19.27 | 20.19 | 18 to 22 |
+| TRIM code found | 12 | 6 | 5 | 20 | 20 | |
+| STOP to READY at 2 T_S − LSB/2 and at 4.9 ns (ns) | | 35.04, 32.75 | 34.99, 32.75 | | | 80 |
+| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.418 | | | | | 1 |
+| supply current idle after reset, CLK running (µA) | 39.0 | | | | | |
 
-Rows marked "earlier netlist" were run before the lap counters got their own tap drivers (doc/failures/detect-store-clock-load.md), and the deadtime and power rows also before the counter clocks got their gating latches (doc/failures/laps-truncated-count.md). The other rows are from the current netlists.
-The readings sit 0.4 to 0.6 LSB low on average because the launch offset t_0 is about −10 ps, larger than its 6 ps budget (doc/failures/launch-offset.md). The corners not listed here are run by `make signoff` and CI, and their figures are in `build/signoff/sawvern/spec/table.md` after a run. Block results are in doc/rings.md, doc/arbiter.md, doc/qualifier.md and doc/logic.md.
+In every one of the fifteen conversions the node, N_S and N_F decoded from the outputs equal those read from the ring-node waveforms. The readings sit 0.4 to 0.6 LSB low on average because the launch offset t_0 is about −10 ps, larger than its 6 ps budget (doc/failures/launch-offset.md).
+
+The review benches were run one bench at one corner with `signoff sim signoff/sawvern.toml BENCH --corner CORNER`.
+
+| run | result |
+|---|---|
+| `lapsweep`, ss_cold: nine intervals across one slow lap from 0.1 ns | all decoded, −0.67 to +0.05 LSB |
+| `lapsweep`, ff_cold | all decoded, −0.97 to −0.16 LSB |
+| `positions`, tt: one-LSB steps from 2.5 ns, all seven positions | all decoded, −0.76 LSB each (earlier netlist, before the counters got their own tap drivers) |
+| `abnormal`, ss_cold: STOP 20 ps before START, START alone, runt START | READY back after 52.7, 52.7 and 0 ns, VALID low (earlier netlist, before the counters got their own tap drivers) |
 
 ## Layout of the project
 
