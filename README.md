@@ -7,7 +7,7 @@ make convert
 make test
 ```
 
-The first command installs the Python packages, searches the TRIM code on transistors at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading and its error. The second runs the tests of the decoder and of the event-level model.
+The first command installs the Python packages, searches the TRIM code on transistors at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading and its error. The second runs the tests: the decoder, the event-level model, the waveform reader and the control reference in Icarus.
 
 The project needs `signoff`, the sign-off command installed on this machine, and ngspice with the SKY130 PDK under `$PDK_ROOT`. `make signoff` runs `signoff run signoff/sawvern.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
