@@ -2,33 +2,48 @@
 
 
 import _path  # noqa: F401
-from sawvern.spice import Context, bench_main, run
-from sawvern.top import Stimulus, top_deck, trim_search
+from sawvern.spice import Context, SimulationError, bench_main, run
+from sawvern.top import CLOCK_PERIOD, Stimulus, top_deck, trim_search
 
 PERIOD = 100.0
-FIRST = 25.3
-CYCLES = 3
+IDLE_FROM = 10.0
+START = 20.3
 INTERVAL = 4.9
+# conversion, DONE, clear and re-arm fit in ten CLK cycles from START
+WINDOW = 10 * CLOCK_PERIOD
 
 
 def main():
     context = Context.from_environment()
     code, _ = trim_search(context)
 
-    # idle after reset, then a 4.9 ns conversion every 100 ns with CLK running
-    starts = tuple(FIRST + PERIOD * n for n in range(CYCLES))
-    stops = tuple(start + INTERVAL for start in starts)
-    stimulus = Stimulus(starts=starts, stops=stops)
-    end = FIRST + PERIOD * CYCLES
+    # idle after reset, then one 4.9 ns conversion with CLK running
+    # Only the conversion window is simulated. The rest of the 100 ns cycle is idle and
+    # periodic in CLK, so its energy is the idle power measured over two CLK cycles before START.
+    window_from = START - 0.3
+    window_to = window_from + WINDOW
+    stimulus = Stimulus(starts=(START,), stops=(START + INTERVAL,))
+    half = context.vdd / 2
     controls = [
-        "meas tran idle_a avg i(vsupply) from=12n to=22n",
-        f"meas tran busy_a avg i(vsupply) from={FIRST - 0.3}n to={end - 0.3}n",
-        f"meas tran done_count when v(done)={context.vdd / 2} rise=3",
+        f"meas tran idle_a avg i(vsupply) from={IDLE_FROM}n to={window_from}n",
+        f"meas tran busy_a avg i(vsupply) from={window_from}n to={window_to}n",
+        f"meas tran t_done when v(done)={half} rise=1 td={START}n",
+        f"meas tran t_ready when v(ready)={half} rise=1 td={START + INTERVAL}n",
     ]
-    deck = top_deck(context, "average power at 10 MS/s", code, stimulus, end + 1.0, controls)
-    values = run(context, "power", deck, ["idle_a", "busy_a", "done_count"])
-    print(f"idle_ua = {-values['idle_a'] * 1e6:.2f}")
-    print(f"average_mw = {-values['busy_a'] * context.vdd * 1e3:.4f}")
+    deck = top_deck(context, "average power at 10 MS/s", code, stimulus, window_to + 0.2, controls)
+    values = run(context, "power", deck, ["idle_a", "busy_a", "t_done", "t_ready"])
+
+    # the converter must be idle again a CLK cycle before the window closes
+    ready = values["t_ready"] * 1e9
+    if ready > window_to - CLOCK_PERIOD:
+        raise SimulationError(f"READY came back at {ready:.2f} ns, too late for the {WINDOW:.0f} ns window")
+    idle = -values["idle_a"]
+    busy = -values["busy_a"]
+    average = (busy * WINDOW + idle * (PERIOD - WINDOW)) / PERIOD
+    print(f"READY back {ready - START - INTERVAL:.2f} ns after STOP", flush=True)
+    print(f"idle_ua = {idle * 1e6:.2f}")
+    print(f"window_ua = {busy * 1e6:.2f}")
+    print(f"average_mw = {average * context.vdd * 1e3:.4f}")
     return 0
 
 

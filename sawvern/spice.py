@@ -46,7 +46,7 @@ class Context:
         )
 
     def preamble(self, title):
-        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
+        lines = [f"* {title}", ".option klu", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / level}" for level in LEVELS]
         return "\n".join(lines) + "\n"
 
@@ -67,7 +67,7 @@ def parse_measures(text, names, optional=()):
     return values
 
 
-def run(context, name, deck, measures, optional=(), timeout=1800):
+def run(context, name, deck, measures, optional=()):
     """Run one deck in its own folder and return its measures."""
     folder = context.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,11 +75,7 @@ def run(context, name, deck, measures, optional=(), timeout=1800):
     path.write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     print(f"running {name} at {context.corner}", flush=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s") from error
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:

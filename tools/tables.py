@@ -90,7 +90,7 @@ def gmid_table(folder, kind):
         deck += fet(f"x{index}", "d", "g", "0", "0", kind, 1.0, l)
         device = f"@m.x{index}.msky130_fd_pr__{kind}"
         saves += [f"{device}[id]", f"{device}[gm]", f"{device}[cgg]"]
-    deck += ".control\nset num_threads=1\nsave " + " ".join(saves) + "\n"
+    deck += ".control\nset num_threads=1\noption klu\nsave " + " ".join(saves) + "\n"
     deck += f"dc vg 0 {sign * 1.8} {sign * 0.05}\nset wr_singlescale\nset wr_vecnames\n"
     deck += f"wrdata {kind}.txt " + " ".join(saves) + "\n.endc\n.end\n"
     run(deck, folder, "gmid_" + kind)
@@ -152,7 +152,7 @@ def nand_deck(folder, l, wn):
         tag = f"r{len(tags)}"
         tags.append((tag, load))
         deck += ring(tag, wn, l, tapbuf, wire)
-    deck += ".control\nset num_threads=1\noption noinit\ntran 5p 6.5n\n"
+    deck += ".control\nset num_threads=1\noption klu\noption noinit\ntran 5p 6.5n\n"
     half = vdd / 2
     for tag, _ in tags:
         deck += (f"meas tran {tag}f0 when v({tag}n0)={half} fall=3\n"
@@ -177,7 +177,7 @@ def footer_rows(folder, corner):
     wn, l = CHOSEN
     deck = header(corner) + launch(vdd) + ring("fa", wn, l, True, 1.5)
     deck += f"vbn vbn 0 {vdd}\n" + ring("sl", wn, l, True, 1.5, footer=("vbn", *FOOTER))
-    deck += ".control\nset num_threads=1\noption noinit\n"
+    deck += ".control\nset num_threads=1\noption klu\noption noinit\n"
     half = vdd / 2
 
     # step the footer gate, one transient each, so that one slow ring sets the time steps

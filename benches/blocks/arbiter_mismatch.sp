@@ -1,4 +1,5 @@
 * Arbiter offset with device mismatch
+.option klu
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param MC_MM_SWITCH=1
 .option seed=1

@@ -1,4 +1,5 @@
 * Arbiter lead sweep and registered decision
+.option klu
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../circuits/arbiter.spice

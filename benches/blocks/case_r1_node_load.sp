@@ -1,4 +1,5 @@
 * Ring node load against arbiter state
+.option klu
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,4 +1,5 @@
 * Trim DAC output and string current at every code
+.option klu
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuits/trim_dac.spice

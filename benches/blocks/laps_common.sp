@@ -1,4 +1,5 @@
 * Lap counter testbench body
+.option klu
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../circuits/laps.spice
