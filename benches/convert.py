@@ -3,7 +3,7 @@
 import sys
 
 import _path  # noqa: F401
-from sawvern.decoder import FIRE_LATENCY, DecodeError, decode, lap_count, tap_index
+from sawvern.decoder import FIRE_LATENCY, DecodeError, decode, latency_window, ring_laps
 from sawvern.spice import Context, bench_main
 from sawvern.top import conversions, print_trim, trim_search
 
@@ -15,15 +15,22 @@ def report_nodes(interval, counts, calibration, nodes):
     if nodes is None:
         print(f"interval {interval} ns: the ring-node edges show no coincidence", flush=True)
         return
-    j = tap_index(counts.position)
-    slow_latency = FIRE_LATENCY * calibration.fast_period / calibration.slow_period
-    slow_laps, slow_counter = lap_count(counts.slow_rise, counts.slow_fall, j, slow_latency)
-    fast_laps, fast_counter = lap_count(counts.fast_rise, counts.fast_fall, j, FIRE_LATENCY)
+    (slow_laps, slow_counter), (fast_laps, fast_counter) = ring_laps(counts, calibration, FIRE_LATENCY)
     print(f"interval {interval} ns: ring nodes give node {nodes['position']}, N_S {nodes['slow_laps']}, "
           f"N_F {nodes['fast_laps']} (fast edge {nodes['lead_ps']:.1f} ps ahead, FIRE "
           f"{nodes['fire_latency']:.2f} comparisons after it); the outputs give "
           f"node {counts.position}, N_S {slow_laps} ({slow_counter}), N_F {fast_laps} ({fast_counter})",
           flush=True)
+    print(f"launch_offset_ps = {nodes['launch_offset_ps']:.2f}")
+    window = None
+    if nodes["position"] == counts.position:
+        window = latency_window(counts, calibration, (nodes["slow_laps"], nodes["fast_laps"]))
+    if window is None:
+        print(f"interval {interval} ns: FIRE_LATENCY {FIRE_LATENCY} does not decode the ring-node laps", flush=True)
+        return
+    print(f"interval {interval} ns: assumed FIRE latencies from {window[0]:.2f} to {window[1]:.2f} "
+          "decode the ring-node laps", flush=True)
+    print(f"gate_margin = {min(FIRE_LATENCY - window[0], window[1] - FIRE_LATENCY):.2f}")
 
 
 def main():

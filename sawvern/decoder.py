@@ -97,6 +97,15 @@ class Calibration:
                 f"slow period {self.slow_period} ns is not longer than fast period {self.fast_period} ns")
 
 
+def ring_laps(counts, calibration, fire_latency):
+    """Slow and fast laps at the coincidence, each with the counter it came from."""
+    j = tap_index(counts.position)
+    slow_latency = fire_latency * calibration.fast_period / calibration.slow_period
+    slow = lap_count(counts.slow_rise, counts.slow_fall, j, slow_latency)
+    fast = lap_count(counts.fast_rise, counts.fast_fall, j, fire_latency)
+    return slow, fast
+
+
 def decode(counts, calibration, fire_latency):
     """Interval in ns, with the launch offset t_0 left in.
 
@@ -105,14 +114,39 @@ def decode(counts, calibration, fire_latency):
     """
     counts.check()
     calibration.check()
-    j = tap_index(counts.position)
-    slow_latency = fire_latency * calibration.fast_period / calibration.slow_period
-    slow_laps, _ = lap_count(counts.slow_rise, counts.slow_fall, j, slow_latency)
-    fast_laps, _ = lap_count(counts.fast_rise, counts.fast_fall, j, fire_latency)
+    (slow_laps, _), (fast_laps, _) = ring_laps(counts, calibration, fire_latency)
     if slow_laps < 0 or fast_laps < 0:
         raise DecodeError(f"counts {counts} give negative laps ({slow_laps}, {fast_laps})")
     # an interval under one LSB is caught one relative lap late, with the slow ring a lap behind
     if slow_laps < fast_laps - 1:
         raise DecodeError(f"fast ring counted {fast_laps} laps against {slow_laps} of the slow ring")
+    j = tap_index(counts.position)
     return (slow_laps * calibration.slow_period - fast_laps * calibration.fast_period
             + (j - 3.5) * calibration.lsb)
+
+
+def latency_window(counts, calibration, laps, assumed=FIRE_LATENCY, span=8.0, step=0.05):
+    """Assumed FIRE latencies around `assumed` that decode to the true (slow, fast) laps.
+
+    Returns the lowest and highest value of the unbroken run of good values that holds
+    `assumed`, or None when `assumed` itself decodes wrongly.
+    """
+    counts.check()
+    calibration.check()
+
+    def good(latency):
+        (slow, _), (fast, _) = ring_laps(counts, calibration, latency)
+        return (slow, fast) == tuple(laps)
+
+    if not good(assumed):
+        return None
+    low = high = assumed
+    for _ in range(int(span / step)):
+        if not good(low - step):
+            break
+        low -= step
+    for _ in range(int(span / step)):
+        if not good(high + step):
+            break
+        high += step
+    return low, high

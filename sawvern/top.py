@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from .decoder import Calibration, Counts
 from .events import Converter
 from .spice import SimulationError, run
-from .waveforms import edges, read_table
+from .waveforms import edges, launch_time, read_table
 
 COUNTERS = ("NS_R", "NS_F", "NF_R", "NF_F")
 OUTPUTS = ([f"{name}{bit}" for name in COUNTERS for bit in range(6)]
@@ -220,18 +220,20 @@ def conversion(context, code, calibration, interval, start=10.3, ready=False):
     counts = Counts(slow_rise=word("NS_R", 6), slow_fall=word("NS_F", 6), fast_rise=word("NF_R", 6),
                     fast_fall=word("NF_F", 6), position=word("POS", 3))
     result = {"counts": counts, "valid": bits["VALID"], "done_ns": values["t_done"] * 1e9 - stop,
-              "nodes": node_coincidence(context.folder / name / "nodes.txt", half)}
+              "nodes": node_coincidence(context.folder / name / "nodes.txt", half, interval)}
     if ready:
         result["stop_to_ready_ns"] = values["t_ready"] * 1e9 - stop
     return result
 
 
-def node_coincidence(path, threshold):
+def node_coincidence(path, threshold, interval):
     """Coincidence read from the ring-node edges of a run: node and laps at the coincidence.
 
     The detection rule is applied to the node edges; the coincidence fast edge is the last
     rise of its node at least half a lap before the compare clock, and the laps are the
-    node-0 rises up to it (fast) and up to the slow edge it overtook (slow).
+    node-0 rises up to it (fast) and up to the slow edge it overtook (slow). The launch
+    offset t_0 is the fast launch less the slow launch less the interval, each launch
+    fitted to the ring's edges before FIRE.
     """
     table = read_table(path)
     times = table["time"] * 1e9
@@ -251,7 +253,9 @@ def node_coincidence(path, threshold):
     def rises_until(node_edges, time):
         return sum(1 for t, level in node_edges if level == 1 and t <= time)
 
-    return {"position": k, "slow_laps": rises_until(slow[0], slow_edge),
+    until = fire[0] if fire else model.compare_time
+    offset = launch_time(fast, until)[0] - launch_time(slow, until)[0] - interval
+    return {"position": k, "slow_laps": rises_until(slow[0], slow_edge), "launch_offset_ps": offset * 1e3,
             "fast_laps": rises_until(fast[0], fast_edge), "lead_ps": (slow_edge - fast_edge) * 1e3,
             "fire_latency": (fire[0] - fast_edge) / (lap / 7) if fire else float("nan")}
 

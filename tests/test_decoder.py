@@ -2,7 +2,8 @@
 
 import pytest
 
-from sawvern.decoder import Calibration, Counts, DecodeError, decode, lap_count, tap_index
+from sawvern.decoder import (Calibration, Counts, DecodeError, decode, lap_count, latency_window, ring_laps,
+                             tap_index)
 from sawvern.events import Converter
 
 # ideal rings of the design-review known-answer test: 65 and 55 ps stages
@@ -97,3 +98,22 @@ def test_garbled_calibration_fails(slow, fast):
     counts = Counts(2, 2, 2, 3, 4)
     with pytest.raises(DecodeError):
         decode(counts, Calibration(slow, fast), 9.23)
+
+
+def test_latency_window_holds_the_true_latency(ideal):
+    converter, calibration, latency = ideal
+    counts = converter.convert(2.5)
+    (slow, _), (fast, _) = ring_laps(counts, calibration, latency)
+    low, high = latency_window(counts, calibration, (slow, fast), assumed=latency)
+    print(f"latency {latency:.2f}: window {low:.2f} to {high:.2f}")
+    assert low <= latency <= high
+    assert 1.0 <= high - low <= 7.0
+    # one lap more on either ring is outside every window
+    assert latency_window(counts, calibration, (slow + 1, fast), assumed=latency) is None
+    assert latency_window(counts, calibration, (slow, fast - 1), assumed=latency) is None
+
+
+def test_latency_window_refuses_garbled_counts(ideal):
+    _, calibration, latency = ideal
+    with pytest.raises(DecodeError):
+        latency_window(Counts(3, 3, 64, 3, 2), calibration, (3, 3), assumed=latency)
