@@ -1,14 +1,14 @@
 * Vernier core
 
-.subckt core EN_S EN_F VBN CS0 CF0 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 VDD VSS
+.subckt core EN_S EN_F VBN CS0 CF0 TS0 TS1 TS2 TS3 TS4 TS5 TS6 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 VDD VSS
 
 * rings
 xslow EN_S VBN S0 S1 S2 S3 S4 S5 S6 VDD VSS ring_slow
 xfast EN_F F0 F1 F2 F3 F4 F5 F6 VDD VSS ring_fast
 
 * tap buffers, one on every ring node
-* The arbiters hang on the buffered taps, not on the ring nodes, so that a node's load never
-* depends on which ring leads (a blocked NAND input shows less Miller charge than a switching one).
+* They drive only the digital taps. A tap buffer's delay mismatch (about 7.5 ps sigma at ss_cold)
+* moves clock and sample times, where the margins are hundreds of ps, and never a decision.
 xtap_s0 S0 AS0 VDD VSS tapbuf
 xtap_s1 S1 AS1 VDD VSS tapbuf
 xtap_s2 S2 AS2 VDD VSS tapbuf
@@ -24,18 +24,18 @@ xtap_f4 F4 AF4 VDD VSS tapbuf
 xtap_f5 F5 AF5 VDD VSS tapbuf
 xtap_f6 F6 AF6 VDD VSS tapbuf
 
-* arbiters, slow tap on A
-xarb0 AS0 AF0 SF0 FF0 VDD VSS arbiter
-xarb1 AS1 AF1 SF1 FF1 VDD VSS arbiter
-xarb2 AS2 AF2 SF2 FF2 VDD VSS arbiter
-xarb3 AS3 AF3 SF3 FF3 VDD VSS arbiter
-xarb4 AS4 AF4 SF4 FF4 VDD VSS arbiter
-xarb5 AS5 AF5 SF5 FF5 VDD VSS arbiter
-xarb6 AS6 AF6 SF6 FF6 VDD VSS arbiter
+* arbiters on the ring nodes, slow node on A
+xarb0 S0 F0 SF0 FF0 VDD VSS arbiter
+xarb1 S1 F1 SF1 FF1 VDD VSS arbiter
+xarb2 S2 F2 SF2 FF2 VDD VSS arbiter
+xarb3 S3 F3 SF3 FF3 VDD VSS arbiter
+xarb4 S4 F4 SF4 FF4 VDD VSS arbiter
+xarb5 S5 F5 SF5 FF5 VDD VSS arbiter
+xarb6 S6 F6 SF6 FF6 VDD VSS arbiter
 
 * digital tap drivers
-* Every tap gets the same two drivers so that the arbiter inputs of both rings see equal loads.
-* The fast taps clock the detect registers and the node-0 taps of both rings feed the lap counters
+* Every tap gets the same two drivers so that both rings see equal loads. The fast taps clock the
+* detect registers, the slow taps are sampled with the decisions, and the node-0 taps feed the lap counters
 * through drivers of their own, because the counter load on a store clock moved its decision
 * threshold by more than an LSB (doc/failures/detect-store-clock-load.md).
 xdrv_s0 AS0 VSS VSS VDD VDD TS0 sky130_fd_sc_hd__buf_2
@@ -78,21 +78,22 @@ xsf_load6 SF6 VSS VSS VDD VDD SFL6 sky130_fd_sc_hd__inv_1
 
 * estimated wire loads
 * Schematic estimates for a compact placement, 1.5 fF a ring node and 3 fF a tap net; they go
-* when the extracted core replaces this netlist.
-cw_s0 S0 VSS 1.5f
-cw_s1 S1 VSS 1.5f
-cw_s2 S2 VSS 1.5f
-cw_s3 S3 VSS 1.5f
-cw_s4 S4 VSS 1.5f
-cw_s5 S5 VSS 1.5f
-cw_s6 S6 VSS 1.5f
-cw_f0 F0 VSS 1.5f
-cw_f1 F1 VSS 1.5f
-cw_f2 F2 VSS 1.5f
-cw_f3 F3 VSS 1.5f
-cw_f4 F4 VSS 1.5f
-cw_f5 F5 VSS 1.5f
-cw_f6 F6 VSS 1.5f
+* when the extracted core replaces this netlist. A ring node now also runs to its arbiter, which
+* sits beside the stage, so its estimate is 2 fF.
+cw_s0 S0 VSS 2f
+cw_s1 S1 VSS 2f
+cw_s2 S2 VSS 2f
+cw_s3 S3 VSS 2f
+cw_s4 S4 VSS 2f
+cw_s5 S5 VSS 2f
+cw_s6 S6 VSS 2f
+cw_f0 F0 VSS 2f
+cw_f1 F1 VSS 2f
+cw_f2 F2 VSS 2f
+cw_f3 F3 VSS 2f
+cw_f4 F4 VSS 2f
+cw_f5 F5 VSS 2f
+cw_f6 F6 VSS 2f
 cw_as0 AS0 VSS 3f
 cw_as1 AS1 VSS 3f
 cw_as2 AS2 VSS 3f

@@ -1,6 +1,6 @@
 * Coincidence detect
 
-.subckt detect TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 ARM CLR_N FIRE POS0 POS1 POS2 QARM VDD VSS
+.subckt detect TS0 TS1 TS2 TS3 TS4 TS5 TS6 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 ARM CLR_N FIRE POS0 POS1 POS2 QARM VDD VSS
 
 * tie off fixed inputs
 xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ one tie for the seen flops and the idle OR inputs
@@ -15,8 +15,8 @@ xtb4 TF4 VSS VSS VDD VDD tfb4 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
 xtb5 TF5 VSS VSS VDD VDD tfb5 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
 xtb6 TF6 VSS VSS VDD VDD tfb6 sky130_fd_sc_hd__clkbuf_1 $ as xtb0
 
-* force the first store of D4 and D6
-* Taps 1 and 3 clock D4 and D6 once before fast nodes 4 and 6 have risen, so that first store is forced to fast-first.
+* force the first store of positions 4 and 6
+* Taps 1 and 3 store positions 4 and 6 once before fast nodes 4 and 6 have risen, so that first store is forced to fast-first.
 xseen4 tfb1 tie_hi CLR_N VSS VSS VDD VDD seen4 unseen4 sky130_fd_sc_hd__dfrbp_1 $ Q_N gives the unseen flag without an inverter
 xseen6 tfb3 tie_hi CLR_N VSS VSS VDD VDD seen6 unseen6 sky130_fd_sc_hd__dfrbp_1 $ as xseen4
 
@@ -30,45 +30,65 @@ xbal4 tfb4 tie_lo CLR_N VSS VSS VDD VDD bal_q4 bal_qn4 sky130_fd_sc_hd__dfrbp_1 
 xbal5 tfb5 tie_lo CLR_N VSS VSS VDD VDD bal_q5 bal_qn5 sky130_fd_sc_hd__dfrbp_1 $ load only
 xbal6 tfb6 tie_lo CLR_N VSS VSS VDD VDD bal_q6 bal_qn6 sky130_fd_sc_hd__dfrbp_1 $ load only
 
-* merge the first-store flags
-* All seven arbiter outputs go through the same OR2 so that every FF pin has the same load and delay.
-xor0 FF0 tie_lo VSS VSS VDD VDD dd0 sky130_fd_sc_hd__or2_1 $ unit drive, one D pin of load
-xor1 FF1 tie_lo VSS VSS VDD VDD dd1 sky130_fd_sc_hd__or2_1 $ as xor0
-xor2 FF2 tie_lo VSS VSS VDD VDD dd2 sky130_fd_sc_hd__or2_1 $ as xor0
-xor3 FF3 tie_lo VSS VSS VDD VDD dd3 sky130_fd_sc_hd__or2_1 $ as xor0
-xor4 FF4 unseen4 VSS VSS VDD VDD dd4 sky130_fd_sc_hd__or2_1 $ as xor0
-xor5 FF5 tie_lo VSS VSS VDD VDD dd5 sky130_fd_sc_hd__or2_1 $ as xor0
-xor6 FF6 unseen6 VSS VSS VDD VDD dd6 sky130_fd_sc_hd__or2_1 $ as xor0
+* qualify the fast-first grants
+* Each position stores two bits on tap k+4: the grant B_k and G_k, the grant while slow tap k is high.
+* Past about half a lap of slow lead the fast input keeps the grant after the slow input falls, and
+* the spread of that hand-over fired false coincidences on B alone, so a coincidence needs G_k. On G
+* alone the step where the slow edge comes after the store moves with two tap buffers and fired too,
+* so the previous comparison is read from B_k-2.
+xq0 FF0 TS0 tie_lo VSS VSS VDD VDD gd0 sky130_fd_sc_hd__a21o_1 $ one cell for every position, so every FF and TS pin has the same load and delay
+xq1 FF1 TS1 tie_lo VSS VSS VDD VDD gd1 sky130_fd_sc_hd__a21o_1 $ as xq0
+xq2 FF2 TS2 tie_lo VSS VSS VDD VDD gd2 sky130_fd_sc_hd__a21o_1 $ as xq0
+xq3 FF3 TS3 tie_lo VSS VSS VDD VDD gd3 sky130_fd_sc_hd__a21o_1 $ as xq0
+xq4 FF4 TS4 unseen4 VSS VSS VDD VDD gd4 sky130_fd_sc_hd__a21o_1 $ as xq0
+xq5 FF5 TS5 tie_lo VSS VSS VDD VDD gd5 sky130_fd_sc_hd__a21o_1 $ as xq0
+xq6 FF6 TS6 unseen6 VSS VSS VDD VDD gd6 sky130_fd_sc_hd__a21o_1 $ as xq0
 
-* store decisions, D_k on tap k+4
-xd0 tfb4 dd0 CLR_N VSS VSS VDD VDD dq0 dqn0 sky130_fd_sc_hd__dfsbp_1 $ set flop with both outputs, Q_N feeds its own coincidence gate directly
-xd1 tfb5 dd1 CLR_N VSS VSS VDD VDD dq1 dqn1 sky130_fd_sc_hd__dfsbp_1 $ as xd0
-xd2 tfb6 dd2 CLR_N VSS VSS VDD VDD dq2 dqn2 sky130_fd_sc_hd__dfsbp_1 $ as xd0
-xd3 tfb0 dd3 CLR_N VSS VSS VDD VDD dq3 dqn3 sky130_fd_sc_hd__dfsbp_1 $ as xd0
-xd4 tfb1 dd4 CLR_N VSS VSS VDD VDD dq4 dqn4 sky130_fd_sc_hd__dfsbp_1 $ as xd0
-xd5 tfb2 dd5 CLR_N VSS VSS VDD VDD dq5 dqn5 sky130_fd_sc_hd__dfsbp_1 $ as xd0
-xd6 tfb3 dd6 CLR_N VSS VSS VDD VDD dq6 dqn6 sky130_fd_sc_hd__dfsbp_1 $ as xd0
+* merge the first-store flags into the grants
+xm0 FF0 tie_lo VSS VSS VDD VDD bd0 sky130_fd_sc_hd__or2_1 $ unit drive, one D pin of load
+xm1 FF1 tie_lo VSS VSS VDD VDD bd1 sky130_fd_sc_hd__or2_1 $ as xm0
+xm2 FF2 tie_lo VSS VSS VDD VDD bd2 sky130_fd_sc_hd__or2_1 $ as xm0
+xm3 FF3 tie_lo VSS VSS VDD VDD bd3 sky130_fd_sc_hd__or2_1 $ as xm0
+xm4 FF4 unseen4 VSS VSS VDD VDD bd4 sky130_fd_sc_hd__or2_1 $ as xm0
+xm5 FF5 tie_lo VSS VSS VDD VDD bd5 sky130_fd_sc_hd__or2_1 $ as xm0
+xm6 FF6 unseen6 VSS VSS VDD VDD bd6 sky130_fd_sc_hd__or2_1 $ as xm0
 
-* form D_k and not D_k-2
-xa0 dqn0 dq5 VSS VSS VDD VDD cd0 sky130_fd_sc_hd__nor2_1 $ single stage on the critical D_k path, one D pin of load
-xa1 dqn1 dq6 VSS VSS VDD VDD cd1 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa2 dqn2 dq0 VSS VSS VDD VDD cd2 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa3 dqn3 dq1 VSS VSS VDD VDD cd3 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa4 dqn4 dq2 VSS VSS VDD VDD cd4 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa5 dqn5 dq3 VSS VSS VDD VDD cd5 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa6 dqn6 dq4 VSS VSS VDD VDD cd6 sky130_fd_sc_hd__nor2_1 $ as xa0
+* store both bits, on tap k+4
+xg0 tfb4 gd0 CLR_N VSS VSS VDD VDD gq0 gqn0 sky130_fd_sc_hd__dfsbp_1 $ set flop with both outputs, Q_N feeds its own coincidence gate directly
+xg1 tfb5 gd1 CLR_N VSS VSS VDD VDD gq1 gqn1 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg2 tfb6 gd2 CLR_N VSS VSS VDD VDD gq2 gqn2 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg3 tfb0 gd3 CLR_N VSS VSS VDD VDD gq3 gqn3 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg4 tfb1 gd4 CLR_N VSS VSS VDD VDD gq4 gqn4 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg5 tfb2 gd5 CLR_N VSS VSS VDD VDD gq5 gqn5 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg6 tfb3 gd6 CLR_N VSS VSS VDD VDD gq6 gqn6 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xb0 tfb4 bd0 CLR_N VSS VSS VDD VDD bq0 bqn0 sky130_fd_sc_hd__dfsbp_1 $ same cell as xg0, so both bits see the same clock and set timing
+xb1 tfb5 bd1 CLR_N VSS VSS VDD VDD bq1 bqn1 sky130_fd_sc_hd__dfsbp_1 $ as xb0
+xb2 tfb6 bd2 CLR_N VSS VSS VDD VDD bq2 bqn2 sky130_fd_sc_hd__dfsbp_1 $ as xb0
+xb3 tfb0 bd3 CLR_N VSS VSS VDD VDD bq3 bqn3 sky130_fd_sc_hd__dfsbp_1 $ as xb0
+xb4 tfb1 bd4 CLR_N VSS VSS VDD VDD bq4 bqn4 sky130_fd_sc_hd__dfsbp_1 $ as xb0
+xb5 tfb2 bd5 CLR_N VSS VSS VDD VDD bq5 bqn5 sky130_fd_sc_hd__dfsbp_1 $ as xb0
+xb6 tfb3 bd6 CLR_N VSS VSS VDD VDD bq6 bqn6 sky130_fd_sc_hd__dfsbp_1 $ as xb0
+
+* form G_k and not B_k-2
+xa0 gqn0 bq5 VSS VSS VDD VDD cd0 sky130_fd_sc_hd__nor2_1 $ single stage on the critical G_k path, one D pin of load
+xa1 gqn1 bq6 VSS VSS VDD VDD cd1 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa2 gqn2 bq0 VSS VSS VDD VDD cd2 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa3 gqn3 bq1 VSS VSS VDD VDD cd3 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa4 gqn4 bq2 VSS VSS VDD VDD cd4 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa5 gqn5 bq3 VSS VSS VDD VDD cd5 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa6 gqn6 bq4 VSS VSS VDD VDD cd6 sky130_fd_sc_hd__nor2_1 $ as xa0
 
 * gate the compare clocks with FIRE
 * C_k samples on the falling edge of tap k+1, 15 fast stage delays after fast node k rose.
 * Tap k+6 with a hold gate in the data path missed setup at ss_cold, and tap k+1 still comes before D_k-2 is overwritten.
 * Once FIRE is high no compare clock can rise, so the set flop holds without a feedback term.
-xg0 tfb1 FIRE VSS VSS VDD VDD cclk0 sky130_fd_sc_hd__nor2_1 $ unit drive, one clock pin; its delay is common to the data path too
-xg1 tfb2 FIRE VSS VSS VDD VDD cclk1 sky130_fd_sc_hd__nor2_1 $ as xg0
-xg2 tfb3 FIRE VSS VSS VDD VDD cclk2 sky130_fd_sc_hd__nor2_1 $ as xg0
-xg3 tfb4 FIRE VSS VSS VDD VDD cclk3 sky130_fd_sc_hd__nor2_1 $ as xg0
-xg4 tfb5 FIRE VSS VSS VDD VDD cclk4 sky130_fd_sc_hd__nor2_1 $ as xg0
-xg5 tfb6 FIRE VSS VSS VDD VDD cclk5 sky130_fd_sc_hd__nor2_1 $ as xg0
-xg6 tfb0 FIRE VSS VSS VDD VDD cclk6 sky130_fd_sc_hd__nor2_1 $ as xg0
+xcg0 tfb1 FIRE VSS VSS VDD VDD cclk0 sky130_fd_sc_hd__nor2_1 $ unit drive, one clock pin; its delay is common to the data path too
+xcg1 tfb2 FIRE VSS VSS VDD VDD cclk1 sky130_fd_sc_hd__nor2_1 $ as xcg0
+xcg2 tfb3 FIRE VSS VSS VDD VDD cclk2 sky130_fd_sc_hd__nor2_1 $ as xcg0
+xcg3 tfb4 FIRE VSS VSS VDD VDD cclk3 sky130_fd_sc_hd__nor2_1 $ as xcg0
+xcg4 tfb5 FIRE VSS VSS VDD VDD cclk4 sky130_fd_sc_hd__nor2_1 $ as xcg0
+xcg5 tfb6 FIRE VSS VSS VDD VDD cclk5 sky130_fd_sc_hd__nor2_1 $ as xcg0
+xcg6 tfb0 FIRE VSS VSS VDD VDD cclk6 sky130_fd_sc_hd__nor2_1 $ as xcg0
 
 * register the coincidence
 xc0 cclk0 cd0 CLR_N VSS VSS VDD VDD c0 sky130_fd_sc_hd__dfrtp_1 $ unit drive, loads are one OR input and one POS gate

@@ -4,40 +4,54 @@
 
 * receive START
 xrecv_s1 START VSS VSS VDD VDD start_n sky130_fd_sc_hd__inv_1 $ smallest input load on the 50 ohm line
-xrecv_s2 start_n VSS VSS VDD VDD start_r sky130_fd_sc_hd__inv_2 $ drives the delay line and a flip-flop clock with a sharp edge
+xrecv_s2 start_n VSS VSS VDD VDD start_r sky130_fd_sc_hd__inv_2 $ sharp edge into the one-shot clock
 
 * receive STOP
 xrecv_f1 STOP VSS VSS VDD VDD stop_n sky130_fd_sc_hd__inv_1 $ same cell as xrecv_s1
 xrecv_f2 stop_n VSS VSS VDD VDD stop_r sky130_fd_sc_hd__inv_2 $ same cell as xrecv_s2
 
-* mark edges seen since ARM rose
-* The STOP side mark is unused. It is kept so that both receivers carry the same clock load.
-xseen_s start_r ARM ARM VSS VSS VDD VDD start_seen sky130_fd_sc_hd__dfrtp_1 $ drive 1, its clock-to-Q sets the order threshold (Qualifier, Order threshold)
-xseen_f stop_r ARM ARM VSS VSS VDD VDD stop_seen sky130_fd_sc_hd__dfrtp_1 $ load twin of xseen_s
+* one-shots
+* Each received edge reaches one flop and nothing else. A runt either sets it to a full level, which
+* then marks and launches, or leaves it clear, so the mark and the launch can never disagree.
+xshot_s start_r ARM arm_s VSS VSS VDD VDD shot_s sky130_fd_sc_hd__dfrtp_1 $ regenerating latch pair, held until its clear
+xshot_f stop_r ARM arm_f VSS VSS VDD VDD shot_f sky130_fd_sc_hd__dfrtp_1 $ same cell as xshot_s
 
 * delay START
-xdelay_s1 start_r VSS VSS VDD VDD start_d1 sky130_fd_sc_hd__buf_1 $ three buffers and the trim load set the order threshold (Qualifier, Order threshold)
+xdelay_s1 shot_s VSS VSS VDD VDD start_d1 sky130_fd_sc_hd__buf_1 $ six buffers outlast the order flop at ss_cold (Qualifier, Order decision)
 xdelay_s2 start_d1 VSS VSS VDD VDD start_d2 sky130_fd_sc_hd__buf_1 $ as xdelay_s1
-xdelay_s3 start_d2 VSS VSS VDD VDD start_d sky130_fd_sc_hd__buf_1 $ as xdelay_s1
-
-* trim the START delay
-* An unused inverter input on the first buffer adds about 29 ps at tt. A fourth buffer would put the threshold below zero.
-xtrim_s start_d1 VSS VSS VDD VDD trim_s sky130_fd_sc_hd__inv_1 $ load only, its output is left open (Qualifier, Order threshold)
+xdelay_s3 start_d2 VSS VSS VDD VDD start_d3 sky130_fd_sc_hd__buf_1 $ as xdelay_s1
+xdelay_s4 start_d3 VSS VSS VDD VDD start_d4 sky130_fd_sc_hd__buf_1 $ as xdelay_s1
+xdelay_s5 start_d4 VSS VSS VDD VDD start_d5 sky130_fd_sc_hd__buf_1 $ as xdelay_s1
+xdelay_s6 start_d5 VSS VSS VDD VDD start_d sky130_fd_sc_hd__buf_1 $ as xdelay_s1
 
 * delay STOP
-xdelay_f1 stop_r VSS VSS VDD VDD stop_d1 sky130_fd_sc_hd__buf_1 $ same cell as xdelay_s1
-xdelay_f2 stop_d1 VSS VSS VDD VDD stop_d2 sky130_fd_sc_hd__buf_1 $ as xdelay_f1
-xdelay_f3 stop_d2 VSS VSS VDD VDD stop_d sky130_fd_sc_hd__buf_1 $ as xdelay_f1
+xdelay_f1 shot_f VSS VSS VDD VDD stop_d1 sky130_fd_sc_hd__buf_1 $ same cell as xdelay_s1
+xdelay_f2 stop_d1 VSS VSS VDD VDD stop_d2 sky130_fd_sc_hd__buf_1 $ same cell as xdelay_s2
+xdelay_f3 stop_d2 VSS VSS VDD VDD stop_d3 sky130_fd_sc_hd__buf_1 $ as xdelay_f2
+xdelay_f4 stop_d3 VSS VSS VDD VDD stop_d4 sky130_fd_sc_hd__buf_1 $ as xdelay_f2
+xdelay_f5 stop_d4 VSS VSS VDD VDD stop_d5 sky130_fd_sc_hd__buf_1 $ as xdelay_f2
+xdelay_f6 stop_d5 VSS VSS VDD VDD stop_d sky130_fd_sc_hd__buf_1 $ as xdelay_f2
 
-* trim the STOP delay
-xtrim_f stop_d1 VSS VSS VDD VDD trim_f sky130_fd_sc_hd__inv_1 $ same cell as xtrim_s
+* decide the order
+* The order flop samples the START one-shot on the STOP one-shot, so the threshold is its setup time.
+* It drives only the launch gate and the re-arm, and it settles while the edge runs down the line.
+xorder shot_f shot_s ARM VSS VSS VDD VDD accept accept_n sky130_fd_sc_hd__dfrbp_1 $ setup puts the threshold between 0 and 70 ps, Q_N saves an inverter in the re-arm (Qualifier, Order decision)
+xtwin shot_s shot_f ARM VSS VSS VDD VDD twin twin_n sky130_fd_sc_hd__dfrbp_1 $ load twin of xorder, outputs unused
 
-* capture the launch edges
-xhold_s start_d ARM ARM VSS VSS VDD VDD hold_s sky130_fd_sc_hd__dfrtp_1 $ same cell as xseen_s, so the STOP twin meets the same setup time
-xhold_f stop_d start_seen ARM VSS VSS VDD VDD hold_f sky130_fd_sc_hd__dfrtp_1 $ same cell as xhold_s, samples the START mark and so arbitrates the order
+* re-arm the STOP one-shot after a rejected edge
+* A STOP that came first clears its own one-shot once the edge is at the end of the line, so the
+* next STOP edge is taken.
+xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ low input of the START twin
+xrearm_f stop_d accept_n ARM VSS VSS VDD VDD arm_f sky130_fd_sc_hd__a21boi_0 $ ARM and not (end of line and rejected), one reset pin
+xrearm_s start_d tie_lo ARM VSS VSS VDD VDD arm_s sky130_fd_sc_hd__a21boi_0 $ load twin of xrearm_f, gives ARM
 
 * launch gates
-xlaunch_s hold_s FREE VSS VSS VDD VDD LAUNCH_S sky130_fd_sc_hd__or2_2 $ drive 2 for the ring enable pin and its wire, about 10 fF
-xlaunch_f hold_f FREE VSS VSS VDD VDD LAUNCH_F sky130_fd_sc_hd__or2_2 $ same cell as xlaunch_s
+xlaunch_s start_d ARM FREE VSS VSS VDD VDD LAUNCH_S sky130_fd_sc_hd__a21o_2 $ drive 2 for the ring enable, the control clock pin and their wire
+xlaunch_f stop_d accept FREE VSS VSS VDD VDD LAUNCH_F sky130_fd_sc_hd__a21o_2 $ same cell as xlaunch_s, blocks a rejected STOP
+
+* skew the fast launch
+* This gate load delays LAUNCH_F by about 4 ps at tt on purpose. It matches the slow ring's late
+* start, whose launch stage must first drain its precharged stack node through the starved footer.
+xskew VSS LAUNCH_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 6.6 ps per um of width at tt, centres t_0 on the rings (Launch offset larger than its budget, Fix)
 
 .ends qualifier

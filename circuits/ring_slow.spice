@@ -10,7 +10,14 @@ xnf foot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.5
 .ends ring_slow_stage
 
 .subckt ring_slow EN VBN N0 N1 N2 N3 N4 N5 N6 VDD VSS
+
+* launch stage
+* At rest the node between A and B sits near VDD - Vt and must drain through the starved footer, so
+* this ring starts about 6 ps behind the fast one. Every stage must stay the same gate, so the qualifier skews LAUNCH_F
+* to match instead (Launch offset larger than its budget, Fix).
 x0 N6 EN N0 VBN VDD VSS ring_slow_stage
+
+* ring stages
 x1 N0 VDD N1 VBN VDD VSS ring_slow_stage
 x2 N1 VDD N2 VBN VDD VSS ring_slow_stage
 x3 N2 VDD N3 VBN VDD VSS ring_slow_stage

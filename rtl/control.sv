@@ -6,7 +6,8 @@ module control (
     input  logic clk,
     input  logic rst_n,
     input  logic fire,
-    input  logic launch,
+    input  logic launch_s,
+    input  logic launch_f,
     output logic arm,
     output logic clr_n,
     output logic done,
@@ -14,23 +15,44 @@ module control (
     output logic valid
 );
 
-  logic fire_1, fire_s, launch_1, launch_s;
+  logic fire_1, fire_s;
+  logic caught_s, caught_f, sync_s1, sync_s, sync_f1, sync_f;
   logic [2:0] count;
   logic clear_q;
   logic timeout, done_d;
 
-  // synchronise FIRE and LAUNCH, cleared with the converter
+  // synchronise FIRE, cleared with the converter
   always_ff @(posedge clk or negedge clr_n) begin
     if (!clr_n) begin
-      fire_1   <= 1'b0;
-      fire_s   <= 1'b0;
-      launch_1 <= 1'b0;
-      launch_s <= 1'b0;
+      fire_1 <= 1'b0;
+      fire_s <= 1'b0;
     end else begin
-      fire_1   <= fire;
-      fire_s   <= fire_1;
-      launch_1 <= launch;
-      launch_s <= launch_1;
+      fire_1 <= fire;
+      fire_s <= fire_1;
+    end
+  end
+
+  // catch each launch on its own edge, since FIRE ends it within a CLK period
+  always_ff @(posedge launch_s or negedge clr_n)
+    if (!clr_n) caught_s <= 1'b0;
+    else caught_s <= 1'b1;
+
+  always_ff @(posedge launch_f or negedge clr_n)
+    if (!clr_n) caught_f <= 1'b0;
+    else caught_f <= 1'b1;
+
+  // synchronise both launches
+  always_ff @(posedge clk or negedge clr_n) begin
+    if (!clr_n) begin
+      sync_s1 <= 1'b0;
+      sync_s  <= 1'b0;
+      sync_f1 <= 1'b0;
+      sync_f  <= 1'b0;
+    end else begin
+      sync_s1 <= caught_s;
+      sync_s  <= sync_s1;
+      sync_f1 <= caught_f;
+      sync_f  <= sync_f1;
     end
   end
 
@@ -38,9 +60,9 @@ module control (
   always_ff @(posedge clk or negedge clr_n) begin
     if (!clr_n) count <= 3'd0;
     else begin
-      count[0] <= count[0] ^ launch_s;
-      count[1] <= count[1] ^ (launch_s & count[0]);
-      count[2] <= count[2] | (launch_s & count[0] & count[1]);
+      count[0] <= count[0] ^ sync_s;
+      count[1] <= count[1] ^ (sync_s & count[0]);
+      count[2] <= count[2] | (sync_s & count[0] & count[1]);
     end
   end
 
@@ -56,9 +78,9 @@ module control (
       ready   <= 1'b0;
     end else begin
       done    <= done_d;
-      valid   <= done_d ? fire_s : valid;
+      valid   <= done_d ? (fire_s & sync_s & sync_f) : valid;
       clear_q <= ~done;
-      ready   <= ~(launch_s | fire_s | done);
+      ready   <= ~(sync_s | fire_s | done);
     end
   end
 

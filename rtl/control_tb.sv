@@ -7,10 +7,13 @@ module control_tb;
   logic clk = 1'b0;
   logic rst_n;
   logic start = 1'b0;
+  logic stop = 1'b0;
   logic hit = 1'b0;
   logic fire = 1'b0;
-  logic launch = 1'b0;
+  logic launch_s = 1'b0;
+  logic launch_f = 1'b0;
   logic arm, clr_n, done, ready, valid;
+  wire qarm = arm & ~fire;
   integer errors = 0;
   integer cycle = 0;
 
@@ -20,9 +23,13 @@ module control_tb;
   always @(posedge clk) cycle <= cycle + 1;
 
   // stand-ins for the qualifier and detect
-  always @(posedge start or negedge arm)
-    if (!arm) launch <= 1'b0;
-    else launch <= 1'b1;
+  // FIRE ends both launches through QARM, as the detect does.
+  always @(posedge start or negedge qarm)
+    if (!qarm) launch_s <= 1'b0;
+    else launch_s <= 1'b1;
+  always @(posedge stop or negedge qarm)
+    if (!qarm) launch_f <= 1'b0;
+    else launch_f <= 1'b1;
   always @(posedge hit or negedge clr_n)
     if (!clr_n) fire <= 1'b0;
     else fire <= 1'b1;
@@ -42,11 +49,15 @@ module control_tb;
   endtask
 
   // run one conversion and return the cycles from the event to DONE and to READY
-  task automatic convert(input bit with_fire, input bit want_valid, output integer to_done,
-                         output integer to_ready);
+  task automatic convert(input bit with_start, input bit with_stop, input bit with_fire,
+                         input bit want_valid, output integer to_done, output integer to_ready);
     integer start_cycle;
-    #0.7 start = 1'b1;
+    #0.7 start = with_start;
     #1 start = 1'b0;
+    if (with_stop) begin
+      #0.5 stop = 1'b1;
+      #1 stop = 1'b0;
+    end
     if (with_fire) begin
       repeat (2) @(posedge clk);
       #1.3 hit = 1'b1;
@@ -89,7 +100,7 @@ module control_tb;
 
     // normal conversion
     $display("control_tb: conversion with FIRE");
-    convert(1'b1, 1'b1, to_done, to_ready);
+    convert(1'b1, 1'b1, 1'b1, 1'b1, to_done, to_ready);
     $display("control_tb: FIRE to DONE %0d cycles, to READY %0d cycles", to_done, to_ready);
     if (to_ready > 5) begin
       $display("control_tb: FAIL FIRE to READY over 5 cycles");
@@ -98,13 +109,23 @@ module control_tb;
 
     // timeout
     repeat (3) @(posedge clk);
-    $display("control_tb: conversion with no FIRE");
-    convert(1'b0, 1'b0, to_done, to_ready);
+    $display("control_tb: conversion with no STOP and no FIRE");
+    convert(1'b1, 1'b0, 1'b0, 1'b0, to_done, to_ready);
     $display("control_tb: START to DONE %0d cycles, to READY %0d cycles", to_done, to_ready);
 
     // conversion after timeout sets VALID again
     repeat (3) @(posedge clk);
-    convert(1'b1, 1'b1, to_done, to_ready);
+    convert(1'b1, 1'b1, 1'b1, 1'b1, to_done, to_ready);
+
+    // FIRE with only one ring launched leaves VALID low
+    repeat (3) @(posedge clk);
+    $display("control_tb: FIRE with the fast ring launched alone");
+    convert(1'b0, 1'b1, 1'b1, 1'b0, to_done, to_ready);
+    repeat (3) @(posedge clk);
+    $display("control_tb: FIRE with the slow ring launched alone");
+    convert(1'b1, 1'b0, 1'b1, 1'b0, to_done, to_ready);
+    repeat (3) @(posedge clk);
+    convert(1'b1, 1'b1, 1'b1, 1'b1, to_done, to_ready);
 
     // reset in the middle of a conversion
     repeat (3) @(posedge clk);

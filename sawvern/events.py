@@ -31,27 +31,40 @@ class Ring:
         return edges
 
 
-def grant_timeline(slow_edges, fast_edges, rest):
-    """Mutex grant changes of one arbiter: (time, 'slow' | 'fast' | None)."""
+def grant_timeline(slow_edges, fast_edges, rest, handover=0.0, rest_grant="slow"):
+    """Mutex grant changes of one arbiter: (time, 'slow' | 'fast' | None).
+
+    A holder that falls while the other input is high passes the grant to it `handover` later.
+    """
     events = sorted([(t, "slow", v) for t, v in slow_edges] + [(t, "fast", v) for t, v in fast_edges])
     levels = {"slow": rest, "fast": rest}
     # both inputs high at rest: the arbiter keeps an old grant until one falls
-    grant = "slow" if rest else None
+    grant = rest_grant if rest else None
     timeline = [(float("-inf"), grant)]
+    passing = None
     for event_time, side, value in events:
+        if passing is not None and passing[0] <= event_time:
+            grant = passing[1]
+            timeline.append((passing[0], grant))
+            passing = None
         levels[side] = value
         other = "fast" if side == "slow" else "slow"
-        if value == 1 and grant is None:
+        if value == 1 and grant is None and passing is None:
             grant = side
         elif value == 0 and grant == side:
-            grant = other if levels[other] else None
+            grant = None
+            if levels[other]:
+                passing = (event_time + handover, other)
+        elif value == 0 and passing is not None and passing[1] == side:
+            passing = None
         timeline.append((event_time, grant))
     return timeline
 
 
-def grant_at(timeline, time):
-    index = bisect.bisect_right(timeline, (time, "~")) - 1
-    return timeline[index][1]
+def value_at(changes, times, time, initial):
+    """Value of a step signal at a time, from its (time, value) changes and their times."""
+    index = bisect.bisect_right(times, time) - 1
+    return changes[index][1] if index >= 0 else initial
 
 
 @dataclass
@@ -66,6 +79,18 @@ class Converter:
     slow_mismatch: tuple = field(default_factory=lambda: (0.0,) * NODES)
     fast_mismatch: tuple = field(default_factory=lambda: (0.0,) * NODES)
     arbiter_offset: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    # falling slow edges as each arbiter sees them, against the rising ones
+    slow_fall_skew: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    # grant hand-over delay of each arbiter
+    handover: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    # store clock and slow tap of each position, against the common tap delay
+    store_skew: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    slow_tap_skew: tuple = field(default_factory=lambda: (0.0,) * NODES)
+    # detection rule: "grant" fires on B_k and not B_k-2; "gated" on G_k and not G_k-2;
+    # "paired" on G_k and not B_k-2, as the detect block does (G_k = B_k while slow tap k is high)
+    rule: str = "paired"
+    # grant left in the even arbiters, whose inputs both rest high
+    rest_grant: str = "slow"
     horizon: float = 40.0
     unresolved: float = 0.0
 
@@ -93,19 +118,24 @@ class Converter:
         stores = []
         for k in range(NODES):
             clock_node = (k + 4) % NODES
-            shifted = [(e + self.arbiter_offset[k], v) for e, v in slow_edges[k]]
-            timeline = grant_timeline(shifted, fast_edges[k], rest[k])
+            shifted = [(e + self.arbiter_offset[k] + (0.0 if v else self.slow_fall_skew[k]), v)
+                       for e, v in slow_edges[k]]
+            timeline = grant_timeline(shifted, fast_edges[k], rest[k], self.handover[k], self.rest_grant)
+            grant_times = [t for t, _ in timeline]
+            slow_times = [t for t, _ in slow_edges[k]]
             for count, t in enumerate(rises(fast_edges[clock_node])):
-                sample = t + self.tap_delay
-                grant = grant_at(timeline, sample)
-                decision = 1 if grant == "fast" else 0
+                sample = t + self.tap_delay + self.store_skew[k]
+                grant = 1 if value_at(timeline, grant_times, sample, None) == "fast" else 0
                 # a near tie is still unresolved at the store and reads as not fast-first
                 if self.unresolved > 0 and self._tie(shifted, fast_edges[k], sample):
-                    decision = 0
+                    grant = 0
+                slow_high = value_at(slow_edges[k], slow_times, sample - self.tap_delay - self.slow_tap_skew[k],
+                                     rest[k])
+                gated = grant & slow_high
                 # the first store of decisions 4 and 6 precedes their own fast edge
                 if count == 0 and k in (4, 6):
-                    decision = 1
-                stores.append((sample, k, decision))
+                    grant = gated = 1
+                stores.append((sample, k, grant, gated))
 
         # compare on the falling fast tap k+1, fifteen fast stages after the edge judged
         compares = []
@@ -115,14 +145,17 @@ class Converter:
                 if v == 0:
                     compares.append((t + self.tap_delay, k))
 
-        decisions = [1] * NODES
-        events = sorted([(t, 0, k, d) for t, k, d in stores] + [(t, 1, k, None) for t, k in compares])
+        grants = [1] * NODES
+        gates = [1] * NODES
+        fired_on = gates if self.rule in ("gated", "paired") else grants
+        blocked_by = grants if self.rule in ("grant", "paired") else gates
+        events = sorted([(t, 0, k, b, g) for t, k, b, g in stores] + [(t, 1, k, 0, 0) for t, k in compares])
         fire_time = None
         position = None
-        for t, kind, k, d in events:
+        for t, kind, k, grant, gated in events:
             if kind == 0:
-                decisions[k] = d
-            elif decisions[k] == 1 and decisions[(k - 2) % NODES] == 0:
+                grants[k], gates[k] = grant, gated
+            elif fired_on[k] == 1 and blocked_by[(k - 2) % NODES] == 0:
                 fire_time = t + self.fire_delay
                 position = k
                 self.compare_time = t

@@ -120,7 +120,7 @@ def rings_deck(context, code, stop_time, controls, step):
         lines.append(f"r{name.lower()} {name.lower()}_source {name.lower()} {SOURCE_OHMS}")
     lines.append("xqualifier start stop arm free launch_s launch_f vdd 0 qualifier")
     lines.append("xdac trim0 trim1 trim2 trim3 trim4 vbn vdd 0 trim_dac")
-    taps = " ".join([f"tf{k}" for k in range(7)] + [f"ff{k}" for k in range(7)])
+    taps = " ".join([f"ts{k}" for k in range(7)] + [f"tf{k}" for k in range(7)] + [f"ff{k}" for k in range(7)])
     lines.append(f"xcore launch_s launch_f vbn cs0 cf0 {taps} vdd 0 core")
     lines.append(".save v(xcore.s0) v(xcore.f0)")
     lines += [".control", "set num_threads=1", f"tran {step}n {stop_time}n"] + controls + [".endc", ".end", ""]

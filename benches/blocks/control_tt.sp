@@ -1,4 +1,5 @@
 * Control testbench, tt
+.option klu
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -24,25 +25,35 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 12.2n 0 12.3n {vdd} 262.2n {vdd} 262.3n 0 272.2n 0 272.3n {vdd})
 rrst rst_src rst_n 50
 
-* START events: normal, timeout, normal, reset during conversion
+* START events: normal, timeout, normal, none, reset during conversion
 vstart start_src 0 pwl(0 0 31.3n 0 31.4n {vdd} 32.3n {vdd} 32.4n 0
 + 101.3n 0 101.4n {vdd} 102.3n {vdd} 102.4n 0
 + 181.3n 0 181.4n {vdd} 182.3n {vdd} 182.4n 0
 + 251.3n 0 251.4n {vdd} 252.3n {vdd} 252.4n 0)
 rstart start_src start 50
 
-* coincidence events for the two normal conversions
+* STOP events: normal, none, normal, fast ring alone
+vstop stop_src 0 pwl(0 0 32.0n 0 32.1n {vdd} 33.0n {vdd} 33.1n 0
++ 182.0n 0 182.1n {vdd} 183.0n {vdd} 183.1n 0
++ 221.3n 0 221.4n {vdd} 222.3n {vdd} 222.4n 0)
+rstop stop_src stop 50
+
+* coincidence events for the two normal conversions and the fast ring alone
 vhit hit_src 0 pwl(0 0 40.7n 0 40.8n {vdd} 41.7n {vdd} 41.8n 0
-+ 188.1n 0 188.2n {vdd} 189.1n {vdd} 189.2n 0)
++ 188.1n 0 188.2n {vdd} 189.1n {vdd} 189.2n 0
++ 225.1n 0 225.2n {vdd} 226.1n {vdd} 226.2n 0)
 rhit hit_src hit 50
 
 * stand-ins for the qualifier and detect
-* LAUNCH holds from START until ARM falls, and FIRE holds from the hit until CLR_N falls, as the real blocks do.
+* Each launch holds from its edge until FIRE or ARM drops QARM, and FIRE holds from the hit until
+* CLR_N falls, as the real blocks do.
 xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
-xlaunch start tie_hi arm vss vss vdd vdd launch sky130_fd_sc_hd__dfrtp_1
+xqarm fire arm vss vss vdd vdd qarm sky130_fd_sc_hd__and2b_1
+xlaunch_s start tie_hi qarm vss vss vdd vdd launch_s sky130_fd_sc_hd__dfrtp_1
+xlaunch_f stop tie_hi qarm vss vss vdd vdd launch_f sky130_fd_sc_hd__dfrtp_1
 xfire hit tie_hi clr_n vss vss vdd vdd fire sky130_fd_sc_hd__dfrtp_1
 
-xdut clk rst_n fire launch arm clr_n done ready valid vdd_dut vss control
+xdut clk rst_n fire launch_s launch_f arm clr_n done ready valid vdd_dut vss control
 
 * loads: about 50 reset pins on CLR_N, detect and qualifier on ARM
 xlc0 clr_n vss vss vdd vdd lc0 sky130_fd_sc_hd__inv_4
@@ -65,8 +76,8 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-echo "control: running reset, conversion, timeout, conversion, reset during conversion, idle"
-save clk rst_n fire launch arm clr_n done ready valid vdut#branch
+echo "control: running reset, conversion, timeout, conversion, fast ring alone, reset during conversion, idle"
+save clk rst_n fire launch_s launch_f arm clr_n done ready valid vdut#branch
 tran 10p 400n 0 20p
 let half = vsupply/2
 let errors = 0
@@ -121,7 +132,7 @@ let ready2 = -1
 let valid2 = -1
 let done2_end = -1
 let ready2_fall = -1
-meas tran launch2 when v(launch)=half rise=2
+meas tran launch2 when v(launch_s)=half rise=2
 meas tran done2 when v(done)=half rise=2
 meas tran done2_end when v(done)=half fall=2
 meas tran ready2_fall when v(ready)=half fall=2
@@ -153,6 +164,24 @@ print fire3_to_ready_edges valid3
 if (valid3 lt half) | (fire3_to_ready_edges gt 5)
   let errors = errors + 1
   echo "control: FAIL second conversion"
+end
+
+* FIRE with the fast ring alone leaves VALID low
+let fire4 = -1
+let done4 = -1
+let done4_end = -1
+let valid4 = -1
+let ready4 = -1
+meas tran fire4 when v(fire)=half rise=3
+meas tran done4 when v(done)=half rise=4
+meas tran done4_end when v(done)=half fall=4
+meas tran ready4 when v(ready)=half rise=5
+meas tran valid4 find v(valid) at=$&done4_end
+let fire4_to_ready_edges = floor((ready4 - first_edge)/clock_period) - ceil((fire4 - first_edge)/clock_period) + 1
+print fire4_to_ready_edges valid4
+if (valid4 gt half) | (done4 lt fire4) | (fire4 lt 0) | (fire4_to_ready_edges gt 5) | (ready4 gt 250n)
+  let errors = errors + 1
+  echo "control: FAIL fast ring alone"
 end
 
 * reset during a conversion

@@ -52,6 +52,14 @@ rtf4 tf4_src tf4 50
 rtf5 tf5_src tf5 50
 rtf6 tf6_src tf6 50
 
+rts0 ts0_src ts0 50
+rts1 ts1_src ts1 50
+rts2 ts2_src ts2 50
+rts3 ts3_src ts3 50
+rts4 ts4_src ts4 50
+rts5 ts5_src ts5 50
+rts6 ts6_src ts6 50
+
 * arbiters, NAND mutex with the fast tap on the A side
 * Arbiters 0 2 4 6 start with the grant on the slow side, the case that the seen flops must cover.
 xma0 tf0_src mb0 vss vss vdd vdd ma0 sky130_fd_sc_hd__nand2_1
@@ -77,7 +85,7 @@ xmb6 ts6_src ma6 vss vss vdd vdd mb6 sky130_fd_sc_hd__nand2_1
 xmo6 ma6 vss vss vdd vdd ff6 sky130_fd_sc_hd__inv_1
 .ic v(ma0)={vdd} v(mb0)=0 v(ma2)={vdd} v(mb2)=0 v(ma4)={vdd} v(mb4)=0 v(ma6)={vdd} v(mb6)=0
 
-xdut tf0 tf1 tf2 tf3 tf4 tf5 tf6 ff0 ff1 ff2 ff3 ff4 ff5 ff6 arm clr_n fire pos0 pos1 pos2 qarm vdd vss detect
+xdut ts0 ts1 ts2 ts3 ts4 ts5 ts6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 ff0 ff1 ff2 ff3 ff4 ff5 ff6 arm clr_n fire pos0 pos1 pos2 qarm vdd vss detect
 
 * loads: four lap-counter gates and the control input on FIRE, decoder on POS, qualifier on QARM
 xlf0 fire vss vss vss vdd vdd lf0 sky130_fd_sc_hd__nor2_1
@@ -149,7 +157,7 @@ echo "detect: coincidence flop setup $&setup_time s, clock-to-Q $&tcq_nominal s"
 
 * run each interval and find FIRE
 compose intervals values 0.11e-9 0.51e-9 2.25e-9 4.89e-9
-save tf0 tf1 tf2 tf3 tf4 tf5 tf6 fire pos0 pos1 pos2 qarm xdut.cclk0 xdut.cclk1 xdut.cclk2 xdut.cclk3 xdut.cclk4 xdut.cclk5 xdut.cclk6 xdut.cd0 xdut.cd1 xdut.cd2 xdut.cd3 xdut.cd4 xdut.cd5 xdut.cd6 xdut.tfb0 xdut.tfb1 xdut.tfb2 xdut.tfb3 xdut.tfb4 xdut.tfb5 xdut.tfb6
+save tf0 tf1 tf2 tf3 tf4 tf5 tf6 ts0 ts1 ts2 ts3 ts4 ts5 ts6 fire pos0 pos1 pos2 qarm xdut.cclk0 xdut.cclk1 xdut.cclk2 xdut.cclk3 xdut.cclk4 xdut.cclk5 xdut.cclk6 xdut.cd0 xdut.cd1 xdut.cd2 xdut.cd3 xdut.cd4 xdut.cd5 xdut.cd6 xdut.tfb0 xdut.tfb1 xdut.tfb2 xdut.tfb3 xdut.tfb4 xdut.tfb5 xdut.tfb6
 alterparam launch_fast = 2n
 alterparam setup_offset = 1n
 let run = 0

@@ -8,8 +8,9 @@ All figures below are from the schematic, that is, the kit cell netlists in ngsp
 
 | port | direction | function |
 |---|---|---|
+| TS0 to TS6 | input | slow-ring taps, buffered copies of slow nodes 0 to 6 |
 | TF0 to TF6 | input | fast-ring taps, buffered copies of fast nodes 0 to 6 |
-| FF0 to FF6 | input | fast-first grant of arbiter k |
+| FF0 to FF6 | input | fast-first grant of arbiter k, which sits on ring nodes S_k and F_k in the core |
 | ARM | input | armed, from the control |
 | CLR_N | input | clear, active low |
 | FIRE | output | coincidence found, held until CLR_N |
@@ -17,32 +18,41 @@ All figures below are from the schematic, that is, the kit cell netlists in ngsp
 | QARM | output | ARM and not FIRE, to the qualifier |
 | VDD, VSS | supply | |
 
-Each tap enters through one clkbuf_1, so the seven tap drivers of the core carry equal loads. The lap counters take the node-0 taps from separate drivers in the core (CS0 and CF0), so no store clock carries their load. Each arbiter output enters through one or2_1 for the same reason.
+Each fast tap enters through one clkbuf_1, so the seven fast tap drivers of the core carry equal loads. The lap counters take the node-0 taps from separate drivers in the core (CS0 and CF0), so no store clock carries their load. Each arbiter output enters through one or2_1 and one a21o_1, and each slow tap through the same a21o_1, for the same reason.
 
-The decision of arbiter k is stored once per comparison in register D_k (dfsbp_1), on the rising edge of tap k + 4, four fast stage delays after fast node k rose. Both coincidence terms that need D_k read this stored bit. The first store of D_4 and D_6 comes from taps 1 and 3 before fast nodes 4 and 6 have risen, so a seen flop (dfrbp_1) on each of those taps forces that first store to fast-first. CLR_N sets every D_k.
+Every position k stores two bits on the rising edge of tap k + 4, four fast stage delays after fast node k rose. Both are dfsbp_1 flops, and CLR_N sets them.
 
-Coincidence flop C_k (dfrtp_1) samples D_k and not D_k-2 on the falling edge of tap k + 1, 15 fast stage delays after fast node k rose. D_k-2 is overwritten on the next rising edge of tap k + 2, one stage delay and a clock-to-Q later. Every compare clock is a NOR of its buffered tap and FIRE, so no compare clock can rise once FIRE is high and the set flop holds without a feedback term. FIRE is a NOR4, NOR3 and NAND2 of C_0 to C_6, POS is three OR3 gates, and QARM is ARM and not FIRE through an inverter, an AND2 and a buffer. QARM falls after FIRE, so the lap counter clocks are gated before the ring enables drop.
+| bit | flop | stored value | used as |
+|---|---|---|---|
+| B_k | xb_k | FF_k through or2_1 | the previous comparison, read by position k + 2 |
+| G_k | xg_k | FF_k AND TS_k through a21o_1 | the fast-first grant while slow tap k is still high |
 
-Cells: 7 clkbuf_1, 7 or2_1, 7 dfsbp_1, 7 dfrbp_1, 14 nor2_1, 7 dfrtp_1, nor4_1, nor3_1, nand2_2, 3 or3_1, inv_1, and2_1, buf_2, conb_1. Five of the dfrbp_1 are clock loads only, so that every buffered tap carries the same pins as taps 1 and 3, which also clock the seen flops (doc/failures/detect-store-clock-load.md). The figures in the table below were taken before those loads were added.
+A rule on B alone fired false coincidences once the slow lead passed about half a slow lap, when the grant moves to the fast input after the slow input falls, and a rule on G alone moved its step with the tap buffers. The Detection guide gives the reasons (Why two bits). The first store of positions 4 and 6 comes from taps 1 and 3 before fast nodes 4 and 6 have risen, so a seen flop (dfrbp_1) on each of those taps forces both bits of that first store to fast-first.
 
-The detect benches (detect_tt.sp, detect_ss_cold.sp and detect_ff_cold.sp, sharing detect_common.sp) drive the seven fast taps through 50 Ω with the ring timing of the corner, build seven arbiters from kit NAND2 cells on the fast and slow taps, and start arbiters 0, 2, 4 and 6 with the grant on the slow side. The slow stage delay is t_f + 10 ps. The expected comparison is the first at which the fast edge leads the slow edge, counting the slow lead modulo one slow lap. The latency is taken from the 50% point of the coincidence fast tap edge at the detect input to the 50% point of FIRE. The setup margin is the time by which the C_k data precedes its clock, less the setup time of the same flop found by bisection in that deck (clock-to-Q within 10% of nominal).
+Coincidence flop C_k (dfrtp_1) samples G_k and not B_k-2 on the falling edge of tap k + 1, 15 fast stage delays after fast node k rose. B_k-2 is overwritten on the next rising edge of tap k + 2, one stage delay and a clock-to-Q later. Every compare clock is a NOR of its buffered tap and FIRE, so no compare clock can rise once FIRE is high and the set flop holds without a feedback term. FIRE is a NOR4, NOR3 and NAND2 of C_0 to C_6, POS is three OR3 gates, and QARM is ARM and not FIRE through an inverter, an AND2 and a buffer. QARM falls after FIRE, so the lap counter clocks are gated before the ring enables drop.
+
+Cells: 7 clkbuf_1, 7 or2_1, 7 a21o_1, 14 dfsbp_1, 7 dfrbp_1, 14 nor2_1, 7 dfrtp_1, nor4_1, nor3_1, nand2_2, 3 or3_1, inv_1, and2_1, buf_2, conb_1. Five of the dfrbp_1 are clock loads only, so that every buffered tap carries the same pins as taps 1 and 3, which also clock the seen flops (see False coincidence from unequal store-clock loads).
+
+The detect benches (detect_tt.sp, detect_ss_cold.sp and detect_ff_cold.sp, sharing detect_common.sp) drive the seven fast taps and the seven slow taps through 50 Ω with the ring timing of the corner. The slow stage delay is t_f + 10 ps. Seven stand-in arbiters of kit NAND2 cells sit on the fast and slow tap sources, and arbiters 0, 2, 4 and 6 start with the grant on the slow side. The expected comparison is the first at which the fast edge leads the slow edge, counting the slow lead modulo one slow lap. The latency is taken from the 50% point of the coincidence fast tap edge at the detect input to the 50% point of FIRE. The setup margin is the time by which the C_k data precedes its clock, less the setup time of the same flop found by bisection in that deck (clock-to-Q within 10% of nominal).
 
 | deck | t_f | interval | comparison | POS | FIRE latency | in comparisons | setup margin | data hold after clock |
 |---|---|---|---|---|---|---|---|---|
-| detect_tt | 60 ps | 0.11 ns | 5 | 4 | 1395 ps | 11.63 | 518 ps | 423 ps |
-| detect_tt | 60 ps | 0.51 ns | 25 | 2 | 1395 ps | 11.63 | 287 ps | 415 ps |
-| detect_tt | 60 ps | 2.25 ns | 14 | 1 | 1390 ps | 11.59 | 279 ps | 442 ps |
-| detect_tt | 60 ps | 4.89 ns | 48 | 6 | 1400 ps | 11.66 | 262 ps | 442 ps |
-| detect_ss_cold | 80 ps | 0.11 ns | 5 | 4 | 1899 ps | 11.87 | 654 ps | 654 ps |
-| detect_ss_cold | 80 ps | 0.51 ns | 25 | 2 | 1895 ps | 11.85 | 297 ps | 645 ps |
-| detect_ss_cold | 80 ps | 2.25 ns | 49 | 1 | 1890 ps | 11.81 | 287 ps | 683 ps |
-| detect_ss_cold | 80 ps | 4.89 ns | 55 | 6 | 1910 ps | 11.94 | 260 ps | 683 ps |
-| detect_ff_cold | 45 ps | 0.11 ns | 5 | 4 | 1077 ps | 11.96 | 399 ps | 303 ps |
-| detect_ff_cold | 45 ps | 0.51 ns | 25 | 2 | 1074 ps | 11.94 | 228 ps | 297 ps |
-| detect_ff_cold | 45 ps | 2.25 ns | 35 | 1 | 1071 ps | 11.90 | 222 ps | 318 ps |
-| detect_ff_cold | 45 ps | 4.89 ns | 13 | 6 | 1082 ps | 12.02 | 208 ps | 318 ps |
+| detect_tt | 60 ps | 0.11 ns | 5 | 4 | 1411 ps | 11.76 | 497 ps | 449 ps |
+| detect_tt | 60 ps | 0.51 ns | 25 | 2 | 1403 ps | 11.69 | 260 ps | 450 ps |
+| detect_tt | 60 ps | 2.25 ns | 14 | 1 | 1407 ps | 11.72 | 260 ps | 450 ps |
+| detect_tt | 60 ps | 4.89 ns | 48 | 6 | 1415 ps | 11.79 | 260 ps | 450 ps |
+| detect_ss_cold | 80 ps | 0.11 ns | 5 | 4 | 1917 ps | 11.98 | 615 ps | 706 ps |
+| detect_ss_cold | 80 ps | 0.51 ns | 25 | 2 | 1905 ps | 11.91 | 254 ps | 707 ps |
+| detect_ss_cold | 80 ps | 2.25 ns | 49 | 1 | 1909 ps | 11.93 | 254 ps | 707 ps |
+| detect_ss_cold | 80 ps | 4.89 ns | 55 | 6 | 1928 ps | 12.05 | 254 ps | 707 ps |
+| detect_ff_cold | 45 ps | 0.11 ns | 5 | 4 | 1087 ps | 12.08 | 380 ps | 325 ps |
+| detect_ff_cold | 45 ps | 0.51 ns | 25 | 2 | 1080 ps | 12.00 | 205 ps | 325 ps |
+| detect_ff_cold | 45 ps | 2.25 ns | 35 | 1 | 1082 ps | 12.03 | 205 ps | 326 ps |
+| detect_ff_cold | 45 ps | 4.89 ns | 13 | 6 | 1094 ps | 12.15 | 206 ps | 325 ps |
 
-FIRE came at the expected comparison with the expected POS in all twelve runs. The latency spans 11.59 to 12.02 comparisons over the three corners, which the decoder must allow for when it picks a counter pair. The margin at 0.11 ns is larger because D_4 already held its forced first store, so the data edge came from D_2 instead. The hold column is the time from the compare clock to the next change of the C_k data, with no hold time subtracted. QARM fell 225 ps after FIRE in detect_tt, 341 ps in detect_ss_cold and 161 ps in detect_ff_cold.
+These figures are from the schematic, with the two-bit detect and the slow taps driven, each from one run of the deck named in its row (`ngspice -b detect_tt.sp` and so on). The setup time found by bisection was 37.5 ps in detect_tt, 62.5 ps in detect_ss_cold and 25.0 ps in detect_ff_cold.
+
+FIRE came at the expected comparison with the expected POS in all twelve runs. The latency spans 11.69 to 12.15 comparisons over the three corners, which the decoder must allow for when it picks a counter pair. At 0.11 ns the coincidence is position 4 at its first comparison, whose first store is forced, and its C_4 data rose about 240 ps (tt), 360 ps (ss_cold) and 175 ps (ff_cold) earlier than at the other intervals. The hold column is the time from the compare clock to the next change of the C_k data, with no hold time subtracted. QARM fell 225 to 226 ps after FIRE in detect_tt, 343 ps in detect_ss_cold and 161 ps in detect_ff_cold.
 
 ## Lap counters
 
@@ -80,44 +90,46 @@ The rows above are from the NOR-gated first build. With the clock-gating latches
 | CLK | input | 200 MHz reference clock |
 | RST_N | input | asynchronous reset, active low |
 | FIRE | input | from the detect, asynchronous |
-| LAUNCH | input | slow-ring enable, asynchronous |
+| LAUNCH_S | input | slow-ring enable, asynchronous |
+| LAUNCH_F | input | fast-ring enable, asynchronous |
 | ARM | output | armed, low in reset and in the clear cycle |
 | CLR_N | output | clears detect, lap counters and its own synchronisers |
 | DONE | output | result held, one CLK cycle |
 | READY | output | converter armed and idle |
-| VALID | output | the last DONE came from FIRE, held until the next DONE |
+| VALID | output | the last DONE came from FIRE with both rings launched, held until the next DONE |
 | VDD, VSS | supply | |
 
-FIRE and LAUNCH each pass two dfrtp_1 flops. While the synchronised LAUNCH is high a 3-bit counter runs, and a count of six is the timeout. The sequence is as follows.
+Each launch clocks its own catch flop (dfrtp_1 with D tied high), because FIRE drops both enables through QARM as little as 2 ns after STOP, which a CLK sample can miss. The two launch nets therefore carry the same load, one clock pin each, and the launch offset t_0 sees no imbalance from the control. Each caught launch and FIRE then pass two dfrtp_1 flops. While the synchronised slow launch is high a 3-bit counter runs, and a count of six is the timeout. At DONE, VALID is loaded with the AND of the synchronised FIRE and both synchronised launches, so a ring launched alone never gives a valid result. The sequence is as follows.
 
 | CLK edge | state |
 |---|---|
 | RST_N low | ARM, CLR_N, DONE, READY and VALID low |
 | first edge after RST_N rises | ARM, CLR_N and READY high |
-| second edge after LAUNCH | LAUNCH synchronised, timeout count starts |
-| third edge after LAUNCH | READY low |
+| second edge after LAUNCH_S | slow launch synchronised, timeout count starts |
+| third edge after LAUNCH_S | READY low |
 | second edge after FIRE | FIRE synchronised |
-| third edge after FIRE, or the edge after a count of six | DONE high for one cycle, VALID loaded with the synchronised FIRE |
-| next edge | DONE low, CLR_N and ARM low for one cycle, synchronisers and count cleared |
+| third edge after FIRE, or the edge after a count of six | DONE high for one cycle, VALID loaded with FIRE and both launches |
+| next edge | DONE low, CLR_N and ARM low for one cycle, catch flops, synchronisers and count cleared |
 | next edge | ARM, CLR_N and READY high |
 
-VALID is reset by RST_N only, so it holds through the clear. Because READY is registered, it falls one cycle after the synchronised LAUNCH. The clear drives ARM low and resets FIRE in the same cycle, and QARM cannot glitch high because FIRE falls through the C_k reset and two gates after ARM has already fallen. One flop drives both ARM and CLR_N, through a buf_2 and a buf_4.
+VALID is reset by RST_N only, so it holds through the clear. Because READY is registered, it falls one cycle after the synchronised slow launch. A launch always comes at least 1 ns before the FIRE it causes, so both synchronised launches are high by the edge at which the synchronised FIRE rises. The clear drives ARM low and resets FIRE in the same cycle, and QARM cannot glitch high because FIRE falls through the C_k reset and two gates after ARM has already fallen. One flop drives both ARM and CLR_N, through a buf_2 and a buf_4.
 
-Cells: clkbuf_2, 10 dfrtp_1, dfrbp_1, 2 xor2_1, 2 and2_1, a31o_1, o21a_1, mux2_1, nor3_1, buf_4, buf_2.
+Cells: clkbuf_2, conb_1, 14 dfrtp_1, dfrbp_1, 2 xor2_1, 2 and2_1, a31o_1, o21a_1, and3_1, mux2_1, nor3_1, buf_4, buf_2.
 
-The control bench (control_tt.sp) drives CLK through 50 Ω with 100 ps edges and uses two kit flops as stand-ins for the qualifier and the detect. LAUNCH holds from START until ARM falls, and FIRE holds from a hit until CLR_N falls. It runs a conversion, a timeout, a second conversion, a reset during a conversion and 100 ns of idle, with CLR_N loaded by twelve inv_4 inputs. The DUT has its own supply.
+The control bench (control_tt.sp) drives CLK through 50 Ω with 100 ps edges and uses kit flops as stand-ins for the qualifier and the detect. Each launch holds from its edge until FIRE or ARM drops QARM (and2b_1), and FIRE holds from a hit until CLR_N falls. It runs a conversion, a timeout, a second conversion, a FIRE with only the fast ring launched, a reset during a conversion and 100 ns of idle, with CLR_N loaded by twelve inv_4 inputs. The DUT has its own supply.
 
 | quantity (control_tt, tt) | result |
 |---|---|
 | FIRE to DONE | third CLK edge, 2.39 cycles for this FIRE phase |
 | FIRE to READY | fifth CLK edge, 4.39 cycles, and fifth edge again in the second conversion |
-| DONE, CLR_N and ARM low widths | 1.00, 1.02 and 1.00 cycles |
-| VALID at the end of DONE | high after FIRE, low after the timeout |
-| LAUNCH to DONE with no FIRE | ninth CLK edge, READY back on the eleventh |
+| DONE, CLR_N and ARM low widths | 1.01, 1.02 and 1.00 cycles |
+| VALID at the end of DONE | high after FIRE with both launches, low after the timeout |
+| FIRE with only the fast ring launched | VALID low, READY back on the fifth edge after FIRE |
+| LAUNCH_S to DONE with no FIRE | ninth CLK edge, READY back on the eleventh |
 | outputs during reset | all under 2 mV, ARM and READY high after release |
-| average power at 200 MHz | 50.1 µW idle, 73.1 µW during the timeout conversion |
+| average power at 200 MHz | 58.6 µW idle, 82.5 µW during the timeout conversion |
 
-The reference sequence is also written in rtl/control.sv with a self-checking Icarus bench (rtl/control_tb.sv) that checks reset, a conversion, a timeout and a reset during a conversion, and fails on any unknown output after reset. Run it with `iverilog -g2012 -o control_tb.vvp rtl/control.sv rtl/control_tb.sv && vvp -n control_tb.vvp`. It reports FIRE to DONE in 3 cycles and FIRE to READY in 5. It has not been through the OpenROAD flow.
+The reference sequence is also written in rtl/control.sv with a self-checking Icarus bench (rtl/control_tb.sv) that checks reset, a conversion, a timeout, FIRE with only the fast ring and with only the slow ring launched, and a reset during a conversion, and fails on any unknown output after reset. Its stand-in launches drop with FIRE as the real ones do. Run it with `python3 -m pytest -q tests/test_control_rtl.py`. It reports FIRE to DONE in 3 cycles and FIRE to READY in 5. It has not been through the OpenROAD flow.
 
 ## Running the benches
 
