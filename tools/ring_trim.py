@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,8 +22,26 @@ CORNERS = {
     "ss_hot": ("ss", 1.71, 85, "high"),
     "ff_cold": ("ff", 1.89, -40, "low"),
     "ff_hot": ("ff", 1.89, 85, "low"),
+
+    # crossings inside the specification's supply and temperature ranges, run outside CI
+    "sf_cold": ("sf", 1.80, -40, "nom"),
+    "sf_hot": ("sf", 1.80, 85, "nom"),
+    "fs_cold": ("fs", 1.80, -40, "nom"),
+    "fs_hot": ("fs", 1.80, 85, "nom"),
+    "ss_1v89_cold": ("ss", 1.89, -40, "high"),
+    "ss_1v89_hot": ("ss", 1.89, 85, "high"),
+    "ff_1v71_cold": ("ff", 1.71, -40, "low"),
+    "ff_1v71_hot": ("ff", 1.71, 85, "low"),
+    "ff_rchigh_cold": ("ff", 1.89, -40, "high"),
+    "ff_rchigh_hot": ("ff", 1.89, 85, "high"),
+    "ss_rclow_cold": ("ss", 1.71, -40, "low"),
+    "ss_rclow_hot": ("ss", 1.71, 85, "low"),
 }
+LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CROSSED = tuple(name for name in CORNERS if name not in LOCKED)
 BAND = (16.0, 24.0)
+TARGET = 20.0
+STEP_LIMIT = 2.0
 
 
 def section(path, name):
@@ -41,20 +60,31 @@ def section(path, name):
             yield line
 
 
-def corner_deck(corner, folder):
-    process, vdd, temp, passive = CORNERS[corner]
+def model_file(corner, folder):
+    """Write the corner's library section, with its resistor and capacitor corner, into the run folder."""
+    process, _, _, passive = CORNERS[corner]
 
     # swap the passive corner into the transistor section
     models = "\n".join(section(LIBRARY, process))
     if passive != "nom":
         models = models.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
         models = models.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
-    model_file = folder / f"models_{corner}.spice"
-    model_file.write_text(models + "\n")
+    # Write through a rename, and only on a change, because two decks of one corner can start together.
+    path = folder / f"models_{corner}.spice"
+    if not path.exists() or path.read_text() != models + "\n":
+        staging = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}")
+        staging.write_text(models + "\n")
+        staging.replace(path)
+    return path
+
+
+def corner_deck(corner, folder):
+    _, vdd, temp, _ = CORNERS[corner]
+    models = model_file(corner, folder)
 
     # point the deck at this corner
     text = DECK.read_text()
-    text = re.sub(r"^\.lib .*$", f".include {model_file}", text, count=1, flags=re.M)
+    text = re.sub(r"^\.lib .*$", f".include {models}", text, count=1, flags=re.M)
     text = re.sub(r"^\.temp .*$", f".temp {temp}", text, count=1, flags=re.M)
     text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, count=1, flags=re.M)
     text = text.replace("../../circuits/", f"{ROOT}/circuits/")
@@ -81,26 +111,38 @@ def sweep(corner, folder):
 
 
 def summary(rows):
-    """Codes whose LSB lies in the band, and the largest LSB step between codes inside it."""
+    """Codes whose LSB lies in the band, the largest LSB step between codes inside it, and the verdict."""
     lsb = [row[4] for row in rows]
+    measured = [value == value for value in lsb]
     low = [code for code, value in enumerate(lsb) if value <= BAND[0]]
     high = [code for code, value in enumerate(lsb) if value >= BAND[1]]
     inside = [code for code, value in enumerate(lsb) if BAND[0] <= value <= BAND[1]]
-    steps = [lsb[code + 1] - lsb[code] for code in range(31)
+    steps = [(lsb[code + 1] - lsb[code], code) for code in range(31)
              if lsb[code] < BAND[1] and lsb[code + 1] > BAND[0]]
-    monotonic = all(lsb[code + 1] > lsb[code] for code in range(31) if lsb[code] == lsb[code] and lsb[code + 1] == lsb[code + 1])
-    return {"span_low": bool(low), "span_high": bool(high),
+    monotonic = all(lsb[code + 1] > lsb[code] for code in range(31) if measured[code] and measured[code + 1])
+    nearest = min((code for code in range(32) if measured[code]), key=lambda code: abs(lsb[code] - TARGET))
+    largest = max(steps) if steps else (float("nan"), None)
+
+    # A code without a figure is accepted only above the first code that reaches the top of the band.
+    top = min(high) if high else 32
+    unmeasured = [code for code in range(top) if not measured[code]]
+    span = bool(low) and bool(high)
+    passed = span and monotonic and not unmeasured and largest[0] <= STEP_LIMIT
+    return {"span_low": bool(low), "span_high": bool(high), "span": span,
             "inside": (min(inside), max(inside)) if inside else None,
-            "max_step": max(steps) if steps else float("nan"), "monotonic": monotonic}
+            "max_step": largest[0], "step_codes": largest[1], "monotonic": monotonic,
+            "nearest": nearest, "unmeasured": unmeasured, "pass": passed}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Sweep the trim code of both rings at each corner.")
-    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("corners", nargs="*", help="corner names, the five locked corners by default")
+    parser.add_argument("--crossed", action="store_true", help="run the crossed corners instead of the locked ones")
     parser.add_argument("--run", default=str(ROOT / "build/ring_trim"))
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     options = parser.parse_args()
-    for corner in options.corners:
+    corners = options.corners or list(CROSSED if options.crossed else LOCKED)
+    for corner in corners:
         if corner not in CORNERS:
             sys.exit(f"unknown corner {corner}")
     folder = Path(options.run).resolve()
@@ -108,7 +150,7 @@ def main():
     start = time.time()
 
     with ThreadPoolExecutor(options.jobs) as pool:
-        jobs = {corner: pool.submit(sweep, corner, folder) for corner in options.corners}
+        jobs = {corner: pool.submit(sweep, corner, folder) for corner in corners}
         results = {corner: job.result() for corner, job in jobs.items()}
 
     # write one table per corner
@@ -117,14 +159,25 @@ def main():
         lines += [f"{code},{vbn:.4f},{slow:.1f},{fast:.1f},{lsb:.2f}" for code, vbn, slow, fast, lsb in rows]
         (folder / f"ring_trim_{corner}.csv").write_text("\n".join(lines) + "\n")
 
-    # print the span and step of each corner
+    # print the span, step and verdict of each corner
     print(f"all corners done after {time.time() - start:.0f} s")
-    print("corner   t_f/ps  codes 16..24 ps  max step/ps  span  monotonic")
+    print("corner          t_f/ps  codes 16..24 ps  20 ps at  max step/ps (codes)  span  monotonic  result")
+    missed = []
     for corner, rows in results.items():
         found = summary(rows)
         inside = "%d..%d" % found["inside"] if found["inside"] else "none"
-        span = "yes" if found["span_low"] and found["span_high"] else "no"
-        print(f"{corner:8} {rows[0][3] / 14:6.1f}  {inside:15}  {found['max_step']:11.2f}  {span:4}  {found['monotonic']}")
+        near = f"{found['nearest']} ({rows[found['nearest']][4]:.1f})"
+        codes = "%d-%d" % (found["step_codes"], found["step_codes"] + 1) if found["step_codes"] is not None else "-"
+        span = "yes" if found["span"] else "no"
+        result = "pass" if found["pass"] else "MISS"
+        print(f"{corner:15} {rows[0][3] / 14:6.1f}  {inside:15}  {near:9}  {found['max_step']:6.2f} ({codes:5})        "
+              f"{span:4}  {str(found['monotonic']):9}  {result}")
+        if found["unmeasured"]:
+            print(f"{corner}: no figure for codes {found['unmeasured']} below the top of the band")
+        if not found["pass"]:
+            missed.append(corner)
+    if missed:
+        sys.exit(f"trim span or step missed at {', '.join(missed)}")
 
 
 if __name__ == "__main__":

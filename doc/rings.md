@@ -111,3 +111,72 @@ The largest step counts every pair of adjacent codes with the lower LSB under 24
 At every corner the fast stage delay is inside its window, some code gives 16 ps or less and some code gives 24 ps or more, and the step inside the band is at most 1.48 ps. The string current is at most 13.6 µA, and the MIM capacitance is at least 2.23 pF.
 
 What has not been run: mismatch of the stages, the footers, the tap buffers or the string units (the stage mismatch budget of 0.2 LSB at 4.9 ns is still open), jitter from .noise of the ring stages, and any extracted layout. The trim sweep uses a fixed 3 fF capacitor in place of the arbiter input.
+
+## Mismatch
+
+benches/blocks/ring_mismatch.sp runs the whole core subcircuit (circuits/core.spice and the blocks it instantiates) with the kit's device mismatch on (`.param MC_MM_SWITCH=1` after the `.lib` line and a fixed `.option seed`). The trim DAC is set to a fixed code through 50 Ω, and FREE rises through 50 Ω with a 100 ps edge into two or2_2 launch gates like the qualifier's, so both rings run free. Each fast tap drives one clkbuf_1 input as in the detect, and every other core output (CS0, CF0, TS0 to TS6 and FF0 to FF6) drives one inv_1.
+
+The rise delay of stage k runs from the 50% fall of node k − 1 to the 50% rise of node k, and the fall delay from the 50% rise of node k − 1 to the 50% fall of node k (node 6 feeds stage 0). Both are averaged over laps 3 to 6. The stage delay is their mean, so a ring period is twice the sum of its seven stage delays. T_S and T_F are taken from the rising edges of node 0 over the same four laps, and LSB = (T_S − T_F)/7. The deck checks every edge it reads and ends with PASS or FAIL.
+
+Run it with `python3 tools/ring_mismatch.py`, which writes one deck per seed into runs/scratch/mismatch with the corner's models (resistor and capacitor sections as in tools/ring_trim.py), runs seeds 1 to 8 at tt (code 12) and ss_cold (code 6) two at a time, and prints the tables below. One sample takes 1.5 to 2 min on one thread. `python3 tools/ring_mismatch.py --reuse` prints the tables again from the logs, and `--code` and a corner name run another case.
+
+The core simulated was the working-tree version with uncommitted changes (`circuits/core.spice | 57 +++++++++++++++++++++++++++--------------------------`), in which the arbiters sit on the ring nodes and each node carries 2 fF of estimated wire. All figures in this section are from the schematic with mismatch.
+
+Stage delay (mean of rise and fall) in ps per seed, tt, code 12.
+
+| seed | s0 | s1 | s2 | s3 | s4 | s5 | s6 | f0 | f1 | f2 | f3 | f4 | f5 | f6 | T_S | T_F | LSB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 87.8 | 87.7 | 87.6 | 86.9 | 87.4 | 88.6 | 88.8 | 77.4 | 76.5 | 76.5 | 75.6 | 76.5 | 75.6 | 76.4 | 1229.7 | 1069.3 | 22.91 |
+| 2 | 88.2 | 87.9 | 86.7 | 87.1 | 87.5 | 88.0 | 88.2 | 76.8 | 76.7 | 77.3 | 75.6 | 75.4 | 75.9 | 76.1 | 1227.0 | 1068.1 | 22.70 |
+| 3 | 88.2 | 88.3 | 87.2 | 86.5 | 88.0 | 88.0 | 89.2 | 75.7 | 74.9 | 76.6 | 76.7 | 76.2 | 76.3 | 76.5 | 1231.2 | 1066.2 | 23.57 |
+| 4 | 87.6 | 87.5 | 87.9 | 87.7 | 88.6 | 87.9 | 88.1 | 76.6 | 75.8 | 75.5 | 75.1 | 75.0 | 75.8 | 76.2 | 1230.7 | 1060.5 | 24.31 |
+| 5 | 87.3 | 88.9 | 87.6 | 86.8 | 87.8 | 87.2 | 88.0 | 76.4 | 76.2 | 76.2 | 77.1 | 77.2 | 76.0 | 76.0 | 1227.2 | 1070.3 | 22.42 |
+| 6 | 87.4 | 86.1 | 87.4 | 87.1 | 87.0 | 87.5 | 86.7 | 76.2 | 76.0 | 75.8 | 76.3 | 75.6 | 75.4 | 75.3 | 1218.6 | 1061.4 | 22.46 |
+| 7 | 86.5 | 86.7 | 87.8 | 86.7 | 85.8 | 87.0 | 88.1 | 75.7 | 77.9 | 76.3 | 76.3 | 76.6 | 76.2 | 75.1 | 1217.3 | 1068.3 | 21.29 |
+| 8 | 86.5 | 87.8 | 87.6 | 87.1 | 87.5 | 88.2 | 87.9 | 76.9 | 78.3 | 75.7 | 76.2 | 76.4 | 77.0 | 75.5 | 1225.2 | 1072.2 | 21.86 |
+
+Stage delay (mean of rise and fall) in ps per seed, ss_cold, code 6.
+
+| seed | s0 | s1 | s2 | s3 | s4 | s5 | s6 | f0 | f1 | f2 | f3 | f4 | f5 | f6 | T_S | T_F | LSB |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 105.7 | 105.3 | 105.6 | 104.5 | 104.8 | 106.6 | 107.4 | 96.5 | 95.1 | 94.8 | 93.3 | 94.7 | 93.4 | 94.7 | 1479.8 | 1325.3 | 22.07 |
+| 2 | 106.7 | 105.9 | 104.1 | 104.4 | 105.0 | 105.9 | 106.2 | 95.5 | 95.3 | 96.2 | 93.6 | 93.0 | 93.7 | 94.2 | 1476.5 | 1323.1 | 21.91 |
+| 3 | 106.6 | 106.6 | 105.0 | 103.7 | 105.8 | 106.1 | 108.3 | 93.6 | 92.5 | 95.0 | 95.2 | 94.3 | 94.1 | 94.8 | 1484.3 | 1318.8 | 23.65 |
+| 4 | 105.0 | 104.8 | 106.0 | 105.7 | 107.0 | 105.7 | 105.8 | 94.9 | 93.6 | 93.3 | 92.5 | 92.7 | 93.7 | 94.3 | 1480.2 | 1310.1 | 24.30 |
+| 5 | 105.0 | 107.4 | 105.8 | 104.5 | 105.9 | 105.1 | 106.1 | 94.7 | 94.8 | 94.3 | 95.7 | 96.4 | 94.4 | 94.1 | 1479.5 | 1328.7 | 21.54 |
+| 6 | 105.1 | 103.3 | 105.0 | 104.6 | 104.6 | 105.1 | 104.2 | 94.3 | 94.2 | 94.0 | 94.6 | 93.8 | 93.2 | 93.0 | 1463.8 | 1314.1 | 21.39 |
+| 7 | 103.9 | 104.4 | 105.5 | 104.2 | 102.9 | 104.5 | 106.2 | 93.9 | 97.1 | 94.9 | 94.5 | 95.0 | 94.5 | 92.8 | 1462.8 | 1325.4 | 19.63 |
+| 8 | 103.8 | 105.5 | 105.2 | 104.7 | 105.7 | 106.6 | 105.9 | 95.6 | 97.8 | 93.7 | 94.4 | 95.0 | 95.7 | 93.6 | 1474.5 | 1331.3 | 20.45 |
+
+Mean and sigma over the eight seeds in ps, rise, fall and stage delay.
+
+| stage | tt rise | tt fall | tt σ rise, fall, stage | ss_cold rise | ss_cold fall | ss_cold σ rise, fall, stage |
+|---|---|---|---|---|---|---|
+| s0 | 99.67 | 75.22 | 1.03, 0.81, 0.68 | 125.57 | 84.86 | 1.72, 1.21, 1.08 |
+| s1 | 100.15 | 75.06 | 1.33, 0.85, 0.87 | 126.43 | 84.34 | 2.14, 1.12, 1.28 |
+| s2 | 100.08 | 74.86 | 1.27, 0.96, 0.38 | 126.24 | 84.34 | 1.93, 1.17, 0.59 |
+| s3 | 99.40 | 74.58 | 0.62, 0.86, 0.38 | 125.26 | 83.84 | 0.88, 1.05, 0.57 |
+| s4 | 99.96 | 74.94 | 1.12, 0.95, 0.81 | 126.15 | 84.28 | 1.86, 1.22, 1.21 |
+| s5 | 100.63 | 74.94 | 0.78, 0.81, 0.52 | 127.12 | 84.26 | 1.22, 0.96, 0.76 |
+| s6 | 101.15 | 75.09 | 1.44, 0.63, 0.73 | 127.89 | 84.64 | 2.43, 0.86, 1.21 |
+| f0 | 88.30 | 64.64 | 1.13, 0.64, 0.60 | 114.56 | 75.20 | 1.89, 0.81, 0.97 |
+| f1 | 88.09 | 65.00 | 1.18, 1.30, 1.12 | 114.21 | 75.89 | 2.01, 1.87, 1.74 |
+| f2 | 87.54 | 64.92 | 0.97, 1.00, 0.60 | 113.34 | 75.70 | 1.66, 1.35, 0.92 |
+| f3 | 87.36 | 64.84 | 1.20, 0.52, 0.66 | 112.95 | 75.47 | 1.92, 0.81, 1.03 |
+| f4 | 87.83 | 64.41 | 1.09, 1.11, 0.72 | 113.77 | 74.92 | 1.78, 1.49, 1.18 |
+| f5 | 87.19 | 64.84 | 0.64, 0.68, 0.50 | 112.68 | 75.51 | 1.10, 0.81, 0.79 |
+| f6 | 87.37 | 64.42 | 0.61, 0.86, 0.53 | 112.99 | 74.93 | 1.00, 1.08, 0.73 |
+
+| quantity | tt mean | tt σ | ss_cold mean | ss_cold σ |
+|---|---|---|---|---|
+| T_S | 1225.86 ps | 5.28 ps | 1475.17 ps | 7.85 ps |
+| T_F | 1067.04 ps | 4.13 ps | 1322.10 ps | 7.27 ps |
+| LSB | 22.69 ps | 0.94 ps | 21.87 ps | 1.54 ps |
+
+The sample-to-sample spread of the LSB is removed by the calibration, which measures T_S and T_F. What it cannot remove is the error of each comparison. The gain of comparison k is the fall delay of stage k − 1 plus the rise delay of stage k, slow ring less fast ring, and its error against the sample's own LSB is the stage-mismatch part of the DNL. Over the 56 comparisons of each corner that error has a sigma of 0.090 LSB at tt (largest −0.195 LSB) and 0.134 LSB at ss_cold (largest −0.307 LSB). At 3σ the ss_cold figure is 0.40 LSB, over the 0.3 LSB that the DNL budget gives stage mismatch and arbiter offset together, so this is a listed miss (doc/failures/ring-stage-mismatch.md). Eight seeds give each per-stage sigma to about ±25% and the pooled comparison sigma to about ±10%.
+
+A copy of the tt seed 1 deck with `.param MC_MM_SWITCH=0`, run once in ngspice, gives slow stages from 87.56 to 87.63 ps and fast stages from 76.25 to 76.31 ps, with T_S 1226.7 ps, T_F 1068.3 ps and LSB 22.63 ps, so the spread in the tables comes from mismatch and not from the measurement. Laps 3 to 6 cover only one range of lead between the rings, so the dependence of the period on the arbiter state (doc/failures/arbiter-node-period.md) is not separated from the mismatch here.
+
+With the arbiters on the ring nodes the stages are slower than in the trim sweep above, which still loads each tap with a 3 fF capacitor. The fast stage delay is 76.2 ps at tt (76.3 ps with mismatch off), above the 55 to 70 ps window of the Budgets table, and 94.4 ps at ss_cold, inside its 80 to 100 ps window. The LSB at code 12 (tt) is 22.7 ps against 20.0 ps in the trim table, and at code 6 (ss_cold) 21.9 ps against 19.4 ps, so the trim sweep must be run again with this load before its table stands for the new core.
+
+What has not been run with mismatch: any other corner or code, the tap buffers' and arbiters' own timing, and any extracted layout.
