@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables build signoff review clean
+.PHONY: setup convert test tables build signoff review mismatch positions crossed ring-mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,25 @@ review: setup
 	signoff sim $(CONFIG) abnormal --corner ss_cold
 	signoff sim $(CONFIG) positions --corner tt
 	signoff sim $(CONFIG) lapsweep --corner ss_cold
+
+# whole converter with four mismatch samples at tt and ss_cold, one bench a corner
+mismatch: setup
+	signoff sim $(CONFIG) convert --corner tt --samples 4 --out build/signoff/mismatch_tt
+	signoff sim $(CONFIG) convert --corner ss_cold --samples 4 --out build/signoff/mismatch_ss_cold
+
+# every position at the corners where the FIRE latency moves most
+positions: setup
+	signoff sim $(CONFIG) positions --corner ss_cold --out build/signoff/positions_ss_cold
+	signoff sim $(CONFIG) positions --corner ss_hot --out build/signoff/positions_ss_hot
+	signoff sim $(CONFIG) positions --corner ff_cold --out build/signoff/positions_ff_cold
+
+# block benches at the crossed corners, trim sweeps first (about two hours)
+crossed:
+	$(PYTHON) tools/crossed.py --all
+
+# per-stage ring delays with mismatch, eight seeds at tt and ss_cold
+ring-mismatch:
+	$(PYTHON) tools/ring_mismatch.py
 
 clean:
 	rm -rf build
