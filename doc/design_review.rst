@@ -137,3 +137,144 @@ entry says so, and the item stands in ``signoff/pending``.
      - A 0.2 LSB calibration error on frac(T_S/LSB) lets the seam rule exceed the DNL limit.
      - The calibration must give the fraction within 0.05 LSB, with windows of at least 64 us.
      - Belongs to the calibration logic and the error model, not built yet.
+
+Review of the first circuit
+---------------------------
+
+The whole converter at typical was then read as netlists, with block-level runs using the kit's
+mismatch models. Findings C1 to C7 below were reported with a failing case each. C1 and C2
+changed the detection path, so the changed plan was read twice more before it was built, each
+time by a reviewer with no part in it, working cases through the plan and the event model.
+Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - C1
+     - high
+     - A slow lead above X = H_s + t_handover - t_store (about 755 ps at ss_cold) was stored as
+       fast-first after the arbiter handed its grant over. Mismatch spreads X by 17.6 ps sigma
+       between positions, and whenever X(k-2) - X(k) exceeded one LSB the rule fired at the
+       F to S step, about 35 LSB early.
+     - Each position stores two bits on tap k + 4: the grant B_k and G_k, the grant while slow
+       tap k is high. A coincidence needs G_k and not B_k-2 (``circuits/detect.spice``). The
+       slow tap has fallen at every lead where the hand-over acts, so its spread no longer
+       matters.
+     - ``tests/test_events.py``: the event model with the hand-over (455 ps, 15.7 ps sigma) and
+       pulse-width skew (8 ps sigma) of one fixed draw reads 35 LSB early on the grants alone
+       and keeps every reading in its bin with the two bits. The block-level mismatch run of
+       ``doc/detection.md`` checks FIRE against the ring nodes with 8 seeds at tt and ss_cold.
+   * - C2
+     - high
+     - The tap buffers' small input devices gave a slow-minus-fast delay sigma of 11.2 ps
+       (0.58 LSB) at ss_cold, and the arbiters judged the buffered taps.
+     - The arbiters take their inputs from the ring nodes. The tap buffers drive only the
+       clocks, the slow-tap samples and the counters.
+     - The node-to-decision offset bench of ``doc/detection.md``, every position, per-sample
+       figures at tt and ss_cold.
+   * - C3
+     - medium-high
+     - The launch offset t_0 was about -9 ps against its 6 ps budget. The control's synchroniser
+       loaded LAUNCH_S only (-3.8 ps), and the slow ring's launch stage drains a precharged stack
+       node through its starved footer (about 6 ps late).
+     - The control synchronises both launches, so both carry the same load. Every ring stage must
+       stay the same gate, and both rewirings of the launch stage that were tried changed its steady
+       delay, so a small gate load on LAUNCH_F in the qualifier matches the slow ring's late start
+       (``doc/failures/launch-offset.md``).
+     - ``tools/launch_offset.py`` fits the ring-node edges at seven corners, within 6 ps at every
+       one (``doc/qualifier.md``). The ``convert`` bench prints t_0 from the same kind of fit for
+       every conversion, and ``tests/test_waveforms.py`` checks that fit on known rings.
+   * - C4
+     - medium-high
+     - FIRE came 12.1 to 14.0 comparisons after the coincidence edge while the decoder assumed
+       11.8 and held only from about 10 to 14. One extra lap reads about -60 LSB.
+     - With the arbiters on the ring nodes the decisions come a tap buffer earlier, and FIRE now
+       comes 11.7 to 12.5 comparisons after the coincidence edge, centred on the decoder value.
+       The ``convert`` bench prints, for every conversion, the window of assumed latencies that
+       decode to the laps read from the ring nodes and the margin of the decoder value to its
+       nearer end (``sawvern.decoder.latency_window``).
+     - On the schematic (tt, ss_cold, ff_cold) every window held 11.8 with at least 1.9
+       comparisons of margin. The sweep of all seven positions at ss_hot, ss_cold and ff_cold on
+       the extracted core (``make positions``) waits for the drawn core and is listed in
+       ``signoff/pending``.
+   * - C5
+     - medium
+     - A runt START caught by the mark flop but not by the launch path let the next STOP launch
+       the fast ring alone, and VALID rose with N_S = 0.
+     - One regenerating one-shot per input feeds both the mark and the launch. The order flop
+       only gates LAUNCH_F and re-arms a rejected STOP. VALID needs both launches.
+     - The ``abnormal`` bench at tt and ss_cold (``doc/qualifier.md``): a runt START, alone or
+       followed by STOP, launched nothing and left VALID low, and STOP, START, STOP read START to
+       the second STOP. ``rtl/control_tb.sv`` checks the VALID rule in Icarus.
+   * - C6
+     - medium
+     - The slow stage's three-high stack has 5.1 ps/fF of load sensitivity against 4.4 ps/fF for
+       the plain stage, so equal wire still leaves 1.3 ps/fF between the rings.
+     - To be held in the layout, each slow and fast node pair within 0.3 fF.
+     - The core is not drawn yet (``drawn_core`` in ``signoff/pending``).
+   * - C7
+     - low
+     - DAC steps of 2.2 to 2.5 ps were reported at ff and 1.71 V and at ss and 1.89 V.
+     - Recorded with the crossed corners.
+     - ``make crossed`` (``doc/crossed_corners.md``): those two crossings stay under 2 ps (1.85
+       and 1.84 ps), but sf_cold (2.39 ps) and fs_cold (2.75 ps) miss and are listed in
+       ``signoff/pending``.
+   * - C8
+     - medium
+     - Found in the ``convert`` run at ss_cold after C1 and C2 were built. With the arbiters on
+       the ring nodes, the ring periods move by up to 2.5 ps a lap with
+       the arbiter states, so a conversion's laps run at periods the free-running calibration
+       does not see. The 4.9 ns reading at ss_cold was +1.17 LSB.
+     - None yet (``doc/failures/arbiter-node-period.md``). The error model must carry it.
+     - ``convert`` bench at ss_cold. Listed as ``arbiter_state_period`` in ``signoff/pending``.
+   * - V1
+     - high
+     - The first changed plan held the grant until both arbiter inputs fell. Its gates held a fast
+       grant as well, and near half a lap of lead the two pulse trains have no common low time for
+       a whole lap, so a stale fast grant was stored over the next slow edge. The event model read
+       161 to 250 of 4900 intervals 20 to 32 LSB off, one window holding 4.9 ns at tt.
+     - The held grant was dropped before it was built. The arbiter keeps its hand-over, and the
+       detect block stores the two bits of C1 instead.
+     - ``tests/test_events.py`` sweeps 0 to 5 ns in 1 ps steps with both rest grants.
+   * - V2
+     - medium
+     - The event model started every even arbiter with the slow grant, the one rest state that
+       hides a stale fast grant.
+     - The model takes the rest grant as a parameter.
+     - ``tests/test_events.py`` runs the 1 ps sweeps with both rest grants.
+   * - V3, W3
+     - medium
+     - The arbiter offset of 1.11 ps rms was measured with tap-buffer edges. Ring-node edges are
+       slower (10.4 to 13.5 mV/ps simulated), which scales it to about 2.3 to 2.7 ps against the
+       1.5 ps budget.
+     - No resize before a measurement. The node-to-decision offset is measured with mismatch.
+     - The decision-offset bench of ``doc/detection.md``.
+   * - V4, W2
+     - medium
+     - An arbiter input on every ring node raises t_f at tt from 67.4 to about 74 ps, outside the
+       55 to 70 ps window of the plan.
+     - None yet. The converter runs at t_f = 76.6 ps at tt (schematic), which lengthens the dead
+       time and raises the counter margin, and the trim search still finds an LSB within its row.
+     - ``convert`` and ``lsb`` benches at every corner. Listed as ``fast_stage_delay`` in
+       ``signoff/pending``.
+   * - V5, W4
+     - medium
+     - In FREE mode both rings start together, a coincidence comes within one relative lap, and
+       FIRE stops the lap counters, so the calibration window cannot count laps through them.
+     - Belongs to the calibration logic, not built yet.
+     - Listed under ``calibration_logic`` in ``signoff/pending``.
+   * - W1
+     - high
+     - A decision gated by the slow tap alone adds a step where the slow edge comes just after the
+       store. That step moves with two tap buffers (about 15 ps sigma between positions) and fired
+       about 18 comparisons early near a whole slow lap of residue, under one LSB and in FREE mode.
+     - The previous comparison is read from the ungated grant B_k-2, so the rule is G_k and not
+       B_k-2 (C1).
+     - ``tests/test_events.py`` shows the gated rule firing early with a tap skew of +15 and -10 ps
+       and the paired rule holding, over residues under one LSB and near a whole slow lap.
