@@ -27,6 +27,7 @@ build:
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
 # design-review runs that no locked row reads, one bench at one corner each
 review: setup

@@ -7,29 +7,29 @@ make convert
 make test
 ```
 
-The first command installs the Python packages, searches the TRIM code on transistors at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading and its error. The second runs the tests: the decoder, the event-level model, the waveform reader and the control reference in Icarus.
+The first command installs the Python packages, searches the TRIM code on transistors at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder, the event-level model, the waveform reader, the launch-offset fit, the crossed-corner and ring-mismatch readers and the control reference in Icarus.
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice with the SKY130 PDK under `$PDK_ROOT`. `make signoff` runs `signoff run signoff/sawvern.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice with the SKY130 PDK under `$PDK_ROOT`. `make signoff` runs `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` (the core alone, which becomes the drawn block). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
 ```
- START ─► ┌────────────┐ LAUNCH_S ┌──────────────────── core ─────────────────────┐
-          │ qualifier  │ ───────► │ slow ring: 7 starved NAND2 ─ S0..S6 ─► tap buffers ─► 7 arbiters ─► FF0..FF6
- STOP  ─► │ one-shots, │ LAUNCH_F │ fast ring: 7 plain NAND2  ─ F0..F6 ─► tap buffers ─┘               │
-          │ order flop │ ───────► │ tap drivers ─► TF0..TF6, counter taps CS0, CF0   │                  ▼
-          └────▲───────┘          └──────────────────────────────────────────────────┘           detect: stored
-               │ QARM                   │ TF taps clock the decisions and coincidences    decisions, FIRE, POS
- TRIM[4:0] ─► trim DAC ─► VBN           │ CS0, CF0 ─► laps: four 6-bit ripple counters ◄── FIRE gates
-              res_high_po string, MIM   │                                                     │
+ START ─► ┌────────────┐ LAUNCH_S ┌──────────────────── core ─────────────────────────┐
+          │ qualifier  │ ───────► │ slow ring: 7 starved NAND2 ─ S0..S6 ─┬─► 7 arbiters ─► FF0..FF6
+ STOP  ─► │ one-shots, │ LAUNCH_F │ fast ring: 7 plain NAND2  ─ F0..F6 ─┘   on the nodes    │
+          │ order flop │ ───────► │ tap buffers ─► tap drivers TS0..TS6, TF0..TF6, CS0, CF0  │
+          └────▲───────┘          └────────────────────────────────────────────────────┘    ▼
+               │ QARM                   │ TF taps clock the stores and compares     detect: B_k, G_k,
+ TRIM[4:0] ─► trim DAC ─► VBN           │ TS taps are sampled with the grants       FIRE, POS
+              res_high_po string, MIM   │ CS0, CF0 ─► laps: four 6-bit ripple counters ◄── FIRE gates
  CLK, RST_N ─► control: FIRE and launch synchronisers, DONE, clear, re-arm, timeout ◄────────┘
 ```
 
-Both rings rest with even nodes high. START launches the slow ring and STOP the fast ring, and every comparison of a node's rising edges gains one LSB, LSB = (T_S − T_F)/7. Arbiter k judges slow tap k against fast tap k. Its decision is stored once, on fast tap k + 4, and a coincidence at position k is registered when decision k is fast-first while decision k − 2, the previous comparison, is slow-first. FIRE then gates the lap counters, stops both rings and is synchronised to CLK, after which DONE is high for one cycle with the counts and POS held. The interval is
+Both rings rest with even nodes high. START launches the slow ring and STOP the fast ring, and every comparison of a node's rising edges gains one LSB, LSB = (T_S − T_F)/7. Arbiter k judges slow node k against fast node k on the ring nodes themselves. On fast tap k + 4 the detect block stores two bits of it: the fast-first grant B_k, and G_k, the grant while slow tap k is high. A coincidence at position k is registered when G_k is set while B_(k−2), the previous comparison, is slow-first. FIRE then gates the lap counters, stops both rings and is synchronised to CLK, after which DONE is high for one cycle with the counts and POS held. The interval is
 
     Δt = N_S·T_S − N_F·T_F + (j − 3.5)·LSB + t_0
 
-where j is the position in comparison order from the rising node-0 tap and t_0 is the untrimmed launch offset. `sawvern/decoder.py` chooses, for each j, the counter pair whose edges lie away from the counter gate and takes off the laps it counted after the coincidence.
+where j is the position in comparison order from the rising node-0 tap and t_0 is the untrimmed launch offset. `sawvern/decoder.py` chooses, for each j, the counter pair whose edges lie away from the counter gate and takes off the laps it counted after the coincidence. doc/detection.md explains why a coincidence needs both bits.
 
 ## Ports
 
@@ -78,10 +78,10 @@ The review benches were run one bench at one corner with `signoff sim signoff/sa
 | circuits/ | one SPICE subcircuit a block; core.spice and sawvern.spice are the levels above the leaf blocks |
 | benches/ | command benches that signoff runs (convert, lsb, deadtime, power, abnormal), and block decks in benches/blocks/ |
 | sawvern/ | decoder, event-level model and the ngspice runner used by the benches |
-| tools/ | sizing-table generator and block sweep drivers |
+| tools/ | sizing-table generator, block sweep drivers, crossed-corner and mismatch runners |
 | doc/ | block notes, sizing tables, design review, design failures in doc/failures/ |
 | rtl/ | SystemVerilog reference of the control sequence and its Icarus bench |
-| signoff/ | configuration, locked limits and the pending list |
-| tests/ | pytest tests; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/ |
+| signoff/ | configurations (the converter, and the core alone), locked limits and the pending list |
+| tests/ | pytest tests; inputs written here go in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 
 The sizing tables in doc/tables/ are generated by `make tables` (`tools/tables.py`), and `make build` regenerates them into build/ and compares.
