@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables build signoff review mismatch positions crossed ring-mismatch clean
+.PHONY: setup convert test tables build signoff review mismatch positions crossed ring-mismatch arbiter detection clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -53,6 +53,15 @@ crossed:
 # per-stage ring delays with mismatch, eight seeds at tt and ss_cold
 ring-mismatch:
 	$(PYTHON) tools/ring_mismatch.py
+
+# arbiter on ring-node edges at the locked corners and four crossings
+arbiter:
+	$(PYTHON) tools/arbiter_sweep.py --corners tt ss_cold ff_cold sf fs ss_1v89_cold ff_1v71_hot
+
+# node-to-decision offset and false-FIRE runs with mismatch, eight seeds
+detection:
+	$(PYTHON) tools/decision_offset.py tt ss_cold --seeds 8
+	$(PYTHON) tools/false_fire.py ss_cold tt --seeds 8
 
 clean:
 	rm -rf build

@@ -1,26 +1,32 @@
 # Arbiter
 
-The arbiter decides which of two rising edges came first. Input A is a slow-ring tap and input B the fast-ring tap of the same number, each from its own tap buffer. A cross-coupled pair of NAND2 gates forms a mutex whose outputs (LA, LB) idle high. The input that rises first pulls its own output low and blocks the other. A Seitz filter follows the mutex. Each filter inverter has its PMOS source on the opposite latch output, so a grant node rises only when the two latch outputs differ by more than a PMOS threshold, and both grants stay low while the latch is metastable. A two-inverter buffer on each grant keeps the external load off the latch and gives both outputs the same load.
+The arbiter decides which of two rising edges came first. Input A is slow ring node S_k and input B is fast ring node F_k of the same number, taken directly from the ring with no buffer between. A cross-coupled pair of NAND2 gates forms a mutex whose outputs (LA, LB) idle high. The input that rises first pulls its own output low and blocks the other. A Seitz filter follows the mutex. Each filter inverter has its PMOS source on the opposite latch output, so a grant node rises only when the two latch outputs differ by more than a PMOS threshold, and both grants stay low while the latch is metastable. A two-inverter buffer on each grant keeps the external load off the latch and gives both outputs the same load.
 
-The circuit is in circuits/arbiter.spice and is symmetric device for device.
+The circuit is in circuits/arbiter.spice and is symmetric device for device. The detection page describes how the grants are stored and read.
 
 | port | direction | function |
 |---|---|---|
-| A | input | slow-ring tap, rising edge compared |
-| B | input | fast-ring tap of the same number, rising edge compared |
-| A_FIRST | output | high while A holds the grant (slow first) |
-| B_FIRST | output | high while B holds the grant (fast first) |
+| A | input | slow ring node k, rising edge compared |
+| B | input | fast ring node k, rising edge compared |
+| A_FIRST | output | high while A holds the grant (slow first), loaded by one inv_1 |
+| B_FIRST | output | high while B holds the grant (fast first), drives FF_k to the detect block |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 ## Operation
 
-With both inputs low both grants are low. The input that rises first while the other is low gets its grant and holds it for as long as it stays high, even after the other input rises. If the holder falls while the other input is high, the grant passes to the other input. When both inputs are low again both grants fall. Only rising edges are compared, so you can leave both inputs idling high or low.
+With both inputs low both grants are low. The input that rises first while the other is low gets its grant and holds it for as long as it stays high, even after the other input rises. If the holder falls while the other input is high, the grant passes to the other input after the hand-over time. When both inputs are low again both grants fall. Only rising edges are compared, so you can leave both inputs idling high or low.
 
 Note that with both inputs high at power-up the mutex state is undefined until one input falls. The coincidence logic must not read the arbiter before the rings have launched.
 
+## Change of input point
+
+The arbiters used to take their inputs from the tap buffer outputs. They now sit on the ring nodes, and the tap buffers drive only the digital taps. Two effects made the change necessary. The delay mismatch of the tap buffers' input devices entered every decision, and past about half a slow lap of lead the grant that the arbiter hands to the fast input after the slow input falls fired false coincidences when the decision was stored from the grant alone. The detection page gives the decision bits that cover the second effect.
+
+The arbiter circuit is unchanged. Its inputs now see ring-node edges (about 110 ps from 10 to 90 % at tt in the sweep below, against 43 ps from the old tap buffer in the earlier sweep), so the offset from its own mismatch grows (see Mismatch below). Each ring node now carries the arbiter's input devices itself, and its wire estimate in the core is 2 fF.
+
 ## Sizes
 
-Every device has L = 0.15 µm. The widths below came from sizing runs at tt with the lead-sweep testbench, which measure the grant delay at 100, 10, 1 and 0.1 ps of lead.
+Every device has L = 0.15 µm. The widths below came from sizing runs at tt with the earlier lead-sweep testbench, which measured the grant delay at 100, 10, 1 and 0.1 ps of lead.
 
 | devices | W (µm) | reason |
 |---|---|---|
@@ -31,49 +37,62 @@ Every device has L = 0.15 µm. The widths below came from sizing runs at tt with
 | filter PMOS | 0.84 | speeds the grant-node rise without loading the latch much |
 | filter NMOS | 0.42 | holds the grant node low while LA and LB are together |
 | buffer inverter 1 | N 0.84, P 0.42 | low trip point catches the slow filter edge early |
-| buffer inverter 2 | P 2.0, N 0.42 | fast grant rise into a flip-flop D pin, a gate input and 5 fF |
+| buffer inverter 2 | P 2.0, N 0.42 | fast grant rise into the detect gates |
 
 The buffers are skewed for a fast rising grant because only the rising grant is timed. The first sizing was too slow for the coincidence clock, as described in the failure note on the slow grant.
 
+## Testbench
+
+The lead-sweep testbench (benches/blocks/arbiter_sweep.sp) gives each input a ring-like node. A testbench source drives, through 50 Ω with a 100 ps edge, two ring stages in series (ring_slow_stage for A, with VBN from the trim DAC at the corner's code, and ring_fast_stage for B). The second stage's output is the arbiter input and is loaded as a ring node is: the next ring stage, one tapbuf and 2 fF of wire. The first stage's output carries the same loads and 2 fF more for its own arbiter pin. Each node's tap buffer drives two buf_2 drivers, as in the core.
+
+The registered decision is the detect path. B_FIRST drives an or2_1 (B) and an a21o_1 with the A node's slow tap (G), and both go into sky130_fd_sc_hd__dfsbp_1 flip-flops. Their clock comes from a third fast ring-like node that rises 4 t_f after node B (t_f is measured on the B chain in a first run), through its tapbuf, buf_2 and a clkbuf_1 that also drives a dfrbp_1 clock pin and a nor2_1 input. A_FIRST carries one inv_1.
+
+The lead is the time by which node A's 50 % crossing precedes node B's. The bench bisects on the source timing corrected for the two chains' delay difference, and then refers each threshold to the nodes with the leads measured at the sweep points within 1 ps of it.
+
 ## Results
 
-All figures are from the schematic, with the lead-sweep testbench (benches/blocks/arbiter_sweep.sp) run at each corner by tools/arbiter_sweep.py. Each input is driven through 50 Ω and a two-inverter tap buffer, and each grant carries a sky130_fd_sc_hd__dfxtp_1 D pin and 5 fF. The lead is the time by which A's 50 % crossing at the arbiter pin precedes B's.
+All figures are from the schematic, with the lead-sweep testbench run by `python3 tools/arbiter_sweep.py` at the corners below. The first three are the corners of the corner list (tt, ss_cold and ff_cold). The crossed ones are sf and fs at 1.8 V and 27 °C with nominal resistors and capacitors, ss at 1.89 V and −40 °C with high ones (ss_1v89_cold) and ff at 1.71 V and 85 °C with low ones (ff_1v71_hot).
 
-| corner | input edge, 10 to 90 % (ps) | threshold (ps) | registered flip (ps) | clock after B (ps) |
-|---|---|---|---|---|
-| tt | 43.3 | 0.000 | −4.18 | 236.3 (4 t_f = 240) |
-| ss_cold | 64.8 | 0.000 | −2.64 | 354.6 (4 t_f = 360) |
-| ff_cold | 32.1 | 0.000 | −3.90 | 176.8 (4 t_f = 180) |
+| corner | t_f (ps) | node edge, 10 to 90 % (ps) | store clock after node B (ps) | threshold at the nodes (ps) | B flip − threshold (ps) | G flip − threshold (ps) | hand-over A to B (ps) | hand-over B to A (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 75.0 | 109.5 | 545.1 | +0.315 | -0.001 | -0.002 | 347.3 | 332.0 |
+| ss_cold | 93.5 | 134.7 | 713.6 | +0.097 | -0.103 | -0.117 | 491.6 | 475.2 |
+| ff_cold | 57.8 | 90.8 | 422.7 | +0.112 | 0.000 | 0.000 | 264.2 | 250.3 |
+| sf | 78.1 | 124.3 | 561.6 | +0.032 | -0.001 | -0.002 | 395.6 | 380.6 |
+| fs | 72.9 | 100.0 | 540.3 | +0.726 | -0.001 | -0.001 | 320.7 | 304.8 |
+| ss_1v89_cold | 73.7 | 109.0 | 568.7 | +0.086 | -0.007 | -0.010 | 392.1 | 380.2 |
+| ff_1v71_hot | 74.0 | 107.9 | 522.2 | +0.699 | 0.000 | -0.001 | 310.3 | 288.9 |
 
-The threshold is found by bisection to 0.001 ps. The circuit and its drivers are symmetric, so it sits at zero without mismatch. The registered flip is the lead at which the flip-flop on B_FIRST, clocked by a tap-buffered edge about 4 t_f after B, changes its stored value. It lies within ±5 ps of the threshold at all three corners. Note that the bench clock arrives 3.7 to 5.4 ps before 4 t_f, which makes the check slightly harder than the budget. The margin at tt is 0.8 ps.
+The threshold is bisected to 0.001 ps and lies within 0.73 ps of zero at every corner. It is not exactly zero because the two inputs see different edges (the slow node's rise follows a starved fall). The registered flips of both B and G lie within 0.12 ps of the threshold, far inside the ±5 ps that the coincidence sampling needs, because the store clock comes 4 t_f plus three buffer delays after node B, which leaves the arbiter 420 to 710 ps. The hand-over time runs from the holder's 50 % fall to the new grant's 50 % rise and does not depend on the lead.
 
-Resolution time is measured from the earlier input's 50 % crossing to the winning grant's 50 % crossing.
+Resolution time is measured from the earlier node's 50 % crossing to the winning grant's 50 % crossing, for A first and B first (ps).
 
-| lead (ps) | tt (ps) | ss_cold (ps) | ff_cold (ps) |
-|---|---|---|---|
-| ±300 | 155.4 | 208.9 | 119.4 |
-| ±100 | 156.2 | 215.8 | 119.3 |
-| ±20 | 168.6 | 232.0 | 129.5 |
-| ±10 | 179.4 | 247.1 | 134.9 |
-| ±5 | 197.1 | 275.5 | 148.2 |
-| ±2 | 222.5 | 324.8 | 167.0 |
-| ±1 | 242.4 | 372.0 | 181.3 |
-| ±0.5 | 262.6 | 427.1 | 195.7 |
+| lead from threshold (ps) | tt | ss_cold | ff_cold | sf | fs | ss_1v89_cold | ff_1v71_hot |
+|---|---|---|---|---|---|---|---|
+| ±0.5 | 271.4 / 274.4 | 458.7 / 463.0 | 198.5 / 201.2 | 283.0 / 286.5 | 268.7 / 271.5 | 306.5 / 310.1 | 248.6 / 251.6 |
+| ±1 | 251.3 / 254.3 | 400.2 / 404.6 | 184.4 / 187.4 | 261.6 / 265.3 | 249.2 / 251.9 | 279.5 / 283.0 | 230.8 / 233.6 |
+| ±2 | 231.5 / 234.6 | 349.1 / 353.4 | 169.7 / 172.6 | 240.8 / 244.3 | 230.1 / 232.8 | 253.6 / 257.0 | 213.0 / 216.0 |
+| ±5 | 205.9 / 208.9 | 294.2 / 298.5 | 151.6 / 154.5 | 213.9 / 217.2 | 205.2 / 207.7 | 221.3 / 225.2 | 190.5 / 193.4 |
+| ±10 | 187.6 / 190.6 | 261.7 / 266.1 | 137.9 / 140.7 | 194.2 / 197.8 | 187.8 / 190.0 | 199.7 / 203.1 | 174.2 / 176.8 |
+| ±20 | 172.4 / 175.2 | 239.1 / 242.9 | 128.6 / 131.0 | 176.6 / 179.5 | 174.4 / 176.9 | 184.1 / 187.3 | 160.1 / 162.3 |
+| ±100 | 160.9 / 164.4 | 229.0 / 233.9 | 117.6 / 120.4 | 162.9 / 166.7 | 163.7 / 166.7 | 173.4 / 177.2 | 148.1 / 151.1 |
+| ±300 | 156.4 / 159.2 | 212.0 / 216.2 | 117.3 / 119.4 | 157.4 / 160.5 | 159.3 / 161.5 | 166.5 / 169.8 | 145.3 / 147.4 |
 
-At exactly zero lead the latch stays balanced for a long time (A granted after 745 ps at tt, B after 554 ps at ff_cold, and still no grant 1.8 ns after the edges at ss_cold). Both grants stayed below 20 % of VDD at every point of the sweep, so the filter passed no runt. At every point the grant moved to B after A fell, and both grants were low once both inputs were low.
-
-The input load, taken as the charge drawn through the pin during the rising edge divided by VDD, is 1.67 fF on A and 1.70 fF on B at tt.
+Both grants stayed below 20 % of VDD at every point of every sweep, so the filter passed no runt. At every point B held the grant after A fell, and both grants were low once both inputs were low. With B first by 300 ps the G flip-flop stored 0 at tt, ff_cold, fs, ss_1v89_cold and ff_1v71_hot, where slow tap A was not yet high at the store, and 1 at ss_cold and sf, where it was. Both are correct for G.
 
 ### Mismatch
 
-The offset testbench (benches/blocks/arbiter_mismatch.sp) turns on the kit's mismatch with `.param MC_MM_SWITCH=1` after the `.lib` line and seeds it with `.option seed=N`. A quick check showed that this gives the same draws as the tt_mm section and that the draws change with the seed. The threshold is bisected for each seed and then referred to the arbiter pins, because the tap buffers of the bench mismatch as well (by up to 6.7 ps).
+The offset testbench (benches/blocks/arbiter_mismatch.sp) turns on the kit's mismatch with `.param MC_MM_SWITCH=1` after the model line and seeds it with `.option seed=N`. It bisects the arbiter threshold and the registered flip of B for each seed and refers both to the nodes, because the driving stages mismatch as well. It has been run for three seeds at tt only (`python3 tools/arbiter_sweep.py --corners --mismatch 3`, schematic).
 
-| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
-|---|---|---|---|---|---|---|---|---|
-| threshold at the pins (ps) | −0.124 | 1.728 | −0.053 | 1.548 | 1.529 | 0.982 | 0.401 | 1.020 |
+| seed | 1 | 2 | 3 |
+|---|---|---|---|
+| threshold at the nodes (ps) | −0.432 | −2.913 | +1.320 |
+| registered flip at the nodes (ps) | −0.434 | −2.915 | +1.318 |
 
-Over the eight seeds at tt the mean is 0.88 ps, the standard deviation 0.73 ps and the rms 1.11 ps, under the 1.5 ps rms budget for the arbiter offset. Eight samples bound the spread only loosely (the one-sided 90 % upper limit on the standard deviation is about 1.15 ps), and the mean is further from zero than eight samples of a symmetric circuit would suggest. A longer run is needed before the offset figure is used in the error model.
+The standard deviation over the three seeds is 2.13 ps. Three samples bound it only loosely, but they agree with the core figures below.
+
+The offset that the converter sees is measured on the whole core as well, with every arbiter on its own ring nodes and the detect block storing the decisions. Its standard deviation over seven positions and five seeds is 2.34 ps at tt and 3.10 ps at ss_cold (schematic), over the 1.5 ps rms budget. The detection page gives the figures and their runs.
 
 ## Running the testbenches
 
-You can run a corner sweep with `python3 tools/arbiter_sweep.py --corners tt ss_cold ff_cold`, and add `--mismatch 8` for eight seeds at tt. The script writes its decks and logs to build/helper_arbqual/, runs at most two ngspice processes, prints every table above and exits non-zero when a measure fails or a check does not hold. A sweep takes about two minutes per corner and a seed about 40 s. Either deck also runs on its own with `ngspice -b`, at tt.
+You can run the sweep with `python3 tools/arbiter_sweep.py --corners tt ss_cold ff_cold`, or add `sf fs ss_1v89_cold ff_1v71_hot` for the crossed corners. `--mismatch N` adds N seeds of benches/blocks/arbiter_mismatch.sp at each corner of `--mismatch-corners` (tt by default). The script takes the corner's models (ss with high and ff with low resistor and capacitor corners) from tools/ring_trim.py, writes its decks and logs to runs/scratch/arbiter/sweep/, runs at most three ngspice processes, prints the tables above and exits non-zero when a measure fails or a check does not hold. A corner takes 3 to 12 min in one ngspice process. The decks are written for tt with relative includes, so you can also run one with `ngspice -b` from benches/blocks.
