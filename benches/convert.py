@@ -22,9 +22,12 @@ def report_nodes(interval, counts, calibration, nodes):
           f"node {counts.position}, N_S {slow_laps} ({slow_counter}), N_F {fast_laps} ({fast_counter})",
           flush=True)
     print(f"launch_offset_ps = {nodes['launch_offset_ps']:.2f}")
-    window = None
-    if nodes["position"] == counts.position:
-        window = latency_window(counts, calibration, (nodes["slow_laps"], nodes["fast_laps"]))
+    if nodes["position"] != counts.position:
+        # a near tie decided slow-first registers one comparison later, with other laps
+        print(f"interval {interval} ns: POS is not the ring-node coincidence, so no latency window is taken",
+              flush=True)
+        return
+    window = latency_window(counts, calibration, (nodes["slow_laps"], nodes["fast_laps"]))
     if window is None:
         print(f"interval {interval} ns: FIRE_LATENCY {FIRE_LATENCY} does not decode the ring-node laps", flush=True)
         return
