@@ -169,7 +169,9 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
      - ``tests/test_events.py``: the event model with the hand-over (455 ps, 15.7 ps sigma) and
        pulse-width skew (8 ps sigma) of one fixed draw reads 35 LSB early on the grants alone
        and keeps every reading in its bin with the two bits. The block-level mismatch run of
-       ``doc/detection.md`` checks FIRE against the ring nodes with 8 seeds at tt and ss_cold.
+       ``doc/detection.md`` checks FIRE against the ring nodes: 12 cases a seed, 5 seeds at tt
+       and 5 at ss_cold, gave no false FIRE (ten ties decided one comparison off, each within the
+       measured offset of its position).
    * - C2
      - high
      - The tap buffers' small input devices gave a slow-minus-fast delay sigma of 11.2 ps
@@ -177,7 +179,8 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
      - The arbiters take their inputs from the ring nodes. The tap buffers drive only the
        clocks, the slow-tap samples and the counters.
      - The node-to-decision offset bench of ``doc/detection.md``, every position, per-sample
-       figures at tt and ss_cold.
+       figures: 2.37 ps rms at tt and 3.09 ps at ss_cold (5 seeds), over the 1.5 ps budget of the
+       arbiter offset and listed as ``arbiter_offset`` in ``signoff/pending``.
    * - C3
      - medium-high
      - The launch offset t_0 was about -9 ps against its 6 ps budget. The control's synchroniser
@@ -254,7 +257,8 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
        slower (10.4 to 13.5 mV/ps simulated), which scales it to about 2.3 to 2.7 ps against the
        1.5 ps budget.
      - No resize before a measurement. The node-to-decision offset is measured with mismatch.
-     - The decision-offset bench of ``doc/detection.md``.
+     - The decision-offset bench of ``doc/detection.md``: 2.37 ps rms at tt and 3.09 ps at
+       ss_cold, over the budget (``arbiter_offset`` in ``signoff/pending``).
    * - V4, W2
      - medium
      - An arbiter input on every ring node raises t_f at tt from 67.4 to about 74 ps, outside the
