@@ -3,10 +3,10 @@
 from dataclasses import dataclass
 
 COMPARISONS_PER_LAP = 7
-# Coincidence fast edge to the counter gate, in fast comparisons. On the whole converter
-# (schematic) FIRE came 12.2 to 14.0 comparisons after the coincidence ring-node edge at tt and
-# ss_cold, and every conversion of the positions (tt), convert (tt) and lapsweep (ss_cold)
-# benches decoded to the laps read from the ring nodes for any value from 10.8 to 13.4.
+# Coincidence fast edge to the counter gate, in fast comparisons. With the arbiters on the ring
+# nodes FIRE came 11.7 to 13.0 comparisons after the coincidence ring-node edge in the convert
+# runs (schematic, five corners and four tt mismatch samples), and in every run whose POS matched
+# the ring nodes all values within 1.4 comparisons of this one decoded the laps read from them.
 FIRE_LATENCY = 11.8
 # rising-edge order of the ring nodes after launch
 NODE_ORDER = (1, 3, 5, 0, 2, 4, 6)

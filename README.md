@@ -49,27 +49,33 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads). Nothing has been drawn or extracted yet. The first table is from one clean-clone run of `.ci/run` (`signoff run signoff/sawvern.toml`, which runs the `convert`, `lsb`, `deadtime` and `power` benches at the corners of their rows).
+The core is not drawn yet, so every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads) and the extracted column is empty. The first table is from the clean-clone run of `.ci/run` on commit bc5e70e (`signoff run signoff/sawvern.toml`, which runs the `convert`, `lsb`, `deadtime` and `power` benches at the corners of their rows). The circuits have not changed since that commit.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
-|---|---|---|---|---|---|---|
-| conversion error at 0.1, 2.5, 4.9 ns (LSB) | −0.52, −0.76, +0.01 | −0.67, −0.91, −0.39 | −0.62, −1.09, −0.16 | −0.69, −0.02, −0.24 | −0.45, −0.92, −0.67 | ±1.5 |
-| LSB at the trimmed code (ps) | 19.91 | 19.36 | 19.53 | 19.27 | 20.19 | 18 to 22 |
-| TRIM code found | 12 | 6 | 5 | 20 | 20 | |
-| STOP to READY at 2 T_S − LSB/2 and at 4.9 ns (ns) | | 35.04, 32.75 | 34.99, 32.75 | | | 80 |
-| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.418 | | | | | 1 |
-| supply current idle after reset, CLK running (µA) | 39.0 | | | | | |
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | extracted | limit |
+|---|---|---|---|---|---|---|---|
+| conversion error at 0.1, 2.5, 4.9 ns (LSB) | +0.34, +0.15, −0.04 | +0.57, +0.64, +1.18 | +0.38, +0.68, +1.06 | −0.37, −0.09, +0.19 | −0.43, −0.35, −0.27 | not drawn | ±1.5 |
+| launch offset t_0 at 0.1, 2.5, 4.9 ns (ps) | +3.1, +2.8, +2.3 | +4.7, +1.0, +1.6 | +3.7, −0.6, +1.7 | −0.4, −2.8, −1.7 | +1.6, −2.1, −3.5 | not drawn | 6 (budget) |
+| LSB at the trimmed code (ps) | 19.37 | 20.27 | 19.55 | 20.52 | 20.27 | not drawn | 18 to 22 |
+| TRIM code found | 10 | 5 | 3 | 19 | 17 | | |
+| STOP to READY at 2 T_S − LSB/2 and at 4.9 ns (ns) | | 39.75, 32.77 | 39.70, 32.77 | | | not drawn | 80 |
+| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | | | | | | 1 |
+| supply current idle after reset, CLK running (µA) | 43.7 | | | | | | |
 
-In every one of the fifteen conversions the node, N_S and N_F decoded from the outputs equal those read from the ring-node waveforms. The readings sit 0.4 to 0.6 LSB low on average because the launch offset t_0 is about −10 ps, larger than its 6 ps budget (doc/failures/launch-offset.md).
+In all fifteen conversions the node, N_S and N_F decoded from the outputs equal those read from the ring-node waveforms, except the 2.5 ns conversion at ff_hot, where a near tie at the coincidence was decided slow-first and registered one comparison later (−0.35 LSB). In the other fourteen, every assumed FIRE latency within 1.5 comparisons of the decoder's 11.8 decodes the laps read from the ring nodes. The readings at 4.9 ns at ss_cold and ss_hot sit about 1.1 LSB high because the ring periods move with the arbiter states (doc/failures/arbiter-node-period.md). The power figure is the conversion window of 50 ns plus the idle current for the rest of the 100 ns cycle.
 
-The review benches were run one bench at one corner with `signoff sim signoff/sawvern.toml BENCH --corner CORNER`.
+The whole converter with kit mismatch was run with `signoff sim signoff/sawvern.toml convert --corner tt --samples 4` (the first half of `make mismatch`, schematic). The ss_cold half was not run.
 
-| run | result |
-|---|---|
-| `lapsweep`, ss_cold: nine intervals across one slow lap from 0.1 ns | all decoded, −0.67 to +0.05 LSB |
-| `lapsweep`, ff_cold | all decoded, −0.97 to −0.16 LSB |
-| `positions`, tt: one-LSB steps from 2.5 ns, all seven positions | all decoded, −0.76 LSB each (earlier netlist, before the counters got their own tap drivers) |
-| `abnormal`, ss_cold: STOP 20 ps before START, START alone, runt START | READY back after 52.7, 52.7 and 0 ns, VALID low (earlier netlist, before the counters got their own tap drivers) |
+| run | TRIM code, LSB (ps) | error at 0.1, 2.5, 4.9 ns (LSB) | t_0 at 0.1, 2.5, 4.9 ns (ps) |
+|---|---|---|---|
+| tt, no mismatch | 10, 19.37 | +0.34, +0.15, −0.04 | +3.1, +2.8, +2.3 |
+| tt, sample 1 | 10, 19.37 | +1.34, +1.40, +1.47 | +22.1, +21.1, +20.6 |
+| tt, sample 2 | 10, 19.62 | −0.60, +0.44, +0.48 | −0.2, −1.0, −1.7 |
+| tt, sample 3 | 11, 20.31 | −0.42, +0.07, +0.24 | +0.7, −0.7, +0.5 |
+| tt, sample 4 | 11, 20.71 | −0.33, +0.08, +0.34 | −0.1, −2.2, −3.0 |
+
+Sample 1 launches the fast ring about 21 ps late through the mismatch of the qualifier's launch paths, which takes its readings to within 0.03 LSB of the row's limit. The detection held in every mismatch run: the block-level runs of doc/detection.md (five seeds at tt and at ss_cold, 120 cases) gave no false FIRE.
+
+Block-level results are in the block notes: doc/rings.md (trim, DAC, stage mismatch), doc/arbiter.md, doc/detection.md (node-to-decision offset, false FIRE), doc/qualifier.md (t_0 at seven corners, runts), doc/logic.md (detect, lap counters, control) and doc/crossed_corners.md (twelve crossings of process, supply, temperature and passives). Every miss is on the list in `signoff/pending`.
 
 ## Layout of the project
 
