@@ -2,7 +2,7 @@
 
 Both rings have seven NAND2 stages of the same size. Stage k takes node k − 1 on its A input (node 6 for stage 0) and EN (stage 0) or VDD (the others) on its B input. With EN low the rings rest at 1, 0, 1, 0, 1, 0, 1 on nodes 0 to 6, and a rising EN makes node 0 fall first. Each slow stage has an NMOS footer at the bottom of its pull-down stack, with its gate on VBN, so only the falling edge is starved. The LSB is therefore the added fall delay of one slow stage, (T_S − T_F)/7. The trim DAC sets VBN from a 5-bit code. VBN falls as the code rises, so the LSB rises with the code.
 
-Every figure below is from the schematic, with junction areas and the estimated wire loads of the core. Nothing here has been simulated with mismatch or after extraction.
+Every figure below is from the schematic, with junction areas and estimated wire loads. Only the Mismatch section was simulated with mismatch, and nothing has been simulated after extraction.
 
 ## Interfaces
 
@@ -13,7 +13,7 @@ Every figure below is from the schematic, with junction areas and the estimated 
 | tapbuf | A Y VDD VSS |
 | trim_dac | T0 T1 T2 T3 T4 VBN VDD VSS (T0 is the LSB of TRIM[4:0]) |
 
-Each ring node must be loaded exactly as in the core: the next stage, one tapbuf input and 1.5 fF of wire. Each tapbuf output drives one arbiter input (3 fF until the arbiter is placed), one sky130_fd_sc_hd__buf_2 and 3 fF of wire. VBN drives the seven footer gates of ring_slow and nothing else.
+In the core each ring node carries the next stage, one tapbuf input, one arbiter input and 2 fF of estimated wire, and each tapbuf output drives two sky130_fd_sc_hd__buf_2 and 3 fF of wire. VBN drives the seven footer gates of ring_slow and nothing else. The trim sweep and the sizing tables below still load each node as the first core did (one tapbuf and 1.5 fF, with 3 fF on the tap output in place of the arbiter), and the Mismatch section gives the difference.
 
 ## Sizes
 
@@ -110,7 +110,7 @@ The largest step counts every pair of adjacent codes with the lower LSB under 24
 
 At every corner the fast stage delay is inside its window, some code gives 16 ps or less and some code gives 24 ps or more, and the step inside the band is at most 1.48 ps. The string current is at most 13.6 µA, and the MIM capacitance is at least 2.23 pF.
 
-What has not been run: mismatch of the stages, the footers, the tap buffers or the string units (the stage mismatch budget of 0.2 LSB at 4.9 ns is still open), jitter from .noise of the ring stages, and any extracted layout. The trim sweep uses a fixed 3 fF capacitor in place of the arbiter input.
+What has not been run: mismatch of the footers, the tap buffers or the string units, jitter from .noise of the ring stages, and any extracted layout. The stage mismatch is in the Mismatch section below.
 
 ## Mismatch
 
