@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables build signoff review mismatch positions crossed ring-mismatch arbiter detection clean
+.PHONY: setup convert test tables layout picture node-caps build signoff review mismatch positions crossed ring-mismatch arbiter detection clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,8 +20,21 @@ test: setup
 tables:
 	$(PYTHON) tools/tables.py --out doc/tables
 
-# rebuild generated files into build/ and compare them with the committed copies
-build:
+# drawn core, GDS from the layout script into build/gds (never committed)
+layout: setup
+	$(PYTHON) layout/core.py --out build/gds
+
+# picture of the drawn core, committed as doc/layout.png
+picture: layout
+	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/layout.png -r layout/plot.py
+
+# extracted capacitance of the ring nodes and tap nets
+node-caps: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) tools/node_caps.py build/extracted/core.spice
+
+# rebuild generated files into build/ and compare them with the committed copies, then draw the core
+build: layout
 	$(PYTHON) tools/tables.py --out build/tables
 	$(PYTHON) tools/compare_tables.py doc/tables build/tables
 

@@ -5,13 +5,13 @@
 * mutex gate for A, LA low grants A
 xmna_x LA LB MA VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ cross device wider than the input one for a 27 ps latch time constant (Arbiter, Sizes)
 xmna_in MA A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input NMOS at the source end, keeps the A pin near 2 fF (Arbiter, Sizes)
-xmpa_in LA A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, only restores LA after A falls
+xmpa_in LA A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores LA after A falls, wide enough to do it within a lap with the drawn wiring (doc/failures/arbiter-restore.md)
 xmpa_x LA LB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regenerative PMOS, half the latch gain at the metastable point
 
 * mutex gate for B, LB low grants B
 xmnb_x LB LA MB VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ mirror of xmna_x
 xmnb_in MB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xmna_in
-xmpb_in LB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xmpa_in
+xmpb_in LB B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xmpa_in
 xmpb_x LB LA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xmpa_x
 
 * filter for A, PMOS source on LB

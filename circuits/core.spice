@@ -76,37 +76,4 @@ xsf_load4 SF4 VSS VSS VDD VDD SFL4 sky130_fd_sc_hd__inv_1
 xsf_load5 SF5 VSS VSS VDD VDD SFL5 sky130_fd_sc_hd__inv_1
 xsf_load6 SF6 VSS VSS VDD VDD SFL6 sky130_fd_sc_hd__inv_1
 
-* estimated wire loads
-* Schematic estimates for a compact placement, 1.5 fF a ring node and 3 fF a tap net; they go
-* when the extracted core replaces this netlist. A ring node now also runs to its arbiter, which
-* sits beside the stage, so its estimate is 2 fF.
-cw_s0 S0 VSS 2f
-cw_s1 S1 VSS 2f
-cw_s2 S2 VSS 2f
-cw_s3 S3 VSS 2f
-cw_s4 S4 VSS 2f
-cw_s5 S5 VSS 2f
-cw_s6 S6 VSS 2f
-cw_f0 F0 VSS 2f
-cw_f1 F1 VSS 2f
-cw_f2 F2 VSS 2f
-cw_f3 F3 VSS 2f
-cw_f4 F4 VSS 2f
-cw_f5 F5 VSS 2f
-cw_f6 F6 VSS 2f
-cw_as0 AS0 VSS 3f
-cw_as1 AS1 VSS 3f
-cw_as2 AS2 VSS 3f
-cw_as3 AS3 VSS 3f
-cw_as4 AS4 VSS 3f
-cw_as5 AS5 VSS 3f
-cw_as6 AS6 VSS 3f
-cw_af0 AF0 VSS 3f
-cw_af1 AF1 VSS 3f
-cw_af2 AF2 VSS 3f
-cw_af3 AF3 VSS 3f
-cw_af4 AF4 VSS 3f
-cw_af5 AF5 VSS 3f
-cw_af6 AF6 VSS 3f
-
 .ends core

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = ["circuits/core.spice", "circuits/sawvern.spice"]
+LEVELS = ["circuits/sawvern.spice"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})\b", re.IGNORECASE)
 # The same start-up settings as signoff's own decks; without hsa the subcircuit expansion of the
@@ -30,6 +30,7 @@ class Context:
     folder: Path
     vdd: float
     corner: str
+    fixtures: tuple = ()
 
     @classmethod
     def from_environment(cls):
@@ -47,7 +48,7 @@ class Context:
 
     def preamble(self, title):
         lines = [f"* {title}", ".option klu", f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT / level}" for level in LEVELS]
+        lines += [f".include {ROOT / level}" for level in list(self.fixtures) + LEVELS]
         return "\n".join(lines) + "\n"
 
 

@@ -5,9 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from .decoder import Calibration, Counts
-from .events import Converter
+from .events import NODES, Converter
 from .spice import SimulationError, run
-from .waveforms import edges, launch_time, read_table
+from .waveforms import WaveformError, edges, launch_time, read_table
 
 COUNTERS = ("NS_R", "NS_F", "NF_R", "NF_F")
 OUTPUTS = ([f"{name}{bit}" for name in COUNTERS for bit in range(6)]
@@ -239,6 +239,55 @@ def node_coincidence(path, threshold, interval):
     times = table["time"] * 1e9
     slow = [edges(times, table[f"v(xdut.xcore.s{k})"], threshold) for k in range(7)]
     fast = [edges(times, table[f"v(xdut.xcore.f{k})"], threshold) for k in range(7)]
+    found = coincidence_edges(slow, fast)
+    if found is None:
+        return None
+    fire = [t for t, level in edges(times, table["v(xdut.fire)"], threshold) if level == 1]
+
+    def rises_until(node_edges, time):
+        return sum(1 for t, level in node_edges if level == 1 and t <= time)
+
+    until = fire[0] if fire else found.compare_time
+    offset = launch_time(fast, until)[0] - launch_time(slow, until)[0] - interval
+    return {"position": found.position, "slow_laps": rises_until(slow[0], found.slow_edge),
+            "launch_offset_ps": offset * 1e3, "fast_laps": rises_until(fast[0], found.fast_edge),
+            "lead_ps": found.lead * 1e3,
+            "fire_latency": (fire[0] - found.fast_edge) / (found.lap / 7) if fire else float("nan")}
+
+
+@dataclass
+class EdgeCoincidence:
+    """First coincidence by the detection rule on the ring-node edges, times in ns."""
+
+    position: int
+    compare_time: float
+    fast_edge: float
+    slow_edge: float
+    # mean lap of the fast ring, from the rises of the coincidence node
+    lap: float
+
+    @property
+    def lead(self):
+        """Slow edge less fast edge: positive when the fast edge came first."""
+        return self.slow_edge - self.fast_edge
+
+
+def coincidence_edges(slow, fast):
+    """Apply the detection rule to the (time, level) edges of the seven nodes of each ring.
+
+    The coincidence fast edge is the last rise of its node at least half a lap before the
+    compare clock, and the slow edge is the rise of the same node nearest it. None when
+    nothing fires; a WaveformError when the edges are not seven alternating lists in time order.
+    """
+    for name, ring in (("slow", slow), ("fast", fast)):
+        if len(ring) != NODES:
+            raise WaveformError(f"{len(ring)} {name} ring nodes, not {NODES}")
+        for k, node_edges in enumerate(ring):
+            if not all(isinstance(edge, (tuple, list)) and len(edge) == 2 and edge[1] in (0, 1)
+                       for edge in node_edges):
+                raise WaveformError(f"{name} node {k}: an edge is not a (time, level 0 or 1) pair")
+            if any(b[0] < a[0] or b[1] == a[1] for a, b in zip(node_edges, node_edges[1:])):
+                raise WaveformError(f"{name} node {k}: edges out of time order or not alternating")
     model = Converter(0.0, 0.0, fire_delay=0.0)
     found = model.detect(slow, fast)
     if found is None:
@@ -248,16 +297,7 @@ def node_coincidence(path, threshold, interval):
     lap = (fast_rises[-1] - fast_rises[0]) / max(len(fast_rises) - 1, 1)
     fast_edge = max(t for t in fast_rises if t <= model.compare_time - lap / 2)
     slow_edge = min((t for t, level in slow[k] if level == 1), key=lambda t: abs(t - fast_edge))
-    fire = [t for t, level in edges(times, table["v(xdut.fire)"], threshold) if level == 1]
-
-    def rises_until(node_edges, time):
-        return sum(1 for t, level in node_edges if level == 1 and t <= time)
-
-    until = fire[0] if fire else model.compare_time
-    offset = launch_time(fast, until)[0] - launch_time(slow, until)[0] - interval
-    return {"position": k, "slow_laps": rises_until(slow[0], slow_edge), "launch_offset_ps": offset * 1e3,
-            "fast_laps": rises_until(fast[0], fast_edge), "lead_ps": (slow_edge - fast_edge) * 1e3,
-            "fire_latency": (fire[0] - fast_edge) / (lap / 7) if fire else float("nan")}
+    return EdgeCoincidence(k, model.compare_time, fast_edge, slow_edge, lap)
 
 
 def conversions(context, code, calibration, intervals, ready=False, parallel=PARALLEL_RUNS):

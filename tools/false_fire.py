@@ -14,7 +14,7 @@ import ring_trim  # noqa: E402
 
 ROOT = ring_trim.ROOT
 sys.path.insert(0, str(ROOT))
-from sawvern.events import Converter  # noqa: E402
+from sawvern.top import coincidence_edges  # noqa: E402
 from sawvern.waveforms import WaveformError, edges, read_table  # noqa: E402
 
 DECK = ROOT / "benches/blocks/false_fire.sp"
@@ -60,24 +60,20 @@ def node_coincidence(path, threshold):
     times = table["time"] * 1e9
     slow = [edges(times, column(table, f"xcore.s{k}"), threshold) for k in range(7)]
     fast = [edges(times, column(table, f"xcore.f{k}"), threshold) for k in range(7)]
-    model = Converter(0.0, 0.0, fire_delay=0.0)
-    found = model.detect(slow, fast)
+    found = coincidence_edges(slow, fast)
     if found is None:
         return None
-    k = found.position
-    fast_rises = [t for t, level in fast[k] if level == 1]
-    lap = (fast_rises[-1] - fast_rises[0]) / max(len(fast_rises) - 1, 1)
-    fast_edge = max(t for t in fast_rises if t <= model.compare_time - lap / 2)
-    slow_edge = min((t for t, level in slow[k] if level == 1), key=lambda t: abs(t - fast_edge))
+    k, fast_edge, slow_edge = found.position, found.fast_edge, found.slow_edge
     fire = [t for t, level in edges(times, column(table, "fire"), threshold) if level == 1]
 
     # lead of the comparison before, one comparison (two fast stage delays) earlier
     previous = ORDER[(ORDER.index(k) - 1) % 7]
     previous_fast = max(t for t, level in fast[previous] if level == 1 and t < fast_edge)
     previous_slow = min((t for t, level in slow[previous] if level == 1), key=lambda t: abs(t - previous_fast))
-    return {"position": k, "compare_ns": model.compare_time, "lead_ps": (fast_edge - slow_edge) * 1e3,
+    # the leads here are fast edge less slow edge, the opposite sign of sawvern.top's
+    return {"position": k, "compare_ns": found.compare_time, "lead_ps": (fast_edge - slow_edge) * 1e3,
             "previous_lead_ps": (previous_fast - previous_slow) * 1e3,
-            "fire_ns": fire[0] if fire else None, "fire_count": len(fire), "comparison_ns": lap / 7,
+            "fire_ns": fire[0] if fire else None, "fire_count": len(fire), "comparison_ns": found.lap / 7,
             "fast_edge_ns": fast_edge}
 
 

@@ -9,22 +9,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from corners import LOCKED, ROOM, table
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "blocks"
 RUN_DIR = ROOT / "build" / "qualifier_sweep"
 
-# name: model section, supply, temperature
-CORNERS = {
-    "tt": ("tt", 1.80, 27),
-    "ss_cold": ("ss", 1.71, -40),
-    "ss_hot": ("ss", 1.71, 85),
-    "ff_cold": ("ff", 1.89, -40),
-    "ff_hot": ("ff", 1.89, 85),
-    "sf": ("sf", 1.80, 27),
-    "fs": ("fs", 1.80, 27),
-    "ss_1v89": ("ss", 1.89, 27),
-    "ff_1v71": ("ff", 1.71, 27),
-}
+# the locked and the room-temperature corners of tools/corners.py; the bench takes the model
+# section, supply and temperature
+CORNERS = table(LOCKED + ROOM)
 # t_0 must stay within this band from 0.1 ns to 5 ns
 T0_BAND_PS = 2.0
 # 30 ps below the shortest interval, for mismatch and the order flop's settling
@@ -53,7 +46,7 @@ def run_deck(name, text):
 
 def corner_deck(bench, corner):
     """Return the bench text set to one corner, with absolute includes."""
-    section, supply, temp = CORNERS[corner]
+    section, supply, temp, _ = CORNERS[corner]
     text = (BENCHES / bench).read_text()
     text, n_lib = re.subn(r"^\.lib (\S+) tt$", rf".lib \1 {section}", text, flags=re.M)
     text, n_par = re.subn(r"^\.param vsupply=1\.8 tfast=60p$", f".param vsupply={supply} tfast=60p", text, flags=re.M)

@@ -11,34 +11,14 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from corners import CROSSED, LOCKED, table
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/blocks/ring_trim.sp"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 
-# name: process, VDD, temperature, resistor and capacitor corner
-CORNERS = {
-    "tt": ("tt", 1.80, 27, "nom"),
-    "ss_cold": ("ss", 1.71, -40, "high"),
-    "ss_hot": ("ss", 1.71, 85, "high"),
-    "ff_cold": ("ff", 1.89, -40, "low"),
-    "ff_hot": ("ff", 1.89, 85, "low"),
-
-    # crossings inside the specification's supply and temperature ranges, run outside CI
-    "sf_cold": ("sf", 1.80, -40, "nom"),
-    "sf_hot": ("sf", 1.80, 85, "nom"),
-    "fs_cold": ("fs", 1.80, -40, "nom"),
-    "fs_hot": ("fs", 1.80, 85, "nom"),
-    "ss_1v89_cold": ("ss", 1.89, -40, "high"),
-    "ss_1v89_hot": ("ss", 1.89, 85, "high"),
-    "ff_1v71_cold": ("ff", 1.71, -40, "low"),
-    "ff_1v71_hot": ("ff", 1.71, 85, "low"),
-    "ff_rchigh_cold": ("ff", 1.89, -40, "high"),
-    "ff_rchigh_hot": ("ff", 1.89, 85, "high"),
-    "ss_rclow_cold": ("ss", 1.71, -40, "low"),
-    "ss_rclow_hot": ("ss", 1.71, 85, "low"),
-}
-LOCKED = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-CROSSED = tuple(name for name in CORNERS if name not in LOCKED)
+# the locked and the crossed corners of tools/corners.py
+CORNERS = table(LOCKED + CROSSED)
 BAND = (16.0, 24.0)
 TARGET = 20.0
 STEP_LIMIT = 2.0

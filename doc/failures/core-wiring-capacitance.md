@@ -1,0 +1,9 @@
+# Ring nodes too heavy in the first drawn core
+
+The first floorplan drew every transistor with its own guard ring, one slice of 22 µm per stage holding both rings and the arbiter side by side, and carried every ring node through four channels and a met3 link. Its extraction gave 22 to 26 fF of wiring on each ring node against the 2 fF that the schematic assumed, and 12 fF on the arbiter latch nodes. A second floorplan with stacked rings still gave 17 to 19 fF. With that core the trim search at tt ran to code 0 and still read 29.0 ps (`signoff sim`, lsb bench, extracted core), and the fast ring's stage delay rose from 76.6 to 151 ps.
+
+Cause: a generated device with its guard ring is about 2 µm wide, so a slice of ten devices spans 22 µm and a ring node that runs two slices carries over 40 µm of track. Most of the rest came from the gate stubs crossing a channel of eleven tracks and from neighbouring ring tracks of consecutive stages, which couple by 2.6 fF.
+
+Fix: the devices are drawn without guard rings on a 1.05 µm column grid, with one tap strip and one implant over each row. Each ring node's drains are joined by a met3 drop through the ring channel, which holds only the ring tracks and the shields between consecutive stages, and ring nodes whose tracks never overlap share a track. The ring tracks are 0.14 µm wide with pads at their vias. The extracted ring nodes now carry 8.3 to 9.9 fF and the latch nodes 15.4 to 15.6 fF.
+
+That is still four times the schematic's estimate, so the trim at ss_hot again ran out at code 0 (24.6 ps). The footer was widened from 4 to 6 µm, drawn in three parts so that the slow ring's n row stays as low as the fast ring's, and the extracted core then trims to 19.7 to 20.6 ps at the five corners with codes 2 to 18. The trim DAC's taps were placed for the 4 µm footer (doc/tables/dac_taps.csv) and were not moved.
