@@ -32,9 +32,10 @@ CHANNEL_MARGIN = 0.45       # row outline to the nearest track centre
 STD_HEIGHT = 2.72
 
 # devices without guard rings on a common column grid, with a tap strip along every row
-COLUMNS = 8
-COLUMN_PITCH = 1.05         # widest device, L 0.2, plus 0.27 um diffusion spacing
-SLICE_PITCH = COLUMNS * COLUMN_PITCH
+# A slice of ten columns is 23 kit-cell sites wide, so the rows of kit cells run on unbroken.
+COLUMNS = 10
+SLICE_PITCH = 23 * 0.46
+COLUMN_PITCH = SLICE_PITCH / COLUMNS     # widest device, L 0.2, plus 0.27 um diffusion spacing
 TAP_GAP = 0.15              # row implant to tap implant
 TAP_START = -1.0            # tap strips start left of the core, where their contact pads are
 
@@ -71,145 +72,194 @@ def schematic_sizes():
 
 
 # row templates: column, (subckt, device), gate net, left strip net, right strip net
-# A ring node's drains are wired by a met3 drop between the rows (DRAIN), not by stubs.
+# The fast half is the slow half turned about the slice centre and the middle of the core, and
+# the arbiter's B half mirrors its A half. A ring node's drains are wired by a met3 drop through
+# the rows (DRAIN), and the tap buffer's output stage takes its gate from a met3 link on its
+# gate pads (PAD) instead of a stub.
 
 DRAIN = "drain"
-DROP = "drop"               # a strip wired by a met3 drop to its net's track in the next channel
+PAD = "pad"
 
 
 def enable(k, ring):
     return ("EN_S" if ring == "S" else "EN_F") if k == 0 else "VDD"
 
 
-def ring_p_row(k, ring):
+def mirror_row(entries):
+    """The fast ring's row from the slow ring's: columns turned about the slice centre."""
+    turned = []
+    for column, device, gate, left, right in entries:
+        turned.append((COLUMNS - 1 - column, device, gate, right, left))
+    return sorted(turned)
+
+
+def slow_p_row(k):
     prev = (k - 1) % STAGES
-    stage = "ring_slow_stage" if ring == "S" else "ring_fast_stage"
-    tap, arbiter_in, latch = ("s", "xmpa_in", "LA") if ring == "S" else ("f", "xmpb_in", "LB")
     return [
-        (1, (stage, "xpb"), enable(k, ring), "VDD", DRAIN),
-        (2, (stage, "xpa"), f"{ring}{prev}", DRAIN, "VDD"),
-        (3, ("tapbuf", "xp1"), f"{ring}{k}", "VDD", f"xtap_{tap}_mid"),
-        (4, ("arbiter", arbiter_in), f"{ring}{k}", "VDD", (DROP, latch)),
+        (1, ("tapbuf", "xp1"), f"S{k}", "VDD", "xtap_s_mid"),
+        (2, ("ring_slow_stage", "xpa"), f"S{prev}", "VDD", DRAIN),
+        (3, ("ring_slow_stage", "xpb"), enable(k, "S"), DRAIN, "VDD"),
+        (4, ("tapbuf", "xp2"), PAD, "AS", "VDD"),
     ]
 
 
-def ring_n_row(k, ring):
+def slow_n_row(k):
     prev = (k - 1) % STAGES
-    if ring == "S":
-        return [
-            (0, ("ring_slow_stage", "xnf_part"), "VBN", "VSS", "xslow_foot"),
-            (1, ("ring_slow_stage", "xnb"), enable(k, ring), "xslow_foot", "xslow_mid"),
-            (2, ("ring_slow_stage", "xna"), f"S{prev}", DRAIN, "xslow_mid"),
-            (3, ("tapbuf", "xn1"), f"S{k}", "VSS", "xtap_s_mid"),
-            (4, ("arbiter", "xmna_in"), f"S{k}", "MA", "VSS"),
-            (5, ("ring_slow_stage", "xnf_part"), "VBN", "xslow_foot", "VSS"),
-            (6, ("ring_slow_stage", "xnf_part"), "VBN", "VSS", "xslow_foot"),
-        ]
     return [
-        (1, ("ring_fast_stage", "xnb"), enable(k, ring), "VSS", "xfast_mid"),
-        (2, ("ring_fast_stage", "xna"), f"F{prev}", DRAIN, "xfast_mid"),
-        (3, ("tapbuf", "xn1"), f"F{k}", "VSS", "xtap_f_mid"),
-        (4, ("arbiter", "xmnb_in"), f"F{k}", "MB", "VSS"),
+        (0, ("ring_slow_stage", "xnf_part"), "VBN", "VSS", "xslow_foot"),
+        (1, ("tapbuf", "xn1"), f"S{k}", "VSS", "xtap_s_mid"),
+        (2, ("ring_slow_stage", "xna"), f"S{prev}", "xslow_mid", DRAIN),
+        (3, ("ring_slow_stage", "xnb"), enable(k, "S"), "xslow_mid", "xslow_foot"),
+        (4, ("tapbuf", "xn2"), PAD, "AS", "VSS"),
+        (5, ("ring_slow_stage", "xnf_part"), "VBN", "xslow_foot", "VSS"),
+        (6, ("ring_slow_stage", "xnf_part"), "VBN", "VSS", "xslow_foot"),
     ]
 
 
-def arbiter_row(side, kind):
-    """One half of the arbiter body and the tap buffer's output stage of the same ring."""
-    own, other = ("A", "B") if side == "A" else ("B", "A")
-    half, tap = side.lower(), ("s" if side == "A" else "f")
-    first, output = ("SF", "AS") if side == "A" else ("FF", "AF")
-    latch, cross = f"L{own}", f"L{other}"
-    grant, grant_bar = f"G{own}", f"G{own}B"
-    if kind == "p":
-        return [
-            (0, ("arbiter", f"xmb{half}2_p"), grant_bar, first, "VDD"),
-            (1, ("arbiter", f"xmb{half}1_p"), grant, "VDD", grant_bar),
-            (2, ("arbiter", f"xmf{half}_p"), latch, grant, cross),
-            (3, ("arbiter", f"xmp{half}_x"), cross, latch, "VDD"),
-            (4, ("tapbuf", "xp2"), f"xtap_{tap}_mid", output, "VDD"),
-        ]
-    return [
-        (0, ("arbiter", f"xmb{half}2_n"), grant_bar, first, "VSS"),
-        (1, ("arbiter", f"xmb{half}1_n"), grant, "VSS", grant_bar),
-        (2, ("arbiter", f"xmf{half}_n"), latch, grant, "VSS"),
-        (3, ("arbiter", f"xmn{half}_x"), cross, latch, f"M{own}"),
-        (4, ("tapbuf", "xn2"), f"xtap_{tap}_mid", output, "VSS"),
-    ]
+def fast_p_row(k):
+    prev = (k - 1) % STAGES
+    return mirror_row([
+        (1, ("tapbuf", "xp1"), f"F{k}", "VDD", "xtap_f_mid"),
+        (2, ("ring_fast_stage", "xpa"), f"F{prev}", "VDD", DRAIN),
+        (3, ("ring_fast_stage", "xpb"), enable(k, "F"), DRAIN, "VDD"),
+        (4, ("tapbuf", "xp2"), PAD, "AF", "VDD"),
+    ])
+
+
+def fast_n_row(k):
+    prev = (k - 1) % STAGES
+    return mirror_row([
+        (1, ("tapbuf", "xn1"), f"F{k}", "VSS", "xtap_f_mid"),
+        (2, ("ring_fast_stage", "xna"), f"F{prev}", "xfast_mid", DRAIN),
+        (3, ("ring_fast_stage", "xnb"), enable(k, "F"), "xfast_mid", "VSS"),
+        (4, ("tapbuf", "xn2"), PAD, "AF", "VSS"),
+    ])
+
+
+def arbiter_row(kind):
+    """Both halves of the arbiter in one row, the B half mirrored about the slice centre."""
+    rows = []
+    for side in "AB":
+        own, other = ("A", "B") if side == "A" else ("B", "A")
+        half = side.lower()
+        ring = "S" if side == "A" else "F"
+        first = "SF" if side == "A" else "FF"
+        latch, cross = f"L{own}", f"L{other}"
+        grant, grant_bar = f"G{own}", f"G{own}B"
+        if kind == "p":
+            entries = [
+                (0, ("arbiter", f"xmb{half}2_p"), grant_bar, first, "VDD"),
+                (1, ("arbiter", f"xmb{half}1_p"), grant, "VDD", grant_bar),
+                (2, ("arbiter", f"xmf{half}_p"), latch, grant, cross),
+                (3, ("arbiter", f"xmp{half}_x"), cross, latch, "VDD"),
+                (4, ("arbiter", f"xmp{half}_in"), ring, "VDD", latch),
+            ]
+        else:
+            entries = [
+                (0, ("arbiter", f"xmb{half}2_n"), grant_bar, first, "VSS"),
+                (1, ("arbiter", f"xmb{half}1_n"), grant, "VSS", grant_bar),
+                (2, ("arbiter", f"xmf{half}_n"), latch, grant, "VSS"),
+                (3, ("arbiter", f"xmn{half}_x"), cross, latch, f"M{own}"),
+                (4, ("arbiter", f"xmn{half}_in"), ring, f"M{own}", "VSS"),
+            ]
+        rows += entries if side == "A" else mirror_row(entries)
+    return sorted(rows)
+
+
+def ring_gate(k, name):
+    return f"S{k}" if name == "S" else f"F{k}" if name == "F" else name
 
 
 # rows from bottom to top: name, template, kind, gate side, channel of the strips, channel of the gates
 ROWS = [
-    ("fast_p", lambda k: ring_p_row(k, "F"), "p", "top", "fast_strips", "fast_gates"),
-    ("fast_n", lambda k: ring_n_row(k, "F"), "n", "bottom", "fast_mid", "fast_gates"),
-    ("body_b_p", lambda k: arbiter_row("B", "p"), "p", "top", "fast_mid", "b_gates"),
-    ("body_b_n", lambda k: arbiter_row("B", "n"), "n", "bottom", "middle", "b_gates"),
-    ("body_a_n", lambda k: arbiter_row("A", "n"), "n", "top", "middle", "a_gates"),
-    ("body_a_p", lambda k: arbiter_row("A", "p"), "p", "bottom", "slow_mid", "a_gates"),
-    ("slow_n", lambda k: ring_n_row(k, "S"), "n", "top", "slow_mid", "slow_gates"),
-    ("slow_p", lambda k: ring_p_row(k, "S"), "p", "bottom", "slow_strips", "slow_gates"),
+    ("fast_p", fast_p_row, "p", "top", "fast_strips", "fast_gates"),
+    ("fast_n", fast_n_row, "n", "bottom", "fast_mid", "fast_gates"),
+    ("arbiter_n", lambda k: arbiter_row("n"), "n", "top", "fast_mid", "arbiter_gates"),
+    ("arbiter_p", lambda k: arbiter_row("p"), "p", "bottom", "slow_mid", "arbiter_gates"),
+    ("slow_n", slow_n_row, "n", "top", "slow_mid", "slow_gates"),
+    ("slow_p", slow_p_row, "p", "bottom", "slow_strips", "slow_gates"),
 ]
-ORDER = ["fast_strips", "fast_p", "fast_gates", "fast_n", "fast_mid", "body_b_p", "b_gates", "body_b_n",
-         "middle", "body_a_n", "a_gates", "body_a_p", "slow_mid", "slow_n", "slow_gates", "slow_p",
-         "slow_strips"]
-RING_ROWS = {"slow_p", "slow_n", "fast_p", "fast_n"}
+ORDER = ["fast_strips", "fast_p", "fast_gates", "fast_n", "fast_mid", "arbiter_n", "arbiter_gates",
+         "arbiter_p", "slow_mid", "slow_n", "slow_gates", "slow_p", "slow_strips"]
+# rows drawn as high as their partner, so that both rings' drops to the arbiter match
+ROW_PARTNERS = [("arbiter_n", "arbiter_p"), ("fast_n", "slow_n"), ("fast_p", "slow_p")]
 
-# tracks of the slow half, bottom up; the fast half mirrors them
+# tracks, bottom up; a tuple is nets of the two halves that share a track side by side
 # Rows on either side of a channel keep their tracks on their own side, so that stubs from
 # opposite rows never meet. Ring nodes whose tracks never overlap share a track, and nodes that
 # follow each other in the ring are kept apart by the supplies. EN_S shares the track of S1,
-# whose node never reaches slice 0.
-SLOW_CHANNELS = {
-    "a_gates": ["xtap_s_mid", "LB", "LA", "GA", "GAB"],
-    "slow_mid": ["VDD", "SF", "LB", "GAB", "GA", "LA", "AS", "MA", "xtap_s_mid", "xslow_mid", "xslow_foot", "VSS"],
-    "slow_gates": ["VBN", "VDD", ("S0", "S2"), "VSS", ("S5", "S3"), "S1", ("S6", "S4")],
+# whose node never reaches slice 0. The fast ring's channel holds two unused tracks so that it
+# is as high as the slow one and both rings' drops to the arbiter have the same length.
+SLOW_RING = ["VBN", "VDD", ("S0", "S2"), "VSS", ("S5", "S3"), "S1", ("S6", "S4")]
+CHANNELS = {
     "slow_strips": ["VDD", "xtap_s_mid", "AS", "SF"],
+    "slow_gates": SLOW_RING,
+    "slow_mid": ["VDD", ("SF", "FF"), ("GAB", "GBB"), ("GA", "GB"), "LA", "LB",
+                 "AS", "xtap_s_mid", "xslow_mid", "xslow_foot", "VSS"],
+    "arbiter_gates": [("GAB", "GBB"), ("GA", "GB"), "LA", "LB", ("S", "F")],
+    "fast_mid": [None, "AF", "xtap_f_mid", "xfast_mid", "VSS", ("MA", "MB"), ("LA", "LB"), ("GA", "GB"),
+                 ("GAB", "GBB"), ("SF", "FF"), None],
+    "fast_gates": [tuple(name.replace("S", "F") for name in entry) if isinstance(entry, tuple)
+                   else entry.replace("S", "F") if re.fullmatch(r"S\d", entry) else
+                   {"VBN": None}.get(entry, entry) for entry in reversed(SLOW_RING)],
+    "fast_strips": ["SF" if False else None, "AF", "xtap_f_mid", "VDD"],
 }
 SHARED_TRACK = {("slow_gates", "EN_S"): "S1", ("fast_gates", "EN_F"): "F1"}
-MIRROR = {"LA": "LB", "LB": "LA", "MA": "MB", "GA": "GB", "GAB": "GBB", "SF": "FF", "AS": "AF",
-          "xtap_s_mid": "xtap_f_mid", "xslow_mid": "xfast_mid", "VDD": "VDD", "VSS": "VSS",
-          **{f"S{k}": f"F{k}" for k in range(STAGES)}}
-FAST_NAMES = {"a_gates": "b_gates", "slow_mid": "fast_mid", "slow_gates": "fast_gates", "slow_strips": "fast_strips"}
-CHANNELS = {"middle": ["AF", "MB", "LB", "GB", "GBB", "FF", "VSS", "SF", "GAB", "GA", "LA", "MA", "AS"]}
-for _slow, _fast in FAST_NAMES.items():
-    CHANNELS[_slow] = list(SLOW_CHANNELS[_slow])
-    CHANNELS[_fast] = [tuple(MIRROR[part] for part in name) if isinstance(name, tuple) else MIRROR.get(name)
-                       for name in reversed(SLOW_CHANNELS[_slow])]
+RING_CHANNELS = {"slow_gates", "fast_gates"}
 
-# met3 links from the slice's left edge: slow net, fast net, x, channels of each
-# Links of the two halves share an x. The latch nets cross the middle apart from each other,
-# each beside a supply and a free place, so that both see the same neighbours.
-LINKS = [
-    ("AS", "AF", 0.72, ["slow_strips", "slow_mid", "middle"], ["middle", "fast_mid", "fast_strips"]),
-    ("xtap_s_mid", "xtap_f_mid", 3.24, ["slow_strips", "slow_mid", "a_gates"],
-     ["b_gates", "fast_mid", "fast_strips"]),
-    ("SF", "FF", 6.005, ["slow_strips", "slow_mid", "middle"], ["middle", "fast_mid"]),
-    ("MA", "MB", 7.02, ["slow_mid", "middle"], ["middle", "fast_mid"]),
-    ("GA", "GB", 7.65, ["slow_mid", "a_gates", "middle"], ["middle", "b_gates", "fast_mid"]),
-    ("GAB", "GBB", 8.28, ["slow_mid", "a_gates", "middle"], ["middle", "b_gates", "fast_mid"]),
-]
-WHOLE_LINKS = [
-    ("VSS", 1.35, ["slow_mid", "slow_gates", "middle", "fast_gates", "fast_mid"]),
-    ("LB", 1.98, ["slow_mid", "a_gates", "middle", "b_gates", "fast_mid"]),
-    ("VDD", 3.87, ["slow_strips", "slow_gates", "slow_mid", "fast_mid", "fast_gates", "fast_strips"]),
-    ("LA", 4.945, ["slow_mid", "a_gates", "middle", "b_gates", "fast_mid"]),
-]
-# track pieces of the latch nets that must match between the halves: (channel, net) pairs
-MATCHED_TRACKS = [(("slow_mid", "LA"), ("fast_mid", "LB")), (("slow_mid", "LB"), ("fast_mid", "LA"))]
 
-# kit cells from the slice's left edge: cell, net on A, net on the output (labelled when a port)
-SLOW_CELLS = [("tapvpwrvgnd_1", None, None), ("buf_2", "AS", "CS"), ("buf_2", "AS", "TS"),
-              ("tapvpwrvgnd_1", None, None), ("fill_1", None, None), ("fill_1", None, None),
-              ("inv_1", "SF", "SFL"), ("tapvpwrvgnd_1", None, None)]
-FAST_CELLS = [("tapvpwrvgnd_1", None, None), ("buf_2", "AF", "CF"), ("buf_2", "AF", "TF"),
-              ("tapvpwrvgnd_1", None, None), ("fill_1", None, None), ("fill_1", None, None),
-              ("fill_1", None, None), ("fill_1", None, None), ("tapvpwrvgnd_1", None, None)]
+def column_x(column):
+    return (column + 0.5) * COLUMN_PITCH
+
+
+def turned(x):
+    return SLICE_PITCH - x
+
+
+# met3 links from the slice's left edge: net, x, channels; the fast half's are turned about the centre
+# The drop of a ring node runs from its PMOS drain through the rows to the arbiter's inputs.
+DROP_X = column_x(2) + 0.245
+SLOW_LINKS = [
+    ("VSS", 0.315, ["slow_mid", "slow_gates", "fast_mid", "fast_gates"]),
+    ("SF", 0.945, ["slow_strips", "slow_mid", "fast_mid"]),
+    ("AS", 0.46 + 1.38 + 0.2625, ["slow_strips", "slow_mid"]),
+    ("GAB", 0.46 + 1.38 + 0.2625, ["slow_mid", "arbiter_gates", "fast_mid"]),
+    ("GA", DROP_X + 0.63, ["slow_mid", "arbiter_gates", "fast_mid"]),
+    ("LA", DROP_X + 1.26, ["slow_mid", "arbiter_gates", "fast_mid"]),
+    ("xtap_s_mid", column_x(4), ["slow_strips", "slow_mid"]),
+]
+FAST_LINKS = {"VSS": "VDD", "SF": "FF", "AS": "AF", "GAB": "GBB", "GA": "GB", "LA": "LB", "xtap_s_mid": "xtap_f_mid"}
+FAST_CHANNELS = {"slow_strips": "fast_strips", "slow_gates": "fast_gates", "slow_mid": "fast_mid",
+                 "fast_mid": "slow_mid", "fast_gates": "slow_gates", "arbiter_gates": "arbiter_gates"}
+
+
+def slice_links():
+    """Every met3 link of a slice: generic net, x, channels."""
+    links = []
+    for net, x, channels in SLOW_LINKS:
+        links.append((net, x, channels))
+        fast = FAST_LINKS[net]
+        fast_channels = [FAST_CHANNELS[channel] for channel in channels]
+        if fast == "FF":
+            fast_channels = ["slow_mid", "fast_mid"]
+        if fast == "VDD":
+            fast_channels = ["slow_strips", "slow_gates", "slow_mid", "fast_gates", "fast_strips"]
+        links.append((fast, turned(x), fast_channels))
+    return links
+
+
+# kit cells from the slice's left edge, 23 sites: cell, net on A, net on the output (labelled when a port)
+SLOW_CELLS = [("tapvpwrvgnd_1", None, None), ("inv_1", "SF", "SFL"), ("buf_2", "AS", "CS"), ("buf_2", "AS", "TS"),
+              ("tapvpwrvgnd_1", None, None)] + [("fill_1", None, None)] * 9 + [("tapvpwrvgnd_1", None, None)]
+FAST_CELLS = [("tapvpwrvgnd_1", None, None)] + [("fill_1", None, None)] * 3 + [
+    ("buf_2", "AF", "CF"), ("buf_2", "AF", "TF"), ("tapvpwrvgnd_1", None, None)] + [
+    ("fill_1", None, None)] * 9 + [("tapvpwrvgnd_1", None, None)]
 CELL_WIDTH = {"tapvpwrvgnd_1": 0.46, "buf_2": 1.84, "inv_1": 1.38, "fill_1": 0.46}
 CELL_PINS = {"buf_2": ((0.2625, 1.17), (1.1875, 2.0)), "inv_1": ((0.485, 1.195), (0.885, 2.0))}
 PORTS_OUT = {f"TS{k}" for k in range(STAGES)} | {f"TF{k}" for k in range(STAGES)} | {"CS0", "CF0"}
 
 GLOBAL = {"VSS", "VDD", "VBN"}
-RING_CHANNELS = {"slow_gates", "fast_gates"}
-LOCAL = {"AS", "AF", "SF", "FF", "TS", "TF", "CS", "CF", "SFL"}
+LOCAL = {"S", "F", "AS", "AF", "SF", "FF", "TS", "TF", "CS", "CF", "SFL"}
 
 
 def net_name(generic, k):
@@ -383,6 +433,15 @@ def build(out_dir):
 
     # vertical plan, bottom up, between the two rows of kit cells
     # A row is its devices, aligned on the gate side, and its tap strip on the strip side.
+    def row_height(name):
+        template, kind, gate, _, _ = rows[name]
+        parts = [variant(gate, device) for _, device, _, _, _ in template(1)]
+        height = max(max(part.top - part.bottom, part.implant_box[3] - part.implant_box[1]) for part in parts)
+        return height + TAP_GAP + 0.125 * 2 + 0.17 + 0.18
+
+    heights = {name: row_height(name) for name in rows}
+    for first, second in ROW_PARTNERS:
+        heights[first] = heights[second] = max(heights[first], heights[second])
     plan = {}
     bottom_cells = STD_HEIGHT + 0.24
     y = bottom_cells + 0.5
@@ -391,14 +450,8 @@ def build(out_dir):
             plan[name] = snap(y)
             y += channel_height(name)
             continue
-        template, kind, gate, _, _ = rows[name]
-        parts = [variant(gate, device) for _, device, _, _, _ in template(1)]
-        height = max(part.top - part.bottom for part in parts)
-        implant_height = max(part.implant_box[3] - part.implant_box[1] for part in parts)
-        tap_band = TAP_GAP + 0.125 * 2 + 0.17 + (0.18 if kind == "p" else 0.0)
-        total = max(height, implant_height) + tap_band
-        plan[name] = (snap(y), snap(y + total))
-        y += total
+        plan[name] = (snap(y), snap(y + heights[name]))
+        y += heights[name]
     top_cells = snap(y + 0.5)
     rails = {"VSS": [snap(bottom_cells), top_cells],
              "VDD": [snap(bottom_cells - STD_HEIGHT), snap(top_cells + STD_HEIGHT)]}
@@ -410,9 +463,9 @@ def build(out_dir):
     kit_cells = gdstk.read_rawcells(str(KIT_GDS))
     stubs = []       # (channel, net, x, y at the device, direction to the track)
     drains = {}      # (net, slot) -> [(x, y, kind)] ring-node drain landings
-    drops = []       # (channel, net, x, y at the strip) met3 drops from a strip to a track
     links = []       # (net, x, channels)
-    pins = []        # (net, x, y) kit-cell inputs
+    pins = []        # (net, x, y) kit-cell inputs, landed on by an mcon stack
+    pads = []        # (net, x, y) gate pads, landed on by a via stack
 
     # rows, with their implant, well and tap strip drawn whole
     for name in ORDER:
@@ -433,17 +486,18 @@ def build(out_dir):
                 outer.append((x + box[0], y_dev + box[1], x + box[2], y_dev + box[3]))
 
                 pad = part.gate
-                stubs.append((gate_channel, net_name(gate_net, k), x,
-                              y_dev + (pad[0][1] if gate == "top" else pad[1][1]), toward_gate))
+                if gate_net == PAD:
+                    mid = "xtap_s_mid" if name.startswith("slow") else "xtap_f_mid"
+                    # the via sits a little off the pad, away from the strips
+                    pads.append((net_name(mid, k), x, snap(y_dev + (pad[0][1] + pad[1][1]) / 2 + 0.05 * toward_gate)))
+                else:
+                    stubs.append((gate_channel, net_name(ring_gate(k, gate_net), k), x,
+                                  y_dev + (pad[0][1] if gate == "top" else pad[1][1]), toward_gate))
                 for strip, net in zip(part.strips, (left_net, right_net)):
                     strip_x = x + (strip[0][0] + strip[1][0]) / 2
                     outer_end = y_dev + (strip[0][1] if gate == "top" else strip[1][1])
                     inner_end = y_dev + (strip[1][1] if gate == "top" else strip[0][1])
-                    if isinstance(net, tuple):
-                        target = "slow_mid" if name.startswith("slow") else "fast_mid"
-                        drops.append((target, net_name(net[1], k), snap(strip_x),
-                                      snap(inner_end - 0.25 * toward_gate)))
-                    elif net == DRAIN:
+                    if net == DRAIN:
                         ring = "S" if name.startswith("slow") else "F"
                         drains.setdefault((f"{ring}{k}", slot), []).append(
                             (snap(strip_x), snap(inner_end - 0.25 * toward_gate), outer_end))
@@ -470,36 +524,37 @@ def build(out_dir):
             drawing.box(NWELL, min(x0, TAP_START - 0.125) - 0.18, min(y0, tap_y) - 0.18,
                         max(x1, TAP_START + tap_length + 0.125) + 0.18, max(y1, tap_y + 0.17) + 0.18)
 
-    # kit cells, the bottom row flipped
+    # kit cells, the fast ring's row turned about the slice centre
     for slot, k in enumerate(STAGE_AT):
         left = slot * SLICE_PITCH
-        for cells, base, flipped in ((SLOW_CELLS, top_cells, False), (FAST_CELLS, bottom_cells, True)):
-            position = left
+        for cells, base, turn in ((SLOW_CELLS, top_cells, 1), (FAST_CELLS, bottom_cells, -1)):
+            position = 0.0
             for cell_name, input_net, output_net in cells:
                 cell = kit_cells[f"sky130_fd_sc_hd__{cell_name}"]
-                drawing.cell.add(gdstk.Reference(cell, (position, base), x_reflection=flipped))
+                if turn > 0:
+                    drawing.cell.add(gdstk.Reference(cell, (left + position, base)))
+                    origin = left + position
+                else:
+                    origin = left + SLICE_PITCH - position
+                    drawing.cell.add(gdstk.Reference(cell, (origin, base), rotation=3.141592653589793))
                 if input_net is not None:
                     (in_x, in_y), (out_x, out_y) = CELL_PINS[cell_name]
-                    sign = -1 if flipped else 1
-                    pins.append((net_name(input_net, k), snap(position + in_x), snap(base + sign * in_y)))
+                    pins.append((net_name(input_net, k), snap(origin + turn * in_x), snap(base + turn * in_y)))
                     output = net_name(output_net, k)
                     if output in PORTS_OUT:
-                        x_out, y_out = snap(position + out_x), snap(base + sign * out_y)
+                        x_out, y_out = snap(origin + turn * out_x), snap(base + turn * out_y)
                         drawing.square(MCON, x_out, y_out, 0.17)
                         drawing.box(MET1, x_out - 0.13, y_out - 0.17, x_out + 0.13, y_out + 0.17)
                         drawing.label(MET1, output, x_out, y_out)
                 position += CELL_WIDTH[cell_name]
 
         # links
-        for slow, fast, offset, slow_channels, fast_channels in LINKS:
-            links.append((net_name(slow, k), snap(left + offset), slow_channels))
-            links.append((net_name(fast, k), snap(left + offset), fast_channels))
-        for net, offset, channels in WHOLE_LINKS:
+        for net, offset, channels in slice_links():
             links.append((net_name(net, k), snap(left + offset), channels))
 
     # one well under each row of kit cells, so that the rows of neighbouring slices merge
     for base, sign in ((top_cells, 1), (bottom_cells, -1)):
-        drawing.box(NWELL, -0.19, base + sign * 1.305, width - SLICE_PITCH + 7.36 + 0.19, base + sign * 2.91)
+        drawing.box(NWELL, -0.19, base + sign * 1.305, width + 0.19, base + sign * 2.91)
 
     # stubs onto their tracks
     indices = {(channel, slot): track_index(channel, k) for channel in CHANNELS for slot, k in enumerate(STAGE_AT)}
@@ -533,34 +588,29 @@ def build(out_dir):
             points.setdefault(key, []).extend(group)
             group = [x]
 
-    # ring-node drains: the two p strips joined at their outer ends, a met3 drop to the n strip
+    # ring-node drains: the two p strips joined at their outer ends, a met3 drop through the n strip
+    # and on to the arbiter's inputs
     for (net, slot), landing in drains.items():
         channel = "slow_gates" if net[0] == "S" else "fast_gates"
-        xs = sorted({x for x, _, _ in landing})
-        drop_x = xs[-1]
+        xs = [x for x, _, _ in landing]
+        drop_x = max(set(xs), key=xs.count)
         p_strips = [item for item in landing if abs(item[0] - drop_x) > 0.01]
         for x, _, outer_end in p_strips:
             partner = [item for item in landing if abs(item[0] - drop_x) < 0.01 and
                        abs(item[2] - outer_end) < 1.0]
             y_bar = partner[0][2] if partner else outer_end
-            drawing.box(MET1, x - 0.13, y_bar - 0.13, drop_x + 0.13, y_bar + 0.13, net)
+            drawing.box(MET1, min(x, drop_x) - 0.13, y_bar - 0.13, max(x, drop_x) + 0.13, y_bar + 0.13, net)
         ys = []
         for x, y_via, _ in landing:
             if abs(x - drop_x) < 0.01:
                 drawing.via12(x, y_via)
                 ys.append(y_via)
-        y_track = locate(channel, net, drop_x)
-        drawing.via2(drop_x, y_track)
-        points.setdefault((channel, net, y_track), []).append(drop_x)
+        for landing_channel in (channel, "arbiter_gates"):
+            y_track = locate(landing_channel, net, drop_x)
+            drawing.via2(drop_x, y_track)
+            points.setdefault((landing_channel, net, y_track), []).append(drop_x)
+            ys.append(y_track)
         drawing.box(MET3, drop_x - LINK_WIDTH / 2, min(ys) - 0.165, drop_x + LINK_WIDTH / 2, max(ys) + 0.165, net)
-
-    for channel, net, x, y_via in drops:
-        y_track = locate(channel, net, x)
-        drawing.via12(x, y_via)
-        drawing.via2(x, y_track)
-        drawing.box(MET3, x - LINK_WIDTH / 2, min(y_via, y_track) - 0.165, x + LINK_WIDTH / 2,
-                    max(y_via, y_track) + 0.165, net)
-        points.setdefault((channel, net, y_track), []).append(x)
 
     # links, ending on a kit-cell pin or a supply rail where one lies in their way
     for net, x, channels in links:
@@ -572,6 +622,9 @@ def build(out_dir):
             drawing.stack(x, pin[2])
             ys.append(pin[2])
             pins.remove(pin)
+        for pad in [p for p in pads if p[0] == net and abs(p[1] - x) < 0.01]:
+            drawing.via12(x, pad[2])
+            ys.append(pad[2])
         for rail in rails.get(net, []):
             drawing.via2(x, rail)
             drawing.via1(x, rail)
@@ -599,12 +652,6 @@ def build(out_dir):
     spans = {}
     for (channel, net, y_track), xs in points.items():
         spans[(channel, net)] = (min(xs) - 0.2, max(xs) + 0.2)
-    for first, second in MATCHED_TRACKS:
-        for k in STAGE_AT:
-            a, b = (first[0], net_name(first[1], k)), (second[0], net_name(second[1], k))
-            length = max(spans[a][1] - spans[a][0], spans[b][1] - spans[b][0])
-            for key in (a, b):
-                spans[key] = (spans[key][0], spans[key][0] + length)
 
     for (channel, net, y_track), xs in points.items():
         if net in GLOBAL:
@@ -650,7 +697,7 @@ def main():
     library.add(drawing.cell, *drawing.cell.dependencies(True))
     library.write_gds(str(out_dir / "core.gds"))
     print(f"wrote {out_dir / 'core.gds'}, {width - TAP_START:.1f} x {height:.1f} um")
-    for net in ("S3", "F3", "xarb3_LA"):
+    for net in ("S3", "F3", "xarb3_LA", "xarb3_LB"):
         lengths = ", ".join(f"met{layer[0] - 67} {drawing.wire.get((net, layer), 0):.1f}" for layer in (MET1, MET2, MET3))
         print(f"{net}: {lengths} um")
 

@@ -18,7 +18,7 @@ SOURCE_OHMS = 50
 TRIM_TARGET = 0.020
 RING_NODES = [f"v(xdut.xcore.{ring}{k})" for ring in "sf" for k in range(7)]
 # room for five slow laps of up to 2 ns after FREE rises
-RING_WINDOW = 11.0
+RING_WINDOW = 16.0
 # A whole-converter ngspice run holds about 1.9 GB before it saves any vector, and signoff runs
 # every bench and corner at once, so the signed-off benches convert one interval at a time.
 # The review sweeps run alone and take three side by side.
