@@ -188,16 +188,17 @@ ROW_PARTNERS = [("arbiter_n", "arbiter_p"), ("fast_n", "slow_n"), ("fast_p", "sl
 # Rows on either side of a channel keep their tracks on their own side, so that stubs from
 # opposite rows never meet. Ring nodes whose tracks never overlap share a track, and nodes that
 # follow each other in the ring are kept apart by the supplies. EN_S shares the track of S1,
-# whose node never reaches slice 0. The fast ring's channel holds two unused tracks so that it
-# is as high as the slow one and both rings' drops to the arbiter have the same length.
+# whose node never reaches slice 0. Each ring's nets keep the same order from their row, and the
+# fast ring's channel holds two unused tracks so that it is as high as the slow one and both
+# rings' drops to the arbiter have the same length.
 SLOW_RING = ["VBN", "VDD", ("S0", "S2"), "VSS", ("S5", "S3"), "S1", ("S6", "S4")]
 CHANNELS = {
     "slow_strips": ["VDD", "xtap_s_mid", "AS", "SF"],
     "slow_gates": SLOW_RING,
     "slow_mid": ["VDD", ("SF", "FF"), ("GAB", "GBB"), ("GA", "GB"), "LA", "LB",
-                 "AS", "xtap_s_mid", "xslow_mid", "xslow_foot", "VSS"],
+                 "VSS", "AS", "xtap_s_mid", "xslow_mid", "xslow_foot"],
     "arbiter_gates": [("GAB", "GBB"), ("GA", "GB"), "LA", "LB", ("S", "F")],
-    "fast_mid": [None, "AF", "xtap_f_mid", "xfast_mid", "VSS", ("MA", "MB"), ("LA", "LB"), ("GA", "GB"),
+    "fast_mid": [None, "xfast_mid", "xtap_f_mid", "AF", "VSS", ("MA", "MB"), ("LA", "LB"), ("GA", "GB"),
                  ("GAB", "GBB"), ("SF", "FF"), None],
     "fast_gates": [tuple(name.replace("S", "F") for name in entry) if isinstance(entry, tuple)
                    else entry.replace("S", "F") if re.fullmatch(r"S\d", entry) else

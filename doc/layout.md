@@ -1,32 +1,32 @@
 # Core layout
 
-The core cell holds both rings, their tap buffers, the seven arbiters and the kit cells that drive the taps. `make layout` draws it with `layout/core.py` into build/gds/core.gds. The script runs Magic's SKY130 device procedures in batch for every transistor size it needs (layout/core.py writes the Tcl into build/gds/devices), reads those cells and the kit's standard cells with gdstk, and places and wires them on a fixed grid. It reads every device size from the schematics in circuits/, so a resized device is redrawn at its new size. Neither the GDS nor the extraction is committed. `make picture` renders doc/layout.png with KLayout (layout/plot.py), and `make node-caps` extracts the core and prints the table of node capacitances below.
+The core cell holds both rings, their tap buffers, the seven arbiters and the kit cells that drive the taps. `make layout` draws it with `layout/core.py` into build/gds/core.gds. The script runs Magic's SKY130 device procedures in batch for every transistor size it needs (it writes the Tcl into build/gds/devices), reads those cells and the kit's standard cells with gdstk, and places and wires them on a fixed grid. It reads every device size from the schematics in circuits/, so a resized device is redrawn at its new size. Neither the GDS nor the extraction is committed. `make picture` renders doc/layout.png with KLayout (layout/plot.py), and `make node-caps` extracts the core and prints the table of node capacitances below.
 
 ![Core layout](layout.png)
 
 ## Floorplan
 
-The core is seven slices of 8.4 µm, one per ring stage, in the folded order 0, 6, 1, 5, 2, 4, 3 from the left. Every ring node except nodes 3 and 6 runs from its stage's slice to the slice two places on, and the tracks of nodes 3 and 6 run on by one slice, so every ring node has the same length of track. Each slice is a column of eight 1.05 µm device columns, and the rows are, from the top:
+The core is seven slices of 10.58 µm (23 kit-cell sites), one per ring stage, in the folded order 0, 6, 1, 5, 2, 4, 3 from the left, and 75 µm by 55 µm in all. Every ring node except nodes 3 and 6 runs from its stage's slice to the slice two places on, and the tracks of nodes 3 and 6 run on by one slice, so every ring node has the same length of track. A slice is ten device columns, and its rows are, from the top:
 
 | row | contents |
 |---|---|
-| kit cells | buf_2 drivers of TS and CS, inv_1 load of SF, taps |
-| slow ring, PMOS | stage pull-ups, tap-buffer input, arbiter A input |
-| ring-node channel | the slow ring's node tracks, with VDD and VSS between nodes that follow each other |
-| slow ring, NMOS | stage stack, tap-buffer input, arbiter A input, the footer in three parts |
-| arbiter A, PMOS and NMOS | cross pair, Seitz filter, grant buffers, tap-buffer output stage |
-| middle channel | the latch, grant and output nets of both arbiter halves, VSS |
-| arbiter B, NMOS and PMOS | as arbiter A, mirrored |
-| fast ring, NMOS and PMOS | as the slow ring, mirrored, without the footer |
-| kit cells | buf_2 drivers of TF and CF, taps |
+| kit cells | inv_1 load of SF, buf_2 drivers of CS and TS, taps and fill |
+| slow ring, PMOS | tap-buffer input, stage pull-ups, tap-buffer output |
+| ring channel | the slow ring's node tracks, with VDD and VSS between nodes that follow each other |
+| slow ring, NMOS | footer (three parts), tap-buffer input, stage stack, tap-buffer output |
+| arbiter, PMOS | both halves of the arbiter, the B half mirrored about the slice centre |
+| arbiter gate channel | the latch and grant nets, and the two ring nodes at the arbiter inputs |
+| arbiter, NMOS | as the PMOS row |
+| fast ring, NMOS and PMOS | the slow ring's rows turned about the slice centre, without the footer |
+| kit cells | buf_2 drivers of CF and TF, taps and fill |
 
-The fast half is the slow half mirrored about the middle channel, so each fast node sees the same devices, tracks and neighbours as its slow partner. The arbiter's two latch nets cross the middle on met3 links apart from each other, each beside a supply, and the track pieces that join them to their links are drawn to equal lengths.
+The fast half is the slow half turned about the centre of the slice and the middle of the core, so each fast node sees the same devices, tracks and neighbours as its slow partner. Each arbiter sits in one row pair with its inputs, so its latch nets stay inside that pair, and its B half is the mirror image of its A half.
 
 ## Devices and wiring
 
-The transistors come from the kit's generators without guard rings, so a device is about 1 µm wide. Each row has one tap strip along its outer edge and one implant layer over all its devices, and each PMOS row sits in one n-well. The footer is drawn as three devices of W/3 in columns 0, 5 and 6, so that the slow ring's NMOS row is no taller than the fast ring's. Kit cells come from the kit's GDS unchanged.
+The transistors come from the kit's generators without guard rings, so a device is about 1 µm wide. Each row has one tap strip along its outer edge and one implant layer over all its devices, and each PMOS row sits in one n-well. The footer is drawn as three devices of W/3, so that the slow ring's NMOS row is no taller than the fast ring's, and the partner rows of the two halves are drawn equally high.
 
-Gate pads of a PMOS and an NMOS that share a gate face each other across their row pair's channel and are joined by one met1 stub, which lands on the net's met2 track. Source and drain strips leave their rows on met1 stubs to tracks in the channel on the other side. A ring node's drains are joined by a met3 drop from the PMOS strip through the ring channel to the NMOS strip, which lands on the node's track on the way. Ring tracks are 0.14 µm wide with pads at their vias, and nodes whose tracks never overlap share a track. Nets that cross rows use met3 links at fixed places in the slice. Port labels sit on met1 over the kit cells' outputs (TS, TF, CS0, CF0) and on met2 tracks (EN_S, EN_F, VBN, FF, VDD, VSS).
+Gate pads of a PMOS and an NMOS that share a gate face each other across their channel and are joined by one met1 stub, which lands on the net's met2 track. Source and drain strips leave their rows on met1 stubs to tracks in the channel on the other side. A ring node's drains are joined by a met3 drop from the PMOS strip through the ring channel and the NMOS strip down to the arbiter's gate channel, landing on the node's ring track and on its arbiter input on the way. The tap buffer's output stage takes its gate on a met3 link through both of its gate pads, so that the ring channel carries nothing but ring tracks and supplies. Ring tracks are 0.14 µm wide with pads at their vias, and nodes whose tracks never overlap share a track. Nets that cross rows use met3 links at fixed places in the slice. Port labels sit on met1 over the kit cells' outputs (TS, TF, CS0, CF0) and on met2 tracks (EN_S, EN_F, VBN, FF, VDD, VSS).
 
 ## Checks
 
