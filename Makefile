@@ -10,7 +10,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: trim search and three conversions on transistors
-convert: setup
+convert: setup layout
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 test: setup
@@ -43,18 +43,18 @@ signoff: build
 	signoff run signoff/core.toml
 
 # design-review runs that no locked row reads, one bench at one corner each
-review: setup
+review: setup layout
 	signoff sim $(CONFIG) abnormal --corner ss_cold
 	signoff sim $(CONFIG) positions --corner tt
 	signoff sim $(CONFIG) lapsweep --corner ss_cold
 
 # whole converter with four mismatch samples at tt and ss_cold, one bench a corner
-mismatch: setup
+mismatch: setup layout
 	signoff sim $(CONFIG) convert --corner tt --samples 4 --out build/signoff/mismatch_tt
 	signoff sim $(CONFIG) convert --corner ss_cold --samples 4 --out build/signoff/mismatch_ss_cold
 
 # every position at the corners where the FIRE latency moves most
-positions: setup
+positions: setup layout
 	signoff sim $(CONFIG) positions --corner ss_cold --out build/signoff/positions_ss_cold
 	signoff sim $(CONFIG) positions --corner ss_hot --out build/signoff/positions_ss_hot
 	signoff sim $(CONFIG) positions --corner ff_cold --out build/signoff/positions_ff_cold

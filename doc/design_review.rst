@@ -219,8 +219,12 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
      - medium
      - The slow stage's three-high stack has 5.1 ps/fF of load sensitivity against 4.4 ps/fF for
        the plain stage, so equal wire still leaves 1.3 ps/fF between the rings.
-     - To be held in the layout, each slow and fast node pair within 0.3 fF.
-     - The core is not drawn yet (``drawn_core`` in ``signoff/pending``).
+     - Held in the layout: the fast half of every slice is the slow half turned about its centre,
+       so each fast node has the same devices, tracks and neighbours as its slow partner
+       (``doc/layout.md``). The slower slow stage still turns equal wire into a larger delay, and
+       the trim takes that up at each corner.
+     - ``make node-caps`` (``tools/node_caps.py`` on the extraction, ``tests/test_node_caps.py``):
+       every slow and fast node pair within 0.30 fF (11.6 to 13.6 fF a node).
    * - C7
      - low
      - DAC steps of 2.2 to 2.5 ps were reported at ff and 1.71 V and at ss and 1.89 V.
@@ -236,6 +240,43 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
        does not see. The 4.9 ns reading at ss_cold was +1.17 LSB.
      - None yet (``doc/failures/arbiter-node-period.md``). The error model must carry it.
      - ``convert`` bench at ss_cold. Listed as ``arbiter_state_period`` in ``signoff/pending``.
+   * - C9
+     - high
+     - Found in the extraction of the first drawn core. Each ring node carried 17 to 26 fF of
+       wiring against the schematic's 2 fF estimate, so the fast stage took 151 ps and the trim
+       ran out at code 0 (29.0 ps at tt).
+     - Devices without guard rings on a 1.06 µm column grid, ring-node drains on met3 drops,
+       narrow ring tracks that share places, and supplies between consecutive nodes
+       (``doc/failures/core-wiring-capacitance.md``). The footer widened from 4 to 6 µm, so the
+       trim reaches 20 ps at ss_hot with the remaining 12 to 14 fF.
+     - The ``lsb`` row of ``signoff/core.toml`` on the extracted core at the five corners.
+   * - C10
+     - high
+     - Found in the first conversions on the extracted core. The winning arbiter input's latch node
+       was not back at VDD when the next edges came, because its minimum-width restore PMOS drove
+       15.6 fF of wire, so every position kept granting the slow ring and the 2.5 ns reading was
+       +5.5 LSB.
+     - Input PMOS 1.0 µm wide (``doc/failures/arbiter-restore.md``).
+     - A rerun of that conversion saving the latch nodes: both back above 1.75 V before the edges.
+   * - C11
+     - high
+     - Found in the same runs after C10. The grant reached the detect about 800 ps after the ring
+       edges, past the store on tap k + 4, because the arbiter's two halves sat either side of the
+       core's middle and its latch and filter nets carried 10 to 16 fF.
+     - Each arbiter is one row pair with its inputs, the B half mirrored about the slice centre,
+       and the ring nodes reach its inputs through their drain drops. The latch nets now carry
+       11.2 and 11.8 fF and the filter nets 7 fF.
+     - ``convert`` on the extracted core (README, Results).
+   * - C12
+     - high
+     - Found in ``signoff run signoff/sawvern.toml`` on the extracted core after C9 to C11. Three
+       conversions read about 75 LSB off from lap miscounts near node 0, every coincidence at
+       ss_cold registered a comparison late, and at ss_hot one conversion raised no DONE.
+     - None yet. The slower rings moved FIRE to 10.4 to 11.9 comparisons after the coincidence,
+       against the decoder's 11.8, and the arbiter is slow for its wiring
+       (``doc/failures/extracted-conversions.md``).
+     - ``convert`` on the extracted core. Listed as ``sawvern:spec:function_typical`` and
+       ``sawvern:spec:conversion_error`` in ``signoff/pending``.
    * - V1
      - high
      - The first changed plan held the grant until both arbiter inputs fell. Its gates held a fast

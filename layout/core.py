@@ -93,14 +93,16 @@ def mirror_row(entries):
     return sorted(turned)
 
 
-def slow_p_row(k):
+def ring_p_row(k, ring):
     prev = (k - 1) % STAGES
-    return [
-        (1, ("tapbuf", "xp1"), f"S{k}", "VDD", "xtap_s_mid"),
-        (2, ("ring_slow_stage", "xpa"), f"S{prev}", "VDD", DRAIN),
-        (3, ("ring_slow_stage", "xpb"), enable(k, "S"), DRAIN, "VDD"),
-        (4, ("tapbuf", "xp2"), PAD, "AS", "VDD"),
+    stage, tap = ("ring_slow_stage", "s") if ring == "S" else ("ring_fast_stage", "f")
+    entries = [
+        (1, ("tapbuf", "xp1"), f"{ring}{k}", "VDD", f"xtap_{tap}_mid"),
+        (2, (stage, "xpa"), f"{ring}{prev}", "VDD", DRAIN),
+        (3, (stage, "xpb"), enable(k, ring), DRAIN, "VDD"),
+        (4, ("tapbuf", "xp2"), PAD, "AS" if ring == "S" else "AF", "VDD"),
     ]
+    return entries if ring == "S" else mirror_row(entries)
 
 
 def slow_n_row(k):
@@ -114,16 +116,6 @@ def slow_n_row(k):
         (5, ("ring_slow_stage", "xnf_part"), "VBN", "xslow_foot", "VSS"),
         (6, ("ring_slow_stage", "xnf_part"), "VBN", "VSS", "xslow_foot"),
     ]
-
-
-def fast_p_row(k):
-    prev = (k - 1) % STAGES
-    return mirror_row([
-        (1, ("tapbuf", "xp1"), f"F{k}", "VDD", "xtap_f_mid"),
-        (2, ("ring_fast_stage", "xpa"), f"F{prev}", "VDD", DRAIN),
-        (3, ("ring_fast_stage", "xpb"), enable(k, "F"), DRAIN, "VDD"),
-        (4, ("tapbuf", "xp2"), PAD, "AF", "VDD"),
-    ])
 
 
 def fast_n_row(k):
@@ -172,12 +164,12 @@ def ring_gate(k, name):
 
 # rows from bottom to top: name, template, kind, gate side, channel of the strips, channel of the gates
 ROWS = [
-    ("fast_p", fast_p_row, "p", "top", "fast_strips", "fast_gates"),
+    ("fast_p", lambda k: ring_p_row(k, "F"), "p", "top", "fast_strips", "fast_gates"),
     ("fast_n", fast_n_row, "n", "bottom", "fast_mid", "fast_gates"),
     ("arbiter_n", lambda k: arbiter_row("n"), "n", "top", "fast_mid", "arbiter_gates"),
     ("arbiter_p", lambda k: arbiter_row("p"), "p", "bottom", "slow_mid", "arbiter_gates"),
     ("slow_n", slow_n_row, "n", "top", "slow_mid", "slow_gates"),
-    ("slow_p", slow_p_row, "p", "bottom", "slow_strips", "slow_gates"),
+    ("slow_p", lambda k: ring_p_row(k, "S"), "p", "bottom", "slow_strips", "slow_gates"),
 ]
 ORDER = ["fast_strips", "fast_p", "fast_gates", "fast_n", "fast_mid", "arbiter_n", "arbiter_gates",
          "arbiter_p", "slow_mid", "slow_n", "slow_gates", "slow_p", "slow_strips"]

@@ -7,9 +7,9 @@ make convert
 make test
 ```
 
-The first command installs the Python packages, searches the TRIM code on transistors at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder, the event-level model, the waveform reader, the launch-offset fit, the crossed-corner and ring-mismatch readers and the control reference in Icarus.
+The first command installs the Python packages, draws the core, searches the TRIM code on its extraction at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder, the event-level model, the waveform reader, the launch-offset fit, the coincidence helper, the node-capacitance reader of the extraction, the crossed-corner and ring-mismatch readers and the control reference in Icarus.
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice with the SKY130 PDK under `$PDK_ROOT`. `make signoff` runs `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` (the core alone, which becomes the drawn block). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off command installed on this machine, ngspice with the SKY130 PDK under `$PDK_ROOT`, and Magic, whose device generators the layout script runs (gdstk comes from PyPI). `make signoff` draws the core (`make layout`) and runs `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and its `lsb` row). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -49,39 +49,31 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-The core is not drawn yet, so every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads) and the extracted column is empty. The first table is from the clean-clone run of `.ci/run` on commit bc5e70e (`signoff run signoff/sawvern.toml`, which runs the `convert`, `lsb`, `deadtime` and `power` benches at the corners of their rows). The circuits have not changed since that commit.
+The core is drawn (doc/layout.md) and every conversion row now simulates its extraction beside the schematic of the other blocks. The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn, with estimated wire loads, the 4 µm footer and the 0.42 µm arbiter input PMOS. The extracted columns are from `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` on commit af34aac, run in a separate work tree while other simulations shared the machine. The circuits and the layout have not changed since that commit.
 
-| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | extracted | limit |
+| figure | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ss_hot | extracted, ff_cold | extracted, ff_hot | limit |
 |---|---|---|---|---|---|---|---|
-| conversion error at 0.1, 2.5, 4.9 ns (LSB) | +0.34, +0.15, −0.04 | +0.57, +0.64, +1.18 | +0.38, +0.68, +1.06 | −0.37, −0.09, +0.19 | −0.43, −0.35, −0.27 | not drawn | ±1.5 |
-| launch offset t_0 at 0.1, 2.5, 4.9 ns (ps) | +3.1, +2.8, +2.3 | +4.7, +1.0, +1.6 | +3.7, −0.6, +1.7 | −0.4, −2.8, −1.7 | +1.6, −2.1, −3.5 | not drawn | 6 (budget) |
-| LSB at the trimmed code (ps) | 19.37 | 20.27 | 19.55 | 20.52 | 20.27 | not drawn | 18 to 22 |
-| TRIM code found | 10 | 5 | 3 | 19 | 17 | | |
-| STOP to READY at 2 T_S − LSB/2 and at 4.9 ns (ns) | | 39.75, 32.77 | 39.70, 32.77 | | | not drawn | 80 |
-| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | | | | | | 1 |
-| supply current idle after reset, CLK running (µA) | 43.7 | | | | | | |
+| conversion error at 0.1, 2.5, 4.9 ns (LSB) | +0.34, +0.15, −0.04 | +0.39, +95.4, +2.68 | +1.56, +2.07, +2.59 | no reading at 2.5 ns, bench stopped | +0.58, +1.86, +79.1 | +0.63, +77.0, +76.7 | ±1.5 |
+| launch offset t_0 at 0.1, 2.5, 4.9 ns (ps) | +3.1, +2.8, +2.3 | +6.7, −2.7, +7.0 | +10.0, +6.3, −1.0 | | +5.7, +1.7, +1.3 | +6.0, +4.8, +6.7 | 6 (budget) |
+| LSB at the trimmed code (ps) | 19.37 | 19.55 | 20.23 | 20.64 | 20.31 | 20.55 | 18 to 22 |
+| TRIM code found | 10 | 10 | 5 | 3 | 18 | 17 | |
+| fast stage delay t_f = T_F/14 (ps) | 76.6 | 131.1 | 164.9 | 164.5 | 102.2 | 109.4 | |
+| STOP to READY at 2 T_S − LSB/2 and at 4.9 ns (ns) | | | 27.78, 27.77 | 27.78, 27.77 | | | 80 |
+| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | 0.850 | | | | | 1 |
+| supply current idle after reset, CLK running (µA) | 43.7 | 43.7 | | | | | |
 
-In all fifteen conversions the node, N_S and N_F decoded from the outputs equal those read from the ring-node waveforms, except the 2.5 ns conversion at ff_hot, where a near tie at the coincidence was decided slow-first and registered one comparison later (−0.35 LSB). In the other fourteen, every assumed FIRE latency within 1.5 comparisons of the decoder's 11.8 decodes the laps read from the ring nodes. The readings at 4.9 ns at ss_cold and ss_hot sit about 1.1 LSB high because the ring periods move with the arbiter states (doc/failures/arbiter-node-period.md). The power figure is the conversion window of 50 ns plus the idle current for the rest of the 100 ns cycle.
+The schematic figures at the other corners are in the history of this file (commit e4727d9). On the extracted core the LSB row holds at every corner, in both configurations, and so do the dead time and the power, but the conversion rows do not: four conversions miscount a lap near node 0, every coincidence at ss_cold registers a comparison late, and one conversion at ss_hot raised no DONE (doc/failures/extracted-conversions.md). The dead time on the schematic was 39.75 ns at ss_cold. The power rose from 0.302 to 0.850 mW; the larger switched capacitance of the drawn core is the likely cause, and it was not traced further.
 
-The whole converter with kit mismatch was run with `signoff sim signoff/sawvern.toml convert --corner tt --samples 4` (the first half of `make mismatch`, schematic). The ss_cold half was not run.
+The extracted core is 75 µm by 55 µm (4198 µm² in LVS), with 913 fF of wiring. Its ring nodes carry 11.6 to 13.6 fF each, and every slow and fast pair is within 0.30 fF (doc/layout.md).
 
-| run | TRIM code, LSB (ps) | error at 0.1, 2.5, 4.9 ns (LSB) | t_0 at 0.1, 2.5, 4.9 ns (ps) |
-|---|---|---|---|
-| tt, no mismatch | 10, 19.37 | +0.34, +0.15, −0.04 | +3.1, +2.8, +2.3 |
-| tt, sample 1 | 10, 19.37 | +1.34, +1.40, +1.47 | +22.1, +21.1, +20.6 |
-| tt, sample 2 | 10, 19.62 | −0.60, +0.44, +0.48 | −0.2, −1.0, −1.7 |
-| tt, sample 3 | 11, 20.31 | −0.42, +0.07, +0.24 | +0.7, −0.7, +0.5 |
-| tt, sample 4 | 11, 20.71 | −0.33, +0.08, +0.34 | −0.1, −2.2, −3.0 |
-
-Sample 1 launches the fast ring about 21 ps late through the mismatch of the qualifier's launch paths, which takes its readings to within 0.03 LSB of the row's limit. The detection held in every mismatch run: the block-level runs of doc/detection.md (five seeds at tt and at ss_cold, 120 cases) gave no false FIRE.
-
-Block-level results are in the block notes: doc/rings.md (trim, DAC, stage mismatch), doc/arbiter.md, doc/detection.md (node-to-decision offset, false FIRE), doc/qualifier.md (t_0 at seven corners, runts), doc/logic.md (detect, lap counters, control) and doc/crossed_corners.md (twelve crossings of process, supply, temperature and passives). Every miss is on the list in `signoff/pending`.
+The whole converter with kit mismatch was run before the core was drawn, with `signoff sim signoff/sawvern.toml convert --corner tt --samples 4` on the schematic. Sample 1 launched the fast ring about 21 ps late through the mismatch of the qualifier's launch paths and read up to +1.47 LSB. The block-level runs (doc/rings.md, doc/arbiter.md, doc/detection.md, doc/qualifier.md, doc/logic.md and doc/crossed_corners.md) are also from the schematic core before it was drawn. Every miss is on the list in `signoff/pending`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; core.spice and sawvern.spice are the levels above the leaf blocks |
+| layout/ | the core's layout script (gdstk and Magic's device generators) and its picture script |
 | benches/ | command benches that signoff runs (convert, lsb, deadtime, power, abnormal), and block decks in benches/blocks/ |
 | sawvern/ | decoder, event-level model and the ngspice runner used by the benches |
 | tools/ | sizing-table generator, block sweep drivers, crossed-corner and mismatch runners |

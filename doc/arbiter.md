@@ -33,7 +33,7 @@ Every device has L = 0.15 µm. The widths below came from sizing runs at tt with
 | cross-coupled NMOS (output end of the stack) | 1.26 | regenerative gain, latch time constant about 27 ps at tt |
 | input NMOS (source end of the stack) | 0.84 | pulls the latch down within one input edge, small pin load |
 | cross-coupled PMOS | 0.84 | the other half of the regenerative gain |
-| input PMOS | 0.42 | only restores the latch output after the input falls |
+| input PMOS | 1.0 | restores the latch output after the input falls, within a lap with the drawn wiring (doc/failures/arbiter-restore.md) |
 | filter PMOS | 0.84 | speeds the grant-node rise without loading the latch much |
 | filter NMOS | 0.42 | holds the grant node low while LA and LB are together |
 | buffer inverter 1 | N 0.84, P 0.42 | low trip point catches the slow filter edge early |
@@ -50,6 +50,8 @@ The registered decision is the detect path. B_FIRST drives an or2_1 (B) and an a
 The lead is the time by which node A's 50 % crossing precedes node B's. The bench bisects on the source timing corrected for the two chains' delay difference, and then refers each threshold to the nodes with the leads measured at the sweep points within 1 ps of it.
 
 ## Results
+
+The runs below were made on the schematic with the 0.42 µm input PMOS, before the core was drawn. They were not repeated with the 1.0 µm device or on the extracted core.
 
 All figures are from the schematic, with the lead-sweep testbench run by `python3 tools/arbiter_sweep.py` at the corners below. The first three are the corners of the corner list (tt, ss_cold and ff_cold). The crossed ones are sf and fs at 1.8 V and 27 °C with nominal resistors and capacitors, ss at 1.89 V and −40 °C with high ones (ss_1v89_cold) and ff at 1.71 V and 85 °C with low ones (ff_1v71_hot).
 

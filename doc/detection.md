@@ -51,6 +51,8 @@ Because the arbiters sit on the ring nodes, the only mismatch that enters a deci
 
 ## Decision offset with mismatch
 
+The mismatch runs of this section and the next use the schematic core of that time (0.42 µm arbiter input PMOS, 4 µm footer, 2 fF of estimated wire on each ring node). They were not repeated on the drawn core.
+
 The decision-offset testbench (benches/blocks/decision_offset.sp, driven by tools/decision_offset.py) instantiates the trim DAC at a fixed code, circuits/core.spice and circuits/detect.spice, with every core output loaded as in the converter. It turns on the kit's mismatch with `.param MC_MM_SWITCH=1` after the model line and a fixed `.option seed=N`. Both launches, ARM and CLR_N come from testbench sources through 50 Ω with 100 ps edges.
 
 A first run launches both rings together and locates lap 1 of every node. For each position the fast launch is then moved by a bisection (the `alter` command, which keeps the mismatch draw) until the stored B_k of lap 1 flips. The figure reported is the lead of slow node k over fast node k, each at its 50 % crossing, halfway between the last run that stored fast-first and the last run that stored slow-first. The final bracket is at most 1.5 ps wide. A positive flip lead means that the slow edge must lead by that much before B_k reads slow-first.

@@ -2,7 +2,7 @@
 
 Both rings have seven NAND2 stages of the same size. Stage k takes node k − 1 on its A input (node 6 for stage 0) and EN (stage 0) or VDD (the others) on its B input. With EN low the rings rest at 1, 0, 1, 0, 1, 0, 1 on nodes 0 to 6, and a rising EN makes node 0 fall first. Each slow stage has an NMOS footer at the bottom of its pull-down stack, with its gate on VBN, so only the falling edge is starved. The LSB is therefore the added fall delay of one slow stage, (T_S − T_F)/7. The trim DAC sets VBN from a 5-bit code. VBN falls as the code rises, so the LSB rises with the code.
 
-Every figure below is from the schematic, with junction areas and estimated wire loads. Only the Mismatch section was simulated with mismatch, and nothing has been simulated after extraction.
+Every figure below is from the schematic, with junction areas and estimated wire loads, and describes the rings before the core was drawn. Only the Mismatch section was simulated with mismatch. The drawn core's figures are in doc/layout.md and the README.
 
 ## Interfaces
 
@@ -13,7 +13,7 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | tapbuf | A Y VDD VSS |
 | trim_dac | T0 T1 T2 T3 T4 VBN VDD VSS (T0 is the LSB of TRIM[4:0]) |
 
-In the core each ring node carries the next stage, one tapbuf input, one arbiter input and 2 fF of estimated wire, and each tapbuf output drives two sky130_fd_sc_hd__buf_2 and 3 fF of wire. VBN drives the seven footer gates of ring_slow and nothing else. The trim sweep and the sizing tables below still load each node as the first core did (one tapbuf and 1.5 fF, with 3 fF on the tap output in place of the arbiter), and the Mismatch section gives the difference.
+In the core each ring node carries the next stage, one tapbuf input and one arbiter input. The schematic estimated 2 fF of wire on each node and 3 fF on each tapbuf output, which drives two sky130_fd_sc_hd__buf_2; the drawn core carries 11.6 to 13.6 fF and about 7.5 fF (doc/layout.md). VBN drives the seven footer gates of ring_slow and nothing else. The trim sweep and the sizing tables below still load each node as the first core did (one tapbuf and 1.5 fF, with 3 fF on the tap output in place of the arbiter), and the Mismatch section gives the difference.
 
 ## Sizes
 
@@ -23,7 +23,7 @@ All lengths and widths are in µm. The tables are written by `python3 tools/tabl
 |---|---|---|---|
 | stage PMOS (A and B) | 2.5 | 0.2 | L sets t_f in its window (doc/tables/nand_delay.csv), W above minimum for matching |
 | stage NMOS (A and B) | 2.0 | 0.2 | same stack in both rings |
-| footer NMOS | 4.0 | 0.15 | wide, so that the LSB at the top code stays under 16 ps at ss_hot (doc/tables/footer_delay.csv) |
+| footer NMOS | 6.0 | 0.15 | 4.0 in the tables (doc/tables/footer_delay.csv), widened so that the trim still reaches 20 ps at ss_hot with the drawn core's wiring (doc/failures/core-wiring-capacitance.md) |
 | tapbuf input PMOS, NMOS | 0.84, 0.42 | 0.15 | small load on the ring node |
 | tapbuf output PMOS, NMOS | 2.0, 1.0 | 0.15 | fan-out of about 3, drives about 10 fF |
 | string unit, res_high_po | 1.41 | 1 | 320 equal units, about 510 Ω each at tt |

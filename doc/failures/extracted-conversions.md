@@ -1,0 +1,22 @@
+# Conversions on the extracted core
+
+With the drawn core in place of the schematic one, `signoff run signoff/sawvern.toml` on commit af34aac (in a separate work tree, with other simulations running beside it) trimmed the LSB to 19.6 to 20.6 ps at the five corners, but the conversion rows failed.
+
+| corner | TRIM code | error at 0.1, 2.5, 4.9 ns (LSB) | t_0 at 0.1, 2.5, 4.9 ns (ps) | what the ring nodes show |
+|---|---|---|---|---|
+| tt | 10 | +0.39, +95.4, +2.68 | +6.7, −2.7, +7.0 | 2.5 ns: a tie (fast 1.8 ps ahead at node 6) registered at node 1, with one fast lap too few |
+| ss_cold | 5 | +1.56, +2.07, +2.59 | +10.0, +6.3, −1.0 | every coincidence, with the fast edge 11.8 to 13.6 ps ahead, registered one comparison late |
+| ss_hot | 3 | no reading | | the 2.5 ns conversion raised no DONE before the end of its run, and the bench stopped there |
+| ff_cold | 18 | +0.58, +1.86, +79.1 | +5.7, +1.7, +1.3 | 4.9 ns: the right node, one slow lap too many |
+| ff_hot | 17 | +0.63, +77.0, +76.7 | +6.0, +4.8, +6.7 | 2.5 ns: the right node, one fast lap too few; 4.9 ns: a tie registered late across node 0 |
+
+The readings that registered at the right node with the right laps sit 0.4 to 0.7 LSB high at 0.1 ns and up to 2.7 LSB high at 4.9 ns.
+
+Causes, as far as these runs show:
+
+- The drawn core's wiring slowed the ring stages by about 70 % (t_f 131 ps at tt against 77 ps on the schematic), and the tap nets carry about 7.5 fF against the 3 fF estimate, while the detect, the lap counters and the control run at the speed of their kit cells. FIRE now comes 10.4 to 11.9 comparisons after the coincidence edge, against 11.7 to 13.0 on the schematic, and the decoder still assumes 11.8. Where the coincidence lies near node 0 the lap counters then stop on the wrong side of a node-0 edge, which reads about ±75 LSB. This is the counter-gate margin of finding C4, which was held on the schematic only.
+- At ss_cold the arbiter did not grant the fast ring at leads of 11.8 to 13.6 ps, so every coincidence was registered a comparison late (+1 LSB). The arbiter's latch nets carry 11.2 and 11.8 fF and its filter nets 7 fF, none of which the arbiter's sizing assumed.
+- The launch offset t_0 reaches +10 ps, because the skew load on LAUNCH_F was centred on the lighter schematic core.
+- The growth of the error with the interval is the state-dependent ring period of doc/failures/arbiter-node-period.md, larger now that the arbiter's input PMOS is wider (doc/failures/arbiter-restore.md).
+
+Fix: none yet. The decoder's FIRE latency, the store tap and the counter gate must be set again for the drawn core, the arbiter sized for its wiring, and the launch skew centred on the extracted core, each checked with the positions and lap sweeps on the extraction. The rows stand in `signoff/pending` with these figures.
