@@ -9,7 +9,7 @@ CORNER ?= tt
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# main job: trim search and three conversions on transistors
+# main job: trim search and three conversions on the extracted core
 convert: setup layout
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 

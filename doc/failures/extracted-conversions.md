@@ -19,4 +19,8 @@ Causes, as far as these runs show:
 - The launch offset t_0 reaches +10 ps, because the skew load on LAUNCH_F was centred on the lighter schematic core.
 - The growth of the error with the interval is the state-dependent ring period of doc/failures/arbiter-node-period.md, larger now that the arbiter's input PMOS is wider (doc/failures/arbiter-restore.md).
 
-Fix: none yet. The decoder's FIRE latency, the store tap and the counter gate must be set again for the drawn core, the arbiter sized for its wiring, and the launch skew centred on the extracted core, each checked with the positions and lap sweeps on the extraction. The rows stand in `signoff/pending` with these figures.
+One attempt was run and not kept. The arbiter's cross pair, filter and first buffer were drawn at twice their widths (input devices and output buffer unchanged) and the converter run at ss_cold and tt (`signoff sim ... convert`, extracted core, not committed). At ss_cold the 0.1 ns coincidence then registered at the right node (+0.59 LSB against +1.56) and the readings were +0.59, +1.29 and +1.99 LSB. At tt the 2.5 ns conversion still read one fast lap short (+94.0 LSB), and the 4.9 ns one rose from +2.68 to +5.19 LSB: a tie registered one comparison late, and the rest of the rise was not traced. The wider arbiter helps the grant reach the store in time at ss_cold, but it does not mend the lap counts, and at tt it made the 4.9 ns reading worse.
+
+Fix: none yet.
+
+The decoder's FIRE latency, the store tap and the counter gate must be set again for the drawn core, the arbiter sized for its wiring, and the launch skew centred on the extracted core, each checked with the positions and lap sweeps on the extraction. The rows stand in `signoff/pending` with these figures.
