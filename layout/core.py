@@ -39,7 +39,7 @@ COLUMN_PITCH = SLICE_PITCH / COLUMNS     # widest device, L 0.2, plus 0.27 um di
 TAP_GAP = 0.15              # row implant to tap implant
 TAP_START = -1.0            # tap strips start left of the core, where their contact pads are
 
-# slices hold stages in folded order, so every ring node spans two slices but nodes 3 and 6
+# slices hold stages in folded order, so every ring node spans two slices, nodes 3 and 6 one
 STAGE_AT = [0, 6, 1, 5, 2, 4, 3]
 SLOT = {stage: slot for slot, stage in enumerate(STAGE_AT)}
 STAGES = 7
