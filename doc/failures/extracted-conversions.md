@@ -12,6 +12,8 @@ With the drawn core in place of the schematic one, `signoff run signoff/sawvern.
 
 The readings that registered at the right node with the right laps sit 0.4 to 0.7 LSB high at 0.1 ns and up to 2.7 LSB high at 4.9 ns.
 
+The positions sweep on the extracted core (`signoff sim signoff/sawvern.toml positions`, commit 58a85f0, seven intervals from 2.5 ns in steps of one LSB) shows the pattern. At ss_cold all seven positions registered one comparison late with the right laps (+2.07 LSB each, the fast edge 0.4 to 13.4 ps ahead). At ff_cold all seven registered one comparison late (+1.86 LSB, the fast edge 1.6 to 5.3 ps ahead), and where the late registration crossed node 0 the fast laps were decoded one short (+72.3 LSB). At ss_hot the first conversion raised no DONE and the bench stopped.
+
 Causes, as far as these runs show:
 
 - The drawn core's wiring slowed the ring stages by about 70 % (t_f 131 ps at tt against 77 ps on the schematic), and the tap nets carry about 7.5 fF against the 3 fF estimate, while the detect, the lap counters and the control run at the speed of their kit cells. FIRE now comes 10.4 to 11.9 comparisons after the coincidence edge, against 11.7 to 13.0 on the schematic, and the decoder still assumes 11.8. Where the coincidence lies near node 0 the lap counters then stop on the wrong side of a node-0 edge, which reads about ±75 LSB. This is the counter-gate margin of finding C4, which was held on the schematic only.
