@@ -642,17 +642,13 @@ def build(out_dir):
                 offset = x - (x // SLICE_PITCH) * SLICE_PITCH
                 low, high = extent.get(net[0], (offset, offset))
                 extent[net[0]] = (min(low, offset), max(high, offset))
-    spans = {}
-    for (channel, net, y_track), xs in points.items():
-        spans[(channel, net)] = (min(xs) - 0.2, max(xs) + 0.2)
-
     for (channel, net, y_track), xs in points.items():
         if net in GLOBAL:
             x0, x1 = TAP_START, width
         elif channel in RING_CHANNELS and re.fullmatch(r"[SF]\d", net):
             x0, x1 = ring_track(net, extent[net[0]])
         else:
-            x0, x1 = spans[(channel, net)]
+            x0, x1 = min(xs) - 0.2, max(xs) + 0.2
         if channel in RING_CHANNELS:
             drawing.box(MET2, x0, y_track - NARROW_TRACK / 2, x1, y_track + NARROW_TRACK / 2, net)
             for x in xs:
