@@ -1,6 +1,6 @@
 * Coincidence detect
 
-.subckt detect TS0 TS1 TS2 TS3 TS4 TS5 TS6 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 ARM CLR_N FIRE POS0 POS1 POS2 QARM VDD VSS
+.subckt detect TS0 TS1 TS2 TS3 TS4 TS5 TS6 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 FF4 FF5 FF6 ARM CLR_N FIRE POS0 POS1 POS2 QARM CLOSED VDD VSS
 
 * tie off fixed inputs
 xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ one tie for the seen flops and the idle OR inputs
@@ -30,19 +30,20 @@ xbal4 tfb4 tie_lo CLR_N VSS VSS VDD VDD bal_q4 bal_qn4 sky130_fd_sc_hd__dfrbp_1 
 xbal5 tfb5 tie_lo CLR_N VSS VSS VDD VDD bal_q5 bal_qn5 sky130_fd_sc_hd__dfrbp_1 $ load only
 xbal6 tfb6 tie_lo CLR_N VSS VSS VDD VDD bal_q6 bal_qn6 sky130_fd_sc_hd__dfrbp_1 $ load only
 
-* qualify the fast-first grants
-* Each position stores two bits on tap k+4: the grant B_k and G_k, the grant while slow tap k is high.
-* Past about half a lap of slow lead the fast input keeps the grant after the slow input falls, and
-* the spread of that hand-over fired false coincidences on B alone, so a coincidence needs G_k. On G
-* alone the step where the slow edge comes after the store moves with two tap buffers and fired too,
-* so the previous comparison is read from B_k-2.
-xq0 FF0 TS0 tie_lo VSS VSS VDD VDD gd0 sky130_fd_sc_hd__a21o_1 $ one cell for every position, so every FF and TS pin has the same load and delay
-xq1 FF1 TS1 tie_lo VSS VSS VDD VDD gd1 sky130_fd_sc_hd__a21o_1 $ as xq0
-xq2 FF2 TS2 tie_lo VSS VSS VDD VDD gd2 sky130_fd_sc_hd__a21o_1 $ as xq0
-xq3 FF3 TS3 tie_lo VSS VSS VDD VDD gd3 sky130_fd_sc_hd__a21o_1 $ as xq0
-xq4 FF4 TS4 unseen4 VSS VSS VDD VDD gd4 sky130_fd_sc_hd__a21o_1 $ as xq0
-xq5 FF5 TS5 tie_lo VSS VSS VDD VDD gd5 sky130_fd_sc_hd__a21o_1 $ as xq0
-xq6 FF6 TS6 unseen6 VSS VSS VDD VDD gd6 sky130_fd_sc_hd__a21o_1 $ as xq0
+* sample the slow taps with the grants
+* Each position stores the grant B_k and the slow tap TS_k on tap k+4, and G_k, the grant while slow
+* tap k is high, is formed from the two stored bits. Past about half a lap of slow lead the fast input
+* keeps the grant after the slow input falls, and the spread of that hand-over fired false coincidences
+* on B alone, so a coincidence needs G_k, and the previous comparison is read from B_k-2. G_k and B_k
+* come from one sample of the grant, because two flip-flops sampling a late grant disagreed and no
+* coincidence fired at all (doc/failures/detect-split-grant-sample.md).
+xq0 TS0 tie_lo VSS VSS VDD VDD sd0 sky130_fd_sc_hd__or2_1 $ the same cell as the grant's, so both bits of a position see one gate delay
+xq1 TS1 tie_lo VSS VSS VDD VDD sd1 sky130_fd_sc_hd__or2_1 $ as xq0
+xq2 TS2 tie_lo VSS VSS VDD VDD sd2 sky130_fd_sc_hd__or2_1 $ as xq0
+xq3 TS3 tie_lo VSS VSS VDD VDD sd3 sky130_fd_sc_hd__or2_1 $ as xq0
+xq4 TS4 unseen4 VSS VSS VDD VDD sd4 sky130_fd_sc_hd__or2_1 $ as xq0
+xq5 TS5 tie_lo VSS VSS VDD VDD sd5 sky130_fd_sc_hd__or2_1 $ as xq0
+xq6 TS6 unseen6 VSS VSS VDD VDD sd6 sky130_fd_sc_hd__or2_1 $ as xq0
 
 * merge the first-store flags into the grants
 xm0 FF0 tie_lo VSS VSS VDD VDD bd0 sky130_fd_sc_hd__or2_1 $ unit drive, one D pin of load
@@ -54,13 +55,13 @@ xm5 FF5 tie_lo VSS VSS VDD VDD bd5 sky130_fd_sc_hd__or2_1 $ as xm0
 xm6 FF6 unseen6 VSS VSS VDD VDD bd6 sky130_fd_sc_hd__or2_1 $ as xm0
 
 * store both bits, on tap k+4
-xg0 tfb4 gd0 CLR_N VSS VSS VDD VDD gq0 gqn0 sky130_fd_sc_hd__dfsbp_1 $ set flop with both outputs, Q_N feeds its own coincidence gate directly
-xg1 tfb5 gd1 CLR_N VSS VSS VDD VDD gq1 gqn1 sky130_fd_sc_hd__dfsbp_1 $ as xg0
-xg2 tfb6 gd2 CLR_N VSS VSS VDD VDD gq2 gqn2 sky130_fd_sc_hd__dfsbp_1 $ as xg0
-xg3 tfb0 gd3 CLR_N VSS VSS VDD VDD gq3 gqn3 sky130_fd_sc_hd__dfsbp_1 $ as xg0
-xg4 tfb1 gd4 CLR_N VSS VSS VDD VDD gq4 gqn4 sky130_fd_sc_hd__dfsbp_1 $ as xg0
-xg5 tfb2 gd5 CLR_N VSS VSS VDD VDD gq5 gqn5 sky130_fd_sc_hd__dfsbp_1 $ as xg0
-xg6 tfb3 gd6 CLR_N VSS VSS VDD VDD gq6 gqn6 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg0 tfb4 sd0 CLR_N VSS VSS VDD VDD sq0 sqn0 sky130_fd_sc_hd__dfsbp_1 $ set flop with both outputs, Q_N feeds its own coincidence gate directly
+xg1 tfb5 sd1 CLR_N VSS VSS VDD VDD sq1 sqn1 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg2 tfb6 sd2 CLR_N VSS VSS VDD VDD sq2 sqn2 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg3 tfb0 sd3 CLR_N VSS VSS VDD VDD sq3 sqn3 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg4 tfb1 sd4 CLR_N VSS VSS VDD VDD sq4 sqn4 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg5 tfb2 sd5 CLR_N VSS VSS VDD VDD sq5 sqn5 sky130_fd_sc_hd__dfsbp_1 $ as xg0
+xg6 tfb3 sd6 CLR_N VSS VSS VDD VDD sq6 sqn6 sky130_fd_sc_hd__dfsbp_1 $ as xg0
 xb0 tfb4 bd0 CLR_N VSS VSS VDD VDD bq0 bqn0 sky130_fd_sc_hd__dfsbp_1 $ same cell as xg0, so both bits see the same clock and set timing
 xb1 tfb5 bd1 CLR_N VSS VSS VDD VDD bq1 bqn1 sky130_fd_sc_hd__dfsbp_1 $ as xb0
 xb2 tfb6 bd2 CLR_N VSS VSS VDD VDD bq2 bqn2 sky130_fd_sc_hd__dfsbp_1 $ as xb0
@@ -70,13 +71,13 @@ xb5 tfb2 bd5 CLR_N VSS VSS VDD VDD bq5 bqn5 sky130_fd_sc_hd__dfsbp_1 $ as xb0
 xb6 tfb3 bd6 CLR_N VSS VSS VDD VDD bq6 bqn6 sky130_fd_sc_hd__dfsbp_1 $ as xb0
 
 * form G_k and not B_k-2
-xa0 gqn0 bq5 VSS VSS VDD VDD cd0 sky130_fd_sc_hd__nor2_1 $ single stage on the critical G_k path, one D pin of load
-xa1 gqn1 bq6 VSS VSS VDD VDD cd1 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa2 gqn2 bq0 VSS VSS VDD VDD cd2 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa3 gqn3 bq1 VSS VSS VDD VDD cd3 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa4 gqn4 bq2 VSS VSS VDD VDD cd4 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa5 gqn5 bq3 VSS VSS VDD VDD cd5 sky130_fd_sc_hd__nor2_1 $ as xa0
-xa6 gqn6 bq4 VSS VSS VDD VDD cd6 sky130_fd_sc_hd__nor2_1 $ as xa0
+xa0 bqn0 sqn0 bq5 VSS VSS VDD VDD cd0 sky130_fd_sc_hd__nor3_1 $ single stage on the critical path, one D pin of load
+xa1 bqn1 sqn1 bq6 VSS VSS VDD VDD cd1 sky130_fd_sc_hd__nor3_1 $ as xa0
+xa2 bqn2 sqn2 bq0 VSS VSS VDD VDD cd2 sky130_fd_sc_hd__nor3_1 $ as xa0
+xa3 bqn3 sqn3 bq1 VSS VSS VDD VDD cd3 sky130_fd_sc_hd__nor3_1 $ as xa0
+xa4 bqn4 sqn4 bq2 VSS VSS VDD VDD cd4 sky130_fd_sc_hd__nor3_1 $ as xa0
+xa5 bqn5 sqn5 bq3 VSS VSS VDD VDD cd5 sky130_fd_sc_hd__nor3_1 $ as xa0
+xa6 bqn6 sqn6 bq4 VSS VSS VDD VDD cd6 sky130_fd_sc_hd__nor3_1 $ as xa0
 
 * gate the compare clocks with FIRE
 * C_k samples on the falling edge of tap k+1, 15 fast stage delays after fast node k rose.
@@ -109,10 +110,9 @@ xp0 c1 c3 c5 VSS VSS VDD VDD POS0 sky130_fd_sc_hd__or3_1 $ static once FIRE is s
 xp1 c2 c3 c6 VSS VSS VDD VDD POS1 sky130_fd_sc_hd__or3_1 $ as xp0
 xp2 c4 c5 c6 VSS VSS VDD VDD POS2 sky130_fd_sc_hd__or3_1 $ as xp0
 
-* delay QARM behind FIRE
-* QARM trails FIRE by three gates so that the lap counter clocks are gated before the ring enables fall.
-xqi FIRE VSS VSS VDD VDD fire_n sky130_fd_sc_hd__inv_1 $ first delay stage, unit drive
-xqa ARM fire_n VSS VSS VDD VDD qarm_pre sky130_fd_sc_hd__and2_1 $ second and third stages in one cell
+* stop the rings once the lap counters are gated
+xqi CLOSED VSS VSS VDD VDD closed_n sky130_fd_sc_hd__inv_1 $ unit drive
+xqa ARM closed_n VSS VSS VDD VDD qarm_pre sky130_fd_sc_hd__and2_1 $ unit drive
 xqb qarm_pre VSS VSS VDD VDD QARM sky130_fd_sc_hd__buf_2 $ drives the qualifier input and its wire
 
 .ends detect

@@ -1,18 +1,28 @@
 * Lap counters
 
-.subckt laps TS0 TF0 FIRE CLR_N NS_R0 NS_R1 NS_R2 NS_R3 NS_R4 NS_R5 NS_F0 NS_F1 NS_F2 NS_F3 NS_F4 NS_F5 NF_R0 NF_R1 NF_R2 NF_R3 NF_R4 NF_R5 NF_F0 NF_F1 NF_F2 NF_F3 NF_F4 NF_F5 VDD VSS
+.subckt laps TS0 TF0 FIRE CLR_N CLOSED NS_R0 NS_R1 NS_R2 NS_R3 NS_R4 NS_R5 NS_F0 NS_F1 NS_F2 NS_F3 NS_F4 NS_F5 NF_R0 NF_R1 NF_R2 NF_R3 NF_R4 NF_R5 NF_F0 NF_F1 NF_F2 NF_F3 NF_F4 NF_F5 VDD VSS
 
 * gate the count clocks with FIRE
-* A clock-gating latch holds FIRE while its clock is high, so FIRE never cuts a count pulse short.
-* An AND or NOR gate did, and a pulse cut under the flop's minimum width lost a count 1.6 comparisons
-* before FIRE (doc/failures/laps-truncated-count.md).
-xfn FIRE VSS VSS VDD VDD fire_n sky130_fd_sc_hd__inv_1 $ unit drive into four gate pins
-xis TS0 VSS VSS VDD VDD ts0_n sky130_fd_sc_hd__inv_1 $ unit drive, one gate clock pin
+* Each gate is a latch, transparent while its clock is low, and an AND gate, so FIRE never cuts a
+* count pulse short. An AND or NOR gate alone did, and a pulse cut under the flop's minimum width lost
+* a count 1.6 comparisons before FIRE (doc/failures/laps-truncated-count.md).
+xfn FIRE VSS VSS VDD VDD fire_n sky130_fd_sc_hd__inv_1 $ unit drive into four latch D pins
+xis TS0 VSS VSS VDD VDD ts0_n sky130_fd_sc_hd__inv_1 $ unit drive, one latch and one gate input
 xif TF0 VSS VSS VDD VDD tf0_n sky130_fd_sc_hd__inv_1 $ as xis
-xgsr TS0 fire_n VSS VSS VDD VDD clk_sr sky130_fd_sc_hd__dlclkp_1 $ passes rising TS0 edges while FIRE is low, one clock pin of load
-xgsf ts0_n fire_n VSS VSS VDD VDD clk_sf sky130_fd_sc_hd__dlclkp_1 $ passes falling TS0 edges while FIRE is low
-xgfr TF0 fire_n VSS VSS VDD VDD clk_fr sky130_fd_sc_hd__dlclkp_1 $ passes rising TF0 edges while FIRE is low
-xgff tf0_n fire_n VSS VSS VDD VDD clk_ff sky130_fd_sc_hd__dlclkp_1 $ passes falling TF0 edges while FIRE is low
+xlsr fire_n TS0 VSS VSS VDD VDD open_sr sky130_fd_sc_hd__dlxtn_1 $ holds FIRE while TS0 is high, its output also tells that the gate has closed
+xlsf fire_n ts0_n VSS VSS VDD VDD open_sf sky130_fd_sc_hd__dlxtn_1 $ as xlsr, for the falling edges
+xlfr fire_n TF0 VSS VSS VDD VDD open_fr sky130_fd_sc_hd__dlxtn_1 $ as xlsr
+xlff fire_n tf0_n VSS VSS VDD VDD open_ff sky130_fd_sc_hd__dlxtn_1 $ as xlsf
+xgsr TS0 open_sr VSS VSS VDD VDD clk_sr sky130_fd_sc_hd__and2_1 $ passes rising TS0 edges while its latch is open, one clock pin of load
+xgsf ts0_n open_sf VSS VSS VDD VDD clk_sf sky130_fd_sc_hd__and2_1 $ passes falling TS0 edges
+xgfr TF0 open_fr VSS VSS VDD VDD clk_fr sky130_fd_sc_hd__and2_1 $ passes rising TF0 edges
+xgff tf0_n open_ff VSS VSS VDD VDD clk_ff sky130_fd_sc_hd__and2_1 $ passes falling TF0 edges
+
+* tell when every gate has closed
+* A latch closes only in its clock's low phase, up to half a lap after FIRE. The rings must run until
+* then, because a ring stopped earlier cut a node-0 phase short and the narrow pulse was counted
+* (doc/failures/laps-stop-pulse.md).
+xclosed open_sr open_sf open_fr open_ff VSS VSS VDD VDD CLOSED sky130_fd_sc_hd__nor4_1 $ unit drive into the ring-stop gate
 
 * count slow-ring rising edges
 xsr0 clk_sr sr_n0 CLR_N VSS VSS VDD VDD NS_R0 sr_n0 sky130_fd_sc_hd__dfrbp_1 $ toggles every lap, Q_N closes the toggle loop without an inverter; clock-to-Q plus setup is set against T_F at ss_cold

@@ -272,11 +272,32 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
      - Found in ``signoff run signoff/sawvern.toml`` on the extracted core after C9 to C11. Three
        conversions read about 75 LSB off from lap miscounts near node 0, every coincidence at
        ss_cold registered a comparison late, and at ss_hot one conversion raised no DONE.
-     - None yet. The slower rings moved FIRE to 10.4 to 11.9 comparisons after the coincidence,
-       against the decoder's 11.8, and the arbiter is slow for its wiring
+     - The decoder's FIRE latency moved from 11.8 to 9.8 comparisons for the slower rings
+       (``doc/detection.md``, Counter gate), and C13 and C14 mend the detect and the lap counters.
+       The arbiter's late grants and the state-dependent ring periods remain
        (``doc/failures/extracted-conversions.md``).
-     - ``convert`` on the extracted core. Listed as ``sawvern:spec:function_typical`` and
-       ``sawvern:spec:conversion_error`` in ``signoff/pending``.
+     - ``convert`` on the extracted core at the five corners: every conversion decodes the laps
+       that the ring nodes show, and readings of up to +2.68 LSB remain. Listed as
+       ``sawvern:spec:function_typical`` and ``sawvern:spec:conversion_error`` in
+       ``signoff/pending``.
+   * - C13
+     - high
+     - Found in C12's ss_hot conversion. A grant that reached the detect at its store edge was
+       sampled by two flip-flops, G_k through an a21o and B_k through an or2, and the pair could
+       resolve to B_k = 1 and G_k = 0. Position k then does not fire and blocks every later one,
+       so no coincidence fires at all.
+     - G_k is formed after the flip-flops from B_k and a stored copy of the slow tap, so the grant
+       is sampled once (``doc/failures/detect-split-grant-sample.md``).
+     - ``convert`` on the extracted core at ss_hot: all three intervals read, 0.66, 0.99 and
+       2.32 LSB.
+   * - C14
+     - high
+     - Found in C12's ff_cold conversion. The rings stopped three gates after FIRE, before a
+       counter gate whose clock was high at FIRE could take FIRE, and the node-0 pulse cut short
+       by the stop was counted (+79 LSB).
+     - The count gates are a latch and an AND gate, and the rings stop once all four latches hold
+       FIRE (``doc/failures/laps-stop-pulse.md``).
+     - ``convert`` on the extracted core at ff_cold.
    * - V1
      - high
      - The first changed plan held the grant until both arbiter inputs fell. Its gates held a fast

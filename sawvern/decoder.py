@@ -3,11 +3,11 @@
 from dataclasses import dataclass
 
 COMPARISONS_PER_LAP = 7
-# Coincidence fast edge to the counter gate, in fast comparisons. With the arbiters on the ring
-# nodes FIRE came 11.7 to 13.0 comparisons after the coincidence ring-node edge in the convert
-# runs (schematic, five corners and four tt mismatch samples), and in every run whose POS matched
-# the ring nodes all values within 1.4 comparisons of this one decoded the laps read from them.
-FIRE_LATENCY = 11.8
+# Coincidence fast edge to the counter gate, in fast comparisons, as the counters see the ring
+# nodes through their tap drivers. On the extracted core, FIRE came 10.5 to 12.5 comparisons after
+# the coincidence ring-node edge in the convert runs at tt, ss_cold and ss_hot, and every one of those
+# nine conversions decoded its laps for assumed values from 7.8 to 11.75 (doc/detection.md).
+FIRE_LATENCY = 9.8
 # rising-edge order of the ring nodes after launch
 NODE_ORDER = (1, 3, 5, 0, 2, 4, 6)
 

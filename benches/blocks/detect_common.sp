@@ -85,7 +85,8 @@ xmb6 ts6_src ma6 vss vss vdd vdd mb6 sky130_fd_sc_hd__nand2_1
 xmo6 ma6 vss vss vdd vdd ff6 sky130_fd_sc_hd__inv_1
 .ic v(ma0)={vdd} v(mb0)=0 v(ma2)={vdd} v(mb2)=0 v(ma4)={vdd} v(mb4)=0 v(ma6)={vdd} v(mb6)=0
 
-xdut ts0 ts1 ts2 ts3 ts4 ts5 ts6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 ff0 ff1 ff2 ff3 ff4 ff5 ff6 arm clr_n fire pos0 pos1 pos2 qarm vdd vss detect
+* CLOSED tied to FIRE, the earliest the lap counters can close
+xdut ts0 ts1 ts2 ts3 ts4 ts5 ts6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 ff0 ff1 ff2 ff3 ff4 ff5 ff6 arm clr_n fire pos0 pos1 pos2 qarm fire vdd vss detect
 
 * loads: four lap-counter gates and the control input on FIRE, decoder on POS, qualifier on QARM
 xlf0 fire vss vss vss vdd vdd lf0 sky130_fd_sc_hd__nor2_1

@@ -48,13 +48,16 @@ rclr clr_src clr_n 50
 
 * core and detect as in the converter
 xcore en_s en_f vbn cs0 cf0 ts0 ts1 ts2 ts3 ts4 ts5 ts6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 ff0 ff1 ff2 ff3 ff4 ff5 ff6 vdd 0 core
-xdet ts0 ts1 ts2 ts3 ts4 ts5 ts6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 ff0 ff1 ff2 ff3 ff4 ff5 ff6 arm clr_n fire pos0 pos1 pos2 qarm vdd 0 detect
+* CLOSED tied to FIRE, the earliest the lap counters can close
+xdet ts0 ts1 ts2 ts3 ts4 ts5 ts6 tf0 tf1 tf2 tf3 tf4 tf5 tf6 ff0 ff1 ff2 ff3 ff4 ff5 ff6 arm clr_n fire pos0 pos1 pos2 qarm fire vdd 0 detect
 
 * lap counter inputs on the counter taps
 xinv_s cs0 0 0 vdd vdd cs0_n sky130_fd_sc_hd__inv_1
-xgate_s cs0 vdd 0 0 vdd vdd clk_s sky130_fd_sc_hd__dlclkp_1
+xlatch_s vdd cs0 0 0 vdd vdd open_s sky130_fd_sc_hd__dlxtn_1
+xgate_s cs0 open_s 0 0 vdd vdd clk_s sky130_fd_sc_hd__and2_1
 xinv_f cf0 0 0 vdd vdd cf0_n sky130_fd_sc_hd__inv_1
-xgate_f cf0 vdd 0 0 vdd vdd clk_f sky130_fd_sc_hd__dlclkp_1
+xlatch_f vdd cf0 0 0 vdd vdd open_f sky130_fd_sc_hd__dlxtn_1
+xgate_f cf0 open_f 0 0 vdd vdd clk_f sky130_fd_sc_hd__and2_1
 
 * next stages on FIRE, POS and QARM
 xlf0 fire 0 0 vdd vdd lf0 sky130_fd_sc_hd__inv_1

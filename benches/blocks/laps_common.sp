@@ -41,8 +41,11 @@ rtf tf_src tf0 50
 vfire fire_src 0 pwl(0 0 {fire_time} 0 {fire_time + edge} {vdd})
 rfire fire_src fire 50
 
-xdut ts0 tf0 fire clr_n nsr0 nsr1 nsr2 nsr3 nsr4 nsr5 nsf0 nsf1 nsf2 nsf3 nsf4 nsf5
+xdut ts0 tf0 fire clr_n closed nsr0 nsr1 nsr2 nsr3 nsr4 nsr5 nsf0 nsf1 nsf2 nsf3 nsf4 nsf5
 + nfr0 nfr1 nfr2 nfr3 nfr4 nfr5 nff0 nff1 nff2 nff3 nff4 nff5 vdd vss laps
+
+* detect ring-stop gate on CLOSED
+xlclosed closed vss vss vdd vdd closed_load sky130_fd_sc_hd__inv_1
 
 * load every count bit with one gate input
 xl0 nsr0 vss vss vdd vdd l0 sky130_fd_sc_hd__buf_1

@@ -66,9 +66,11 @@ xpin6 ts6 tf6 ff6 vdd 0 detect_pins
 
 * lap counter inputs on the node-0 taps
 xinv_s cs0 0 0 vdd vdd cs0_n sky130_fd_sc_hd__inv_1
-xgate_s cs0 vdd 0 0 vdd vdd clk_s sky130_fd_sc_hd__dlclkp_1
+xlatch_s vdd cs0 0 0 vdd vdd open_s sky130_fd_sc_hd__dlxtn_1
+xgate_s cs0 open_s 0 0 vdd vdd clk_s sky130_fd_sc_hd__and2_1
 xinv_f cf0 0 0 vdd vdd cf0_n sky130_fd_sc_hd__inv_1
-xgate_f cf0 vdd 0 0 vdd vdd clk_f sky130_fd_sc_hd__dlclkp_1
+xlatch_f vdd cf0 0 0 vdd vdd open_f sky130_fd_sc_hd__dlxtn_1
+xgate_f cf0 open_f 0 0 vdd vdd clk_f sky130_fd_sc_hd__and2_1
 
 .control
 set num_threads=1

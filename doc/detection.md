@@ -8,9 +8,9 @@ Arbiter k sits directly on its two ring nodes, with slow node S_k on input A and
 
 | signal | from | to | meaning |
 |---|---|---|---|
-| FF_k | arbiter k, B_FIRST | detect, one or2_1 and one a21o_1 input | high while the fast edge holds the grant |
+| FF_k | arbiter k, B_FIRST | detect, one or2_1 input | high while the fast edge holds the grant |
 | SF_k | arbiter k, A_FIRST | one inv_1 (load only) | high while the slow edge holds the grant |
-| TS_k | slow tap driver k (buf_2) | detect, one a21o_1 input | slow node k, buffered |
+| TS_k | slow tap driver k (buf_2) | detect, one or2_1 input | slow node k, buffered |
 | TF_k | fast tap driver k (buf_2) | detect, one clkbuf_1 | fast node k, buffered, clocks the stores and compares |
 | CLR_N | control | detect | low sets every stored bit to 1 and clears the coincidences |
 | FIRE, POS[2:0] | detect | lap counters, control, decoder | coincidence found and its node |
@@ -22,7 +22,9 @@ Every position stores two bits on the rising edge of fast tap k + 4 (TF_(k+4) th
 | bit | stored value | meaning |
 |---|---|---|
 | B_k | FF_k (or2_1) | fast-first grant at the store |
-| G_k | FF_k AND TS_k (a21o_1) | fast-first grant while slow tap k is still high |
+| S_k | TS_k (or2_1) | slow tap k still high at the store |
+
+The fast-first grant while slow tap k is still high is G_k = B_k AND S_k, formed after the flip-flops so that a grant arriving at the store edge is sampled once.
 
 A coincidence at position k is registered (dfrtp_1) on the falling edge of fast tap k + 1 when G_k = 1 and B_(k−2) = 0. Comparison k − 2 is the comparison before k in the rising-edge order 1, 3, 5, 0, 2, 4, 6. FIRE is the OR of the seven coincidence flip-flops, POS encodes the one that is set, and FIRE blocks every compare clock once it is high, so FIRE and POS hold until the next clear.
 
@@ -40,6 +42,10 @@ The store clock of position k comes 4 t_f after fast node k rises, plus the tap 
 | LSB (ps) | 22.1 to 24.7 | 20.9 to 24.8 |
 
 These figures are from the schematic with kit mismatch, seeds 1 to 5 of the decision-offset runs (store clock, seven positions a seed) and of the false-FIRE runs (periods and LSB), both described below, at code 12 (tt) and code 6 (ss_cold). Note that at a fixed code the LSB moves by several picoseconds with mismatch, which the start-up calibration takes out.
+
+## Counter gate
+
+The lap counters stop when FIRE reaches their clock gates, and the decoder takes off the node-0 edges that they counted after the coincidence. It needs the delay from the coincidence fast edge to the gate, in fast comparisons, as the counters see the ring nodes through the tap buffer and their own drivers (FIRE_LATENCY in sawvern/decoder.py). For each conversion the convert bench prints the range of assumed latencies that decode the laps read from the ring-node edges. On the extracted core (convert bench at tt, ss_cold and ss_hot, nine conversions, with the detect and lap counters of doc/failures/detect-split-grant-sample.md and doc/failures/laps-stop-pulse.md) these ranges all hold 7.8 to 11.75 comparisons, and FIRE itself came 10.5 to 12.5 comparisons after the coincidence ring-node edge. The decoder uses 9.8, the middle of that range. On the schematic core the figure was 11.8.
 
 ## Why two bits
 

@@ -15,23 +15,26 @@ All figures below are from the schematic, that is, the kit cell netlists in ngsp
 | CLR_N | input | clear, active low |
 | FIRE | output | coincidence found, held until CLR_N |
 | POS0 to POS2 | output | binary index k of the coincidence, held until CLR_N |
-| QARM | output | ARM and not FIRE, to the qualifier |
+| QARM | output | ARM and not CLOSED, to the qualifier |
+| CLOSED | input | every lap-counter gate holds FIRE, from the lap counters |
 | VDD, VSS | supply | |
 
-Each fast tap enters through one clkbuf_1, so the seven fast tap drivers of the core carry equal loads. The lap counters take the node-0 taps from separate drivers in the core (CS0 and CF0), so no store clock carries their load. Each arbiter output enters through one or2_1 and one a21o_1, and each slow tap through the same a21o_1, for the same reason.
+Each fast tap enters through one clkbuf_1, so the seven fast tap drivers of the core carry equal loads. The lap counters take the node-0 taps from separate drivers in the core (CS0 and CF0), so no store clock carries their load. Each arbiter output and each slow tap enters through one or2_1, for the same reason.
 
 Every position k stores two bits on the rising edge of tap k + 4, four fast stage delays after fast node k rose. Both are dfsbp_1 flops, and CLR_N sets them.
 
 | bit | flop | stored value | used as |
 |---|---|---|---|
-| B_k | xb_k | FF_k through or2_1 | the previous comparison, read by position k + 2 |
-| G_k | xg_k | FF_k AND TS_k through a21o_1 | the fast-first grant while slow tap k is still high |
+| B_k | xb_k | FF_k through or2_1 | the fast-first grant, and the previous comparison for position k + 2 |
+| S_k | xg_k | TS_k through or2_1 | slow tap k still high at the store |
 
-A rule on B alone fired false coincidences once the slow lead passed about half a slow lap, when the grant moves to the fast input after the slow input falls, and a rule on G alone moved its step with the tap buffers. The Detection guide gives the reasons (Why two bits). The first store of positions 4 and 6 comes from taps 1 and 3 before fast nodes 4 and 6 have risen, so a seen flop (dfrbp_1) on each of those taps forces both bits of that first store to fast-first.
+A rule on B alone fired false coincidences once the slow lead passed about half a slow lap, when the grant moves to the fast input after the slow input falls, and a rule on G alone moved its step with the tap buffers. The Detection guide gives the reasons (Why two bits). The first store of positions 4 and 6 comes from taps 1 and 3 before fast nodes 4 and 6 have risen, so a seen flop (dfrbp_1) on each of those taps forces both bits of that first store to 1.
 
-Coincidence flop C_k (dfrtp_1) samples G_k and not B_k-2 on the falling edge of tap k + 1, 15 fast stage delays after fast node k rose. B_k-2 is overwritten on the next rising edge of tap k + 2, one stage delay and a clock-to-Q later. Every compare clock is a NOR of its buffered tap and FIRE, so no compare clock can rise once FIRE is high and the set flop holds without a feedback term. FIRE is a NOR4, NOR3 and NAND2 of C_0 to C_6, POS is three OR3 gates, and QARM is ARM and not FIRE through an inverter, an AND2 and a buffer. QARM falls after FIRE, so the lap counter clocks are gated before the ring enables drop.
+The grant G_k, fast first while slow tap k is still high, is B_k AND S_k. It is formed after the flops, so a grant that changes at the store edge is sampled once. When G_k came from its own flop, a late grant was stored as B_k = 1 and G_k = 0 and no coincidence fired at all (doc/failures/detect-split-grant-sample.md).
 
-Cells: 7 clkbuf_1, 7 or2_1, 7 a21o_1, 14 dfsbp_1, 7 dfrbp_1, 14 nor2_1, 7 dfrtp_1, nor4_1, nor3_1, nand2_2, 3 or3_1, inv_1, and2_1, buf_2, conb_1. Five of the dfrbp_1 are clock loads only, so that every buffered tap carries the same pins as taps 1 and 3, which also clock the seen flops (see False coincidence from unequal store-clock loads).
+Coincidence flop C_k (dfrtp_1) samples B_k AND S_k AND NOT B_k-2 (one nor3_1 on Q_N of B_k and S_k and Q of B_k-2) on the falling edge of tap k + 1, 15 fast stage delays after fast node k rose. B_k-2 is overwritten on the next rising edge of tap k + 2, one stage delay and a clock-to-Q later. Every compare clock is a NOR of its buffered tap and FIRE, so no compare clock can rise once FIRE is high and the set flop holds without a feedback term. FIRE is a NOR4, NOR3 and NAND2 of C_0 to C_6, POS is three OR3 gates, and QARM is ARM and not CLOSED through an inverter, an AND2 and a buffer. CLOSED rises once every lap-counter gate holds FIRE, up to half a slow lap after FIRE, so no edge made by the ring stop can be counted (doc/failures/laps-stop-pulse.md).
+
+Cells: 7 clkbuf_1, 14 or2_1, 14 dfsbp_1, 7 dfrbp_1, 7 nor3_1, 7 nor2_1, 7 dfrtp_1, nor4_1, nor3_1, nand2_2, 3 or3_1, inv_1, and2_1, buf_2, conb_1. Five of the dfrbp_1 are clock loads only, so that every buffered tap carries the same pins as taps 1 and 3, which also clock the seen flops (see False coincidence from unequal store-clock loads).
 
 The detect benches (detect_tt.sp, detect_ss_cold.sp and detect_ff_cold.sp, sharing detect_common.sp) drive the seven fast taps and the seven slow taps through 50 Ω with the ring timing of the corner. The slow stage delay is t_f + 10 ps. Seven stand-in arbiters of kit NAND2 cells sit on the fast and slow tap sources, and arbiters 0, 2, 4 and 6 start with the grant on the slow side. The expected comparison is the first at which the fast edge leads the slow edge, counting the slow lead modulo one slow lap. The latency is taken from the 50% point of the coincidence fast tap edge at the detect input to the 50% point of FIRE. The setup margin is the time by which the C_k data precedes its clock, less the setup time of the same flop found by bisection in that deck (clock-to-Q within 10% of nominal).
 
@@ -61,15 +64,16 @@ FIRE came at the expected comparison with the expected POS in all twelve runs. T
 | TS0, TF0 | input | node-0 taps of the slow and fast ring |
 | FIRE | input | stops every count |
 | CLR_N | input | clears every count, active low |
+| CLOSED | output | every count gate holds FIRE, so the rings can stop |
 | NS_R0 to NS_R5 | output | rising edges of TS0 |
 | NS_F0 to NS_F5 | output | falling edges of TS0 |
 | NF_R0 to NF_R5 | output | rising edges of TF0 |
 | NF_F0 to NF_F5 | output | falling edges of TF0 |
 | VDD, VSS | supply | |
 
-Each count is a 6-bit ripple counter of dfrbp_1 flops, bit 0 first, with Q_N fed back to D and on to the next clock. Each count clock passes through a clock-gating latch (dlclkp_1) enabled by not FIRE, fed with the tap for rising edges and with the inverted tap for falling edges. The latch holds FIRE while the count clock is high, so a count pulse that has started always completes, and FIRE rising is never counted. The first build gated the clocks with NOR gates, which cut a pulse short and lost a count (doc/failures/laps-truncated-count.md); the lap-bench figures below were taken with that first build. The first falling edge of TF0 comes at launch and is counted. The counts ripple for up to six clock-to-Q delays after the last edge, which is 2.6 ns at ss_cold, so read them only after FIRE.
+Each count is a 6-bit ripple counter of dfrbp_1 flops, bit 0 first, with Q_N fed back to D and on to the next clock. Each count clock passes through a clock gate built from a transparent-low latch (dlxtn_1) on not FIRE and an and2_1, fed with the tap for rising edges and with the inverted tap for falling edges. The latch holds FIRE while the count clock is high, so a count pulse that has started always completes, and FIRE rising is never counted. A latch takes FIRE only in its clock's low phase, so a gate can stay open for up to half a lap after FIRE. CLOSED, a nor4_1 of the four latch outputs, rises when every gate holds FIRE, and the rings are stopped from it. The gates were kit clock-gating cells (dlclkp_1) until a ring stopped three gates after FIRE cut a node-0 phase short and the narrow pulse was counted (doc/failures/laps-stop-pulse.md). The first build gated the clocks with NOR gates, which cut a pulse short and lost a count (doc/failures/laps-truncated-count.md); the lap-bench figures below were taken with that first build. The first falling edge of TF0 comes at launch and is counted. The counts ripple for up to six clock-to-Q delays after the last edge, which is 2.6 ns at ss_cold, so read them only after FIRE.
 
-Cells: 3 inv_1, 4 dlclkp_1, 24 dfrbp_1.
+Cells: 3 inv_1, 4 dlxtn_1, 4 and2_1, nor4_1, 24 dfrbp_1.
 
 The lap benches (laps_ss_cold.sp, laps_ss_hot.sp and laps_ff_cold.sp, sharing laps_common.sp) drive TS0 and TF0 through 50 Ω at the fastest design point (t_f of 80 ps at ss, so T_F is 1.12 ns, and 45 ps at ff), count 64 fast laps and raise FIRE a quarter lap later. A copy of the NF_R gate and first flop then runs eight clock periods per trial, and bisection finds the shortest period at which it still counts and its clock-to-Q stays within 10% of the value at T_F. That period is the clock-to-Q plus setup of the first flop.
 

@@ -23,6 +23,18 @@ Causes, as far as these runs show:
 
 One attempt was run and not kept. The arbiter's cross pair, filter and first buffer were drawn at twice their widths (input devices and output buffer unchanged) and the converter run at ss_cold and tt (`signoff sim ... convert`, extracted core, not committed). At ss_cold the 0.1 ns coincidence then registered at the right node (+0.59 LSB against +1.56) and the readings were +0.59, +1.29 and +1.99 LSB. At tt the 2.5 ns conversion still read one fast lap short (+94.0 LSB), and the 4.9 ns one rose from +2.68 to +5.19 LSB: a tie registered one comparison late, and the rest of the rise was not traced. The wider arbiter helps the grant reach the store in time at ss_cold, but it does not mend the lap counts, and at tt it made the 4.9 ns reading worse.
 
-Fix: none yet.
+A second attempt mended the detection faults that these runs showed. A late grant was sampled by two flip-flops that could disagree, which stopped every later coincidence at ss_hot (detect-split-grant-sample.md). The rings stopped before the lap-counter gates had all taken FIRE, so a node-0 pulse cut short by the stop was counted at ff_cold (laps-stop-pulse.md). The decoder's FIRE latency moved from 11.8 to 9.8 comparisons, the middle of the range that decoded every conversion on the extracted core (doc/detection.md, Counter gate). The convert bench on the extracted core then gave the readings below (`signoff sim signoff/sawvern.toml convert`, one corner a run, runs cv1 at ss_cold, ss_hot, ff_cold and ff_hot and cv2 at tt, the circuits of the commit that added this paragraph; the ss_cold and ss_hot runs decoded with 11.8, and their counts give the same readings with 9.8).
+
+| corner | error at 0.1, 2.5, 4.9 ns (LSB) | fast lead at the coincidence (ps) | registered |
+|---|---|---|---|
+| tt | +0.39, +1.53, +2.68 | 12.9, 2.0, 10.7 | 2.5 ns one comparison late |
+| ss_cold | +0.56, +2.07, +2.59 | 14.2, 17.5, 15.8 | 2.5 and 4.9 ns one comparison late |
+| ss_hot | +0.66, +0.99, +2.32 | 15.7, 13.9, 7.3 | 4.9 ns one comparison late |
+| ff_cold | +0.58, +1.86, +1.60 | 17.4, 0.9, 6.7 | 2.5 ns one comparison late |
+| ff_hot | +0.63, +2.40, +2.17 | 18.2, 1.5, 3.5 | 2.5 and 4.9 ns one comparison late |
+
+Every conversion now decodes the laps that the ring nodes show, and every one raised DONE. Two faults remain, both in the arbiter as drawn. The grant is late for leads of up to 17.5 ps at ss_cold, so a coincidence registers one comparison late (+1 LSB). The ring periods during a conversion differ from the calibrated ones. At tt, 4.9 ns, the slow ring ran its laps at 1956 to 1971 ps against 1972.7 ps calibrated, and it ran faster still (8 to 16 ps a lap at ff_cold and ss_cold) before the fast ring was launched. That adds 1.0 to 2.3 LSB to the readings that registered on time, growing with the laps.
+
+Fix: none yet for the arbiter.
 
 The decoder's FIRE latency, the store tap and the counter gate must be set again for the drawn core, the arbiter sized for its wiring, and the launch skew centred on the extracted core, each checked with the positions and lap sweeps on the extraction. The rows stand in `signoff/pending` with these figures.
