@@ -23,16 +23,23 @@ xl2 clkb sync_s1 CLR_N VSS VSS VDD VDD sync_s sky130_fd_sc_hd__dfrtp_1 $ as xf2
 xm1 clkb caught_f CLR_N VSS VSS VDD VDD sync_f1 sky130_fd_sc_hd__dfrtp_1 $ as xf1
 xm2 clkb sync_f1 CLR_N VSS VSS VDD VDD sync_f sky130_fd_sc_hd__dfrtp_1 $ as xf2, one gate input
 
-* count six cycles after launch
-* The count runs only while sync_s is high and bit 2 is sticky, so the timeout stays asserted until the clear.
-xt0x t0 sync_s VSS VSS VDD VDD t0_d sky130_fd_sc_hd__xor2_1 $ unit drive, 5 ns cycle
-xt1a sync_s t0 VSS VSS VDD VDD t1_carry sky130_fd_sc_hd__and2_1 $ unit drive
+* count eleven cycles after launch
+* A conversion on the drawn core can take about 40 ns to catch up at ss_cold (T_S T_F / (T_S - T_F)),
+* so the timeout must wait for that, the FIRE synchroniser and a 5 ns interval. Eleven cycles still
+* bring READY back within 80 ns of a START that never gets a STOP (doc/failures/control-timeout.md).
+* The count stops at eleven, so the timeout stays asserted until the clear.
+xten timeout sync_s VSS VSS VDD VDD count_en sky130_fd_sc_hd__and2b_1 $ counts while launched and not yet timed out
+xt0x t0 count_en VSS VSS VDD VDD t0_d sky130_fd_sc_hd__xor2_1 $ unit drive, 5 ns cycle
+xt1a count_en t0 VSS VSS VDD VDD t1_carry sky130_fd_sc_hd__and2_1 $ unit drive
 xt1x t1 t1_carry VSS VSS VDD VDD t1_d sky130_fd_sc_hd__xor2_1 $ unit drive
-xt2a sync_s t0 t1 t2 VSS VSS VDD VDD t2_d sky130_fd_sc_hd__a31o_1 $ sets bit 2 on the carry and holds it
+xt2a t1_carry t1 VSS VSS VDD VDD t2_carry sky130_fd_sc_hd__and2_1 $ unit drive
+xt2x t2 t2_carry VSS VSS VDD VDD t2_d sky130_fd_sc_hd__xor2_1 $ unit drive
+xt3a t2_carry t2 t3 VSS VSS VDD VDD t3_d sky130_fd_sc_hd__a21o_1 $ sets bit 3 on the carry and holds it
 xt0 clkb t0_d CLR_N VSS VSS VDD VDD t0 sky130_fd_sc_hd__dfrtp_1 $ unit drive, cleared with the synchronisers
 xt1 clkb t1_d CLR_N VSS VSS VDD VDD t1 sky130_fd_sc_hd__dfrtp_1 $ as xt0
 xt2 clkb t2_d CLR_N VSS VSS VDD VDD t2 sky130_fd_sc_hd__dfrtp_1 $ as xt0
-xto t2 t1 VSS VSS VDD VDD timeout sky130_fd_sc_hd__and2_1 $ count of six or more
+xt3 clkb t3_d CLR_N VSS VSS VDD VDD t3 sky130_fd_sc_hd__dfrtp_1 $ as xt0
+xto t3 t1 t0 VSS VSS VDD VDD timeout sky130_fd_sc_hd__and3_1 $ count of eleven
 
 * assert DONE for one cycle on FIRE or timeout
 xdd fire_s timeout done_n VSS VSS VDD VDD done_d sky130_fd_sc_hd__o21a_1 $ one cell for the request and the one-cycle limit

@@ -298,6 +298,17 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
      - The count gates are a latch and an AND gate, and the rings stop once all four latches hold
        FIRE (``doc/failures/laps-stop-pulse.md``).
      - ``convert`` on the extracted core at ff_cold.
+   * - C15
+     - high
+     - Found in the abnormal bench on the extracted core at ss_cold. The slower drawn rings make a
+       relative lap about 40 ns long, and the six-cycle timeout ended a 4.7 ns conversion before
+       its coincidence, so VALID stayed low. The dead-time bench missed it, because the slow ring
+       runs faster before STOP than calibrated and its "worst" interval wrapped to a short
+       catch-up.
+     - The timeout counts eleven cycles, and the dead-time bench converts three LSB under two slow
+       laps and fails when VALID is low (``doc/failures/control-timeout.md``).
+     - ``abnormal`` and ``deadtime`` on the extracted core at ss_cold; ``tests/test_control_rtl.py``
+       checks the 14 cycles from START to the timeout's DONE.
    * - V1
      - high
      - The first changed plan held the grant until both arbiter inputs fell. Its gates held a fast

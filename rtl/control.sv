@@ -17,7 +17,7 @@ module control (
 
   logic fire_1, fire_s;
   logic caught_s, caught_f, sync_s1, sync_s, sync_f1, sync_f;
-  logic [2:0] count;
+  logic [3:0] count;
   logic clear_q;
   logic timeout, done_d;
 
@@ -56,17 +56,13 @@ module control (
     end
   end
 
-  // count cycles after launch, bit 2 sticky
+  // count cycles after launch, stopping at eleven
   always_ff @(posedge clk or negedge clr_n) begin
-    if (!clr_n) count <= 3'd0;
-    else begin
-      count[0] <= count[0] ^ sync_s;
-      count[1] <= count[1] ^ (sync_s & count[0]);
-      count[2] <= count[2] | (sync_s & count[0] & count[1]);
-    end
+    if (!clr_n) count <= 4'd0;
+    else if (sync_s && !timeout) count <= count + 4'd1;
   end
 
-  assign timeout = count[2] & count[1];
+  assign timeout = count[3] & count[1] & count[0];
   assign done_d  = (fire_s | timeout) & ~done;
 
   // DONE, VALID, clear and READY

@@ -112,6 +112,11 @@ module control_tb;
     $display("control_tb: conversion with no STOP and no FIRE");
     convert(1'b1, 1'b0, 1'b0, 1'b0, to_done, to_ready);
     $display("control_tb: START to DONE %0d cycles, to READY %0d cycles", to_done, to_ready);
+    // two synchroniser cycles, a count of eleven and the DONE register
+    if (to_done != 14) begin
+      $display("control_tb: FAIL timeout DONE after %0d cycles, expected 14", to_done);
+      errors = errors + 1;
+    end
 
     // conversion after timeout sets VALID again
     repeat (3) @(posedge clk);

@@ -103,7 +103,7 @@ The rows above are from the NOR-gated first build. With the clock-gating latches
 | VALID | output | the last DONE came from FIRE with both rings launched, held until the next DONE |
 | VDD, VSS | supply | |
 
-Each launch clocks its own catch flop (dfrtp_1 with D tied high), because FIRE drops both enables through QARM as little as 2 ns after STOP, which a CLK sample can miss. The two launch nets therefore carry the same load, one clock pin each, and the launch offset t_0 sees no imbalance from the control. Each caught launch and FIRE then pass two dfrtp_1 flops. While the synchronised slow launch is high a 3-bit counter runs, and a count of six is the timeout. At DONE, VALID is loaded with the AND of the synchronised FIRE and both synchronised launches, so a ring launched alone never gives a valid result. The sequence is as follows.
+Each launch clocks its own catch flop (dfrtp_1 with D tied high), because FIRE drops both enables through QARM as little as 2 ns after STOP, which a CLK sample can miss. The two launch nets therefore carry the same load, one clock pin each, and the launch offset t_0 sees no imbalance from the control. Each caught launch and FIRE then pass two dfrtp_1 flops. While the synchronised slow launch is high a 4-bit counter runs, and a count of eleven is the timeout, where the counter stops. The count was six until the drawn core's slower rings stretched the longest catch-up to about 40 ns at ss_cold (doc/failures/control-timeout.md). At DONE, VALID is loaded with the AND of the synchronised FIRE and both synchronised launches, so a ring launched alone never gives a valid result. The sequence is as follows.
 
 | CLK edge | state |
 |---|---|
@@ -112,7 +112,7 @@ Each launch clocks its own catch flop (dfrtp_1 with D tied high), because FIRE d
 | second edge after LAUNCH_S | slow launch synchronised, timeout count starts |
 | third edge after LAUNCH_S | READY low |
 | second edge after FIRE | FIRE synchronised |
-| third edge after FIRE, or the edge after a count of six | DONE high for one cycle, VALID loaded with FIRE and both launches |
+| third edge after FIRE, or the edge after a count of eleven | DONE high for one cycle, VALID loaded with FIRE and both launches |
 | next edge | DONE low, CLR_N and ARM low for one cycle, catch flops, synchronisers and count cleared |
 | next edge | ARM, CLR_N and READY high |
 
@@ -133,7 +133,7 @@ The control bench (control_tt.sp) drives CLK through 50 Ω with 100 ps edges and
 | outputs during reset | all under 2 mV, ARM and READY high after release |
 | average power at 200 MHz | 58.6 µW idle, 82.5 µW during the timeout conversion |
 
-The reference sequence is also written in rtl/control.sv with a self-checking Icarus bench (rtl/control_tb.sv) that checks reset, a conversion, a timeout, FIRE with only the fast ring and with only the slow ring launched, and a reset during a conversion, and fails on any unknown output after reset. Its stand-in launches drop with FIRE as the real ones do. Run it with `python3 -m pytest -q tests/test_control_rtl.py`. It reports FIRE to DONE in 3 cycles and FIRE to READY in 5. It has not been through the OpenROAD flow.
+The reference sequence is also written in rtl/control.sv with a self-checking Icarus bench (rtl/control_tb.sv) that checks reset, a conversion, a timeout, FIRE with only the fast ring and with only the slow ring launched, and a reset during a conversion, and fails on any unknown output after reset. Its stand-in launches drop with FIRE as the real ones do. Run it with `python3 -m pytest -q tests/test_control_rtl.py`. It reports FIRE to DONE in 3 cycles and FIRE to READY in 5, and checks that a START without STOP or FIRE raises DONE 14 cycles after the event. It has not been through the OpenROAD flow.
 
 ## Running the benches
 
