@@ -7,3 +7,5 @@ Cause: the drawn core's rings run at T_S = 2.451 ns and T_F = 2.309 ns at ss_col
 The dead-time bench did not show it. It converts at twice the calibrated slow period less half an LSB, meant as the longest catch-up. Before the fast ring starts, the slow ring runs its laps 13 to 16 ps faster than the calibration measured, so two laps were over before STOP and the residue was about 20 ps. That conversion took 17.8 ns and the dead time read 27.78 ns, the same as at 4.9 ns.
 
 Fix: the control counts eleven cycles instead of six (circuits/control.spice, rtl/control.sv), which leaves room for a 5 ns interval, a whole relative lap and the FIRE synchroniser, and still brings READY back within 80 ns of a START that never gets a STOP. The dead-time bench converts three LSB under two slow laps, which stays a near-whole catch-up whether or not the slow ring runs fast before STOP, and fails when VALID is low.
+
+With the fix (runs ab2 and dt2 at ss_cold, extracted core, commit 61996c0), the STOP, START, STOP case read a valid 4.7473 ns, +2.34 LSB, which is the conversion error of doc/failures/extracted-conversions.md. READY came back 77.68 ns after a START alone or a START after an early STOP. The dead-time interval of 4.8411 ns caught up in full (DONE 57.88 ns after STOP) and READY came 67.84 ns after STOP, against 27.78 ns at 4.9 ns.
