@@ -84,16 +84,17 @@ xnode_c sc_in c tc vdd 0 fast_node
 xarb a b a_first b_first vdd 0 arbiter
 xload_a a_first 0 0 vdd vdd a_load sky130_fd_sc_hd__inv_1
 
-* detect store path: tap buffer, G and B gates, set flops
+* detect store path: tap buffer, grant and slow-tap gates, set flops
+* G is the coincidence gate with the previous comparison's B held low, so gq reads B AND S.
 xtb_b tf 0 0 vdd vdd tfb_b sky130_fd_sc_hd__clkbuf_1
 xtb_c tc 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
-xgate_g b_first ts 0 0 0 vdd vdd gd sky130_fd_sc_hd__a21o_1
+xgate_s ts 0 0 0 vdd vdd sd sky130_fd_sc_hd__or2_1
 xgate_b b_first 0 0 0 vdd vdd bd sky130_fd_sc_hd__or2_1
-xstore_g clk gd clr_n 0 0 vdd vdd gq gqn sky130_fd_sc_hd__dfsbp_1
+xstore_s clk sd clr_n 0 0 vdd vdd sq sqn sky130_fd_sc_hd__dfsbp_1
 xstore_b clk bd clr_n 0 0 vdd vdd bq bqn sky130_fd_sc_hd__dfsbp_1
 xbalance clk 0 clr_n 0 0 vdd vdd balance_q balance_qn sky130_fd_sc_hd__dfrbp_1
 xcompare clk 0 0 0 vdd vdd compare_clock sky130_fd_sc_hd__nor2_1
-xcoincide gqn bq 0 0 vdd vdd coincidence sky130_fd_sc_hd__nor2_1
+xcoincide bqn sqn 0 0 0 vdd vdd gq sky130_fd_sc_hd__nor3_1
 
 .control
 set num_threads=1
