@@ -49,9 +49,4 @@ xrearm_s start_d tie_lo ARM VSS VSS VDD VDD arm_s sky130_fd_sc_hd__a21boi_0 $ lo
 xlaunch_s start_d ARM FREE VSS VSS VDD VDD LAUNCH_S sky130_fd_sc_hd__a21o_2 $ drive 2 for the ring enable, the control clock pin and their wire
 xlaunch_f stop_d accept FREE VSS VSS VDD VDD LAUNCH_F sky130_fd_sc_hd__a21o_2 $ same cell as xlaunch_s, blocks a rejected STOP
 
-* skew the fast launch
-* This gate load delays LAUNCH_F by about 4 ps at tt on purpose. It matches the slow ring's late
-* start, whose launch stage must first drain its precharged stack node through the starved footer.
-xskew VSS LAUNCH_F VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ 6.6 ps per um of width at tt, centres t_0 on the rings (Launch offset larger than its budget, Fix)
-
 .ends qualifier

@@ -13,7 +13,7 @@ START ─ inv_1 ─ inv_2 ─► shot_s (dfrtp_1, D = ARM) ─┬─ 6 × buf_1 
                                                    └──► D
                                                         order (dfrbp_1) ── accept ─────┐
                                                    ┌──► CLK                             │
-STOP  ─ inv_1 ─ inv_2 ─► shot_f (dfrtp_1, D = ARM) ─┴─ 6 × buf_1 ─ stop_d ──► a21o_2 (A2 = accept, B1 = FREE) ─► LAUNCH_F ─┤ skew NMOS
+STOP  ─ inv_1 ─ inv_2 ─► shot_f (dfrtp_1, D = ARM) ─┴─ 6 × buf_1 ─ stop_d ──► a21o_2 (A2 = accept, B1 = FREE) ─► LAUNCH_F
                            ▲ clear                                │
                            └── a21boi_0: ARM and not (stop_d and not accept)
 ```
@@ -43,11 +43,10 @@ A STOP edge is accepted when the START one-shot has risen at least one setup tim
 | order flop and its twin | dfrbp_1 | setup time gives a threshold between 0 and 70 ps, Q_N feeds the re-arm directly |
 | re-arm gate and its twin | a21boi_0 | one reset pin of load, inverted ARM input in the same cell |
 | launch gates | a21o_2 | drive for the ring enable, the control's catch flop and wire, with the AND input for the order decision |
-| launch skew | nfet_01v8 W 0.64 µm, L 0.15 µm on LAUNCH_F | 6.6 ps per µm of width at tt, sized to centre t_0 on the rings |
 
 ## Results
 
-All figures are from the schematic. The block testbench (benches/blocks/qualifier_sweep.sp, run by tools/qualifier_sweep.py) drives START and STOP through 50 Ω with 100 ps edges. STOP is a 5 ns clock whose first edge sets the interval, and each launch output drives a fast-ring first stage, a dfrtp_1 clock pin and 10 fF of wire. Block t_0 is the STOP to LAUNCH_F delay minus the START to LAUNCH_S delay at the pins, so it contains the deliberate skew. The tables below are from the runs at tt and ss_cold. The runt rows at these two corners come from a second run of the runt section alone, after a fix to the deck's vector scope, on the same circuit.
+All figures are from the schematic. The block testbench (benches/blocks/qualifier_sweep.sp, run by tools/qualifier_sweep.py) drives START and STOP through 50 Ω with 100 ps edges. STOP is a 5 ns clock whose first edge sets the interval, and each launch output drives a fast-ring first stage, a dfrtp_1 clock pin and 10 fF of wire. Block t_0 is the STOP to LAUNCH_F delay minus the START to LAUNCH_S delay at the pins, so it contains the deliberate skew of those runs (an NMOS gate on LAUNCH_F, since taken out for the drawn core, doc/failures/launch-offset.md). The tables below are from the runs at tt and ss_cold. The runt rows at these two corners come from a second run of the runt section alone, after a fix to the deck's vector scope, on the same circuit.
 
 | interval (ps) | accepted STOP edge at tt | t_0 at tt (ps) | accepted STOP edge at ss_cold | t_0 at ss_cold (ps) |
 |---|---|---|---|---|

@@ -29,3 +29,5 @@ The fast launch is skewed on purpose. An NMOS gate (nfet_01v8, W 0.64 µm, L 0.1
 ## Results
 
 t_0 from benches/blocks/launch_offset.sp (tools/launch_offset.py, schematic, current core, TRIM code nearest 20 ps in the earlier trim sweep and the tt code at sf and fs) is within ±6 ps at every corner run: 0.75, 0.27 and −0.77 ps at tt, 5.36, 1.55 and 0.54 ps at ss_cold, 3.84, −0.25 and −1.58 ps at ss_hot, −1.46, −3.24 and −2.57 ps at ff_cold, −0.55, −3.92 and −2.65 ps at ff_hot, 3.49, 2.82 and 1.80 ps at sf, and −1.78, −2.20 and −3.01 ps at fs (0.1, 2.5 and 4.9 ns). The worst case, 5.36 ps at ss_cold and 0.1 ns, leaves little room. The spread with interval comes from the rings, whose fitted launches move by up to 3 ps depending on whether the other ring runs in their first laps. Mismatch has not been run, and the whole-converter `convert` bench has not been rerun with this fix.
+
+On the extracted core the launch stages see the drawn ring nodes, and the convert runs with the skew in place (cv1 and cv2 of doc/failures/extracted-conversions.md) gave t_0 at 0.1 ns of +6.69 (tt), +9.22 (ss_cold), +7.22 (ss_hot), +5.35 (ff_cold) and +6.02 ps (ff_hot). The skew NMOS was then taken out, which moves t_0 by about −4 ps at tt, and the qualifier's two launch nets carry the same loads again.
