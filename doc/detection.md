@@ -47,6 +47,16 @@ These figures are from the schematic with kit mismatch, seeds 1 to 5 of the deci
 
 The lap counters stop when FIRE reaches their clock gates, and the decoder takes off the node-0 edges that they counted after the coincidence. It needs the delay from the coincidence fast edge to the gate, in fast comparisons, as the counters see the ring nodes through the tap buffer and their own drivers (FIRE_LATENCY in sawvern/decoder.py). For each conversion the convert bench prints the range of assumed latencies that decode the laps read from the ring-node edges. On the extracted core (convert bench at tt, ss_cold and ss_hot, nine conversions, with the detect and lap counters of doc/failures/detect-split-grant-sample.md and doc/failures/laps-stop-pulse.md) these ranges all hold 7.8 to 11.75 comparisons, and FIRE itself came 10.5 to 12.5 comparisons after the coincidence ring-node edge. The decoder uses 9.8, the middle of that range. On the schematic core the figure was 11.8.
 
+The positions bench (`signoff sim signoff/sawvern.toml positions`, seven conversions from 2.5 ns in steps of one LSB, runs pos2 on the extracted core with the circuits of commit 61996c0) puts the coincidence at every position, and across node 0, at the corners where the latency moves most. Every one of the 21 conversions decoded the laps that the ring nodes show.
+
+| corner | fast lead at the coincidence (ps) | registered one comparison late | error (LSB) |
+|---|---|---|---|
+| ss_cold | 5.1 to 17.5 | 7 of 7 | +2.07 each |
+| ss_hot | 2.9 to 18.8 | 5 of 7 (the two at node 0 on time) | +0.99 on time, +1.99 late |
+| ff_cold | 2.1 to 5.8 | 5 of 7 (the two with 5.8 ps on time) | +0.86 on time, +1.86 late |
+
+The late registrations are the arbiter's slow grant, and the rest of each error is the ring periods moving with the arbiter states (doc/failures/extracted-conversions.md).
+
 ## Why two bits
 
 The arbiter sees only rising edges, and it keeps a grant for as long as the holder's input is high. When the slow edge leads by more than about half a slow lap minus the hand-over time, the slow input falls while the fast input is high and the grant passes to the fast input some hundreds of picoseconds later (see the arbiter page for the hand-over times). If that hand-over comes before the store, B_k reads fast-first although the slow edge came first. The lead at which this starts is X = H_s + t_handover − t_store (H_s the time slow node k is high). X varies from position to position with the mismatch of each arbiter's hand-over, and with a rule on B alone the event model fires a false coincidence at this step whenever X(k−2) − X(k) is larger than one LSB. G_k is 0 there, because the slow tap has fallen by the time of the store, so a coincidence needs G_k.
