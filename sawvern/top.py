@@ -4,7 +4,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from .decoder import Calibration, Counts
+from .decoder import FIRE_LATENCY, Calibration, Counts
 from .events import NODES, Converter
 from .spice import SimulationError, run
 from .waveforms import WaveformError, edges, launch_time, read_table
@@ -207,8 +207,12 @@ def conversion(context, code, calibration, interval, start=10.3, ready=False):
     nodes = " ".join(RING_NODES)
     controls += ["set wr_singlescale", "set wr_vecnames", f"wrdata nodes.txt {nodes} v(xdut.fire)"]
 
-    # end a little after DONE: FIRE latency, two synchroniser cycles and one spare
-    end = stop + catch_up(calibration, interval) + 4 * CLOCK_PERIOD + (3 * CLOCK_PERIOD if ready else 0)
+    # end a little after DONE: FIRE latency, the synchroniser and DONE cycles and one spare
+    # On the drawn core the FIRE latency alone is about 4 ns at ss_cold, and four cycles of room
+    # ended a run 0.2 ns before its sample of the outputs.
+    latency = (FIRE_LATENCY + 4) * calibration.fast_period / 7
+    end = (stop + catch_up(calibration, interval) + latency + 4 * CLOCK_PERIOD
+           + (3 * CLOCK_PERIOD if ready else 0))
     deck = top_deck(context, f"conversion of {interval} ns, code {code}", code, stimulus, end, controls)
     name = f"convert_{interval:.4f}ns".replace(".", "p")
     values = run(context, name, deck, names)
