@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables layout picture node-caps build signoff review mismatch positions crossed ring-mismatch arbiter detection clean
+.PHONY: setup convert test tables layout picture node-caps build signoff review mismatch positions crossed ring-mismatch arbiter arbiter-core detection clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -70,6 +70,12 @@ ring-mismatch:
 # arbiter on ring-node edges at the locked corners and four crossings
 arbiter:
 	$(PYTHON) tools/arbiter_sweep.py --corners tt ss_cold ff_cold sf fs ss_1v89_cold ff_1v71_hot
+
+# grant margin at five corners and state-dependent ring periods on the extracted core
+# ARBITER_CODES (for example "--code tt=10") skips the trim search at those corners
+arbiter-core: node-caps
+	$(PYTHON) tools/arbiter_core.py margin --corners tt ss_cold ss_hot ff_cold ff_hot $(ARBITER_CODES)
+	$(PYTHON) tools/arbiter_core.py period --corners tt ss_cold $(ARBITER_CODES)
 
 # node-to-decision offset and false-FIRE runs with mismatch, eight seeds
 detection:
