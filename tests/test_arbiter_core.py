@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from arbiter_core import (MeasureError, comparisons, first_fast_lead, lap_periods, margin,  # noqa: E402
+                          restore_level,
                           nearest_lead, node_comparisons, parse_codes, read_columns, rises, spread, worst)
 
 PS = 1e-12
@@ -175,3 +176,26 @@ def test_parse_codes():
     assert parse_codes(["tt=10", "ss_cold=5"]) == {"tt": 10, "ss_cold": 5}
     with pytest.raises(MeasureError):
         parse_codes(["tt=ten"])
+
+
+def test_restore_level_reads_ahead_of_the_first_edge():
+    times = np.linspace(0, 10 * NS, 10001)
+    latch_a = np.full_like(times, VDD)
+    latch_a[(times > 3.5 * NS) & (times < 3.9 * NS)] = 1.2
+    latch_b = np.full_like(times, VDD)
+    slow = [2.0 * NS, 4.1 * NS, 6.0 * NS]
+    # fast leads the second comparison by 100 ps, so the level is read 150 ps ahead of 4.0 ns
+    assert restore_level(times, slow, [4.0 * NS], latch_a, latch_b) == pytest.approx(1.2)
+    # with the slow edge first the level is read at 3.95 ns, after the latch came back
+    assert restore_level(times, slow, [4.3 * NS], latch_a, latch_b) == pytest.approx(VDD)
+
+
+def test_restore_level_skips_lone_edges():
+    times = np.linspace(0, 10 * NS, 101)
+    low = np.zeros_like(times)
+    assert restore_level(times, [2.0 * NS, 6.0 * NS], [], low, low) is None
+
+
+def test_restore_level_needs_two_slow_edges():
+    with pytest.raises(MeasureError):
+        restore_level(np.linspace(0, 1, 3), [0.5], [], np.ones(3), np.ones(3))

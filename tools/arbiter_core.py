@@ -36,10 +36,14 @@ RESET_NS = 2.0
 START_NS = 3.0
 # interval of the calibration run: the coincidence then falls about two laps after STOP
 CALIBRATION_INTERVAL_NS = 0.3
+# STOP to the first fast-node edge, with room
+LAUNCH_NS = 1.5
 # STOP trails START by this many slow laps, so the slow edges lead by 0.35 of a lap and the lead
 # shrinks by one LSB a comparison for the laps that are timed
 SLOW_LEAD_LAPS = 1.35
 TIMED_LAPS = (2, 6)
+# the latch restore is read this far ahead of an input's 50 % crossing, before its edge begins
+RESTORE_READ_PS = 150.0
 LAP_COUNTS = [f"{name}{bit}" for name in ("ns_r", "ns_f", "nf_r", "nf_f") for bit in range(6)]
 LIMIT = threading.Semaphore(RUNS)
 
@@ -138,6 +142,24 @@ def lap_periods(edges, start, count):
     return list(np.diff(chosen))
 
 
+def restore_level(times, slow, fast, latch_a, latch_b, before=RESTORE_READ_PS * 1e-12):
+    """Lowest latch level just ahead of each comparison whose edges lie within a quarter lap.
+
+    Both latch nodes must be high then. None when no comparison has both edges.
+    """
+    if len(slow) < 2:
+        raise MeasureError("under two slow edges to read the latch restore at")
+    quarter = (slow[1] - slow[0]) / 4
+    levels = []
+    for t_slow in slow:
+        nearby = [t for t in fast if abs(t - t_slow) < quarter]
+        if not nearby:
+            continue
+        first = min([t_slow] + nearby) - before
+        levels.append(min(np.interp(first, times, latch_a), np.interp(first, times, latch_b)))
+    return float(min(levels)) if levels else None
+
+
 def spread(periods_by_state):
     """Largest difference between the mean periods of the states, and the pair that gives it."""
     means = {state: float(np.mean(values)) for state, values in periods_by_state.items() if values}
@@ -227,7 +249,7 @@ class Bench:
 
         vectors = " ".join(f"v({name})" for name in saved)
         lines.append(f".save {vectors}")
-        lines += [".control", "set num_threads=1", f"tran 5p {stop_time}n",
+        lines += [".control", "set num_threads=1", f"tran 10p {stop_time}n",
                   "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}", ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -269,7 +291,8 @@ def margin_corner(bench, code, calibration, leads):
     """Grant margins at the wanted leads, each set by moving STOP against a calibration run."""
     threshold = bench.vdd / 2
     comparisons_to_lead = CALIBRATION_INTERVAL_NS / calibration.lsb
-    stop_time = START_NS + CALIBRATION_INTERVAL_NS + (comparisons_to_lead + 10) / STAGES * calibration.slow_period
+    stop_time = (START_NS + CALIBRATION_INTERVAL_NS + LAUNCH_NS
+                 + (comparisons_to_lead + 12) / STAGES * calibration.slow_period)
 
     def convert(name, interval):
         deck = bench.deck(f"arbiter grant margin, {name}", code, start=START_NS, stop=START_NS + interval,
@@ -301,7 +324,7 @@ def margin_corner(bench, code, calibration, leads):
         return list(pool.map(at_lead, leads))
 
 
-PERIOD_VECTORS = ["xcore.s0", "xcore.f0"]
+PERIOD_VECTORS = ["xcore.s0", "xcore.f0", "xcore.xarb0_la", "xcore.xarb0_lb"]
 
 
 def period_corner(bench, code, slow_period_ns):
@@ -325,9 +348,17 @@ def period_corner(bench, code, slow_period_ns):
         waves = dict(zip(states, pool.map(simulate, states)))
 
     periods = {"slow": {}, "fast": {}}
+    restore = {}
     for state, drive in states.items():
         columns = waves[state]
         launch = drive.get("stop", START_NS) * 1e-9
+        slow = [t for t in rises(columns["time"], columns["xcore.s0"], threshold) if t > launch]
+        fast = [t for t in rises(columns["time"], columns["xcore.f0"], threshold) if t > launch]
+        restore[state] = restore_level(columns["time"], slow[1:], fast, columns["xcore.xarb0_la"],
+                                       columns["xcore.xarb0_lb"])
+        if restore[state] is not None:
+            print(f"{bench.corner}: {state} latch restored to {restore[state]:.3f} V ahead of the next comparison",
+                  flush=True)
         for ring, name in (("slow", "xcore.s0"), ("fast", "xcore.f0")):
             edges = [t for t in rises(columns["time"], columns[name], threshold) if t > launch]
             if ring == "fast" and state == "slow_alone":
@@ -338,7 +369,7 @@ def period_corner(bench, code, slow_period_ns):
             periods[ring][state] = [value * 1e12 for value in laps]
             print(f"{bench.corner}: {state} T_{ring[0].upper()} {np.mean(laps) * 1e12:.2f} ps "
                   f"(laps {min(laps) * 1e12:.2f} to {max(laps) * 1e12:.2f})", flush=True)
-    return periods
+    return periods, restore
 
 
 # main
@@ -361,7 +392,7 @@ def corner_job(task, corner, args, codes):
     if task == "margin":
         result["margins"] = margin_corner(bench, code, calibration, args.leads)
     else:
-        result["periods"] = period_corner(bench, code, calibration.slow_period)
+        result["periods"], result["restore_v"] = period_corner(bench, code, calibration.slow_period)
     return result
 
 
