@@ -130,6 +130,8 @@ def fast_n_row(k):
 
 def arbiter_row(kind):
     """Both halves of the arbiter in one row, the B half mirrored about the slice centre."""
+    # The input pair sits in column 2, under the ring node's drop, with its supply strip right
+    # beneath the drop, so that the drop runs over no latch or grant strip.
     rows = []
     for side in "AB":
         own, other = ("A", "B") if side == "A" else ("B", "A")
@@ -142,17 +144,17 @@ def arbiter_row(kind):
             entries = [
                 (0, ("arbiter", f"xmb{half}2_p"), grant_bar, first, "VDD"),
                 (1, ("arbiter", f"xmb{half}1_p"), grant, "VDD", grant_bar),
-                (2, ("arbiter", f"xmf{half}_p"), latch, grant, cross),
-                (3, ("arbiter", f"xmp{half}_x"), cross, latch, "VDD"),
-                (4, ("arbiter", f"xmp{half}_in"), ring, "VDD", latch),
+                (2, ("arbiter", f"xmp{half}_in"), ring, latch, "VDD"),
+                (3, ("arbiter", f"xmp{half}_x"), cross, "VDD", latch),
+                (4, ("arbiter", f"xmf{half}_p"), latch, grant, cross),
             ]
         else:
             entries = [
                 (0, ("arbiter", f"xmb{half}2_n"), grant_bar, first, "VSS"),
                 (1, ("arbiter", f"xmb{half}1_n"), grant, "VSS", grant_bar),
-                (2, ("arbiter", f"xmf{half}_n"), latch, grant, "VSS"),
-                (3, ("arbiter", f"xmn{half}_x"), cross, latch, f"M{own}"),
-                (4, ("arbiter", f"xmn{half}_in"), ring, f"M{own}", "VSS"),
+                (2, ("arbiter", f"xmn{half}_in"), ring, f"M{own}", "VSS"),
+                (3, ("arbiter", f"xmn{half}_x"), cross, f"M{own}", latch),
+                (4, ("arbiter", f"xmf{half}_n"), latch, grant, "VSS"),
             ]
         rows += entries if side == "A" else mirror_row(entries)
     return sorted(rows)
@@ -182,16 +184,18 @@ ROW_PARTNERS = [("arbiter_n", "arbiter_p"), ("fast_n", "slow_n"), ("fast_p", "sl
 # follow each other in the ring are kept apart by the supplies. EN_S shares the track of S1,
 # whose node never reaches slice 0. Each ring's nets keep the same order from their row, and the
 # fast ring's channel holds two unused tracks so that it is as high as the slow one and both
-# rings' drops to the arbiter have the same length.
+# rings' drops to the arbiter have the same length. The latch nets take the tracks next to the
+# arbiter rows, and each ring node lands on the arbiter track on its own side, so that neither drop
+# runs through the arbiter's gate channel.
 SLOW_RING = ["VBN", "VDD", ("S0", "S2"), "VSS", ("S5", "S3"), "S1", ("S6", "S4")]
 CHANNELS = {
     "slow_strips": ["VDD", "xtap_s_mid", "AS", "SF"],
     "slow_gates": SLOW_RING,
-    "slow_mid": ["VDD", ("SF", "FF"), ("GAB", "GBB"), ("GA", "GB"), "LA", "LB",
+    "slow_mid": ["LA", "LB", ("GA", "GB"), ("GAB", "GBB"), ("SF", "FF"), "VDD",
                  "VSS", "AS", "xtap_s_mid", "xslow_mid", "xslow_foot"],
-    "arbiter_gates": [("GAB", "GBB"), ("GA", "GB"), "LA", "LB", ("S", "F")],
-    "fast_mid": [None, "xfast_mid", "xtap_f_mid", "AF", "VSS", ("MA", "MB"), ("LA", "LB"), ("GA", "GB"),
-                 ("GAB", "GBB"), ("SF", "FF"), None],
+    "arbiter_gates": ["F", ("GAB", "GBB"), ("GA", "GB"), "LA", "LB", "S"],
+    "fast_mid": [None, "xfast_mid", "xtap_f_mid", "AF", "VSS", None, ("SF", "FF"), ("GAB", "GBB"), ("GA", "GB"),
+                 ("MA", "MB"), ("LA", "LB")],
     "fast_gates": [tuple(name.replace("S", "F") for name in entry) if isinstance(entry, tuple)
                    else entry.replace("S", "F") if re.fullmatch(r"S\d", entry) else
                    {"VBN": None}.get(entry, entry) for entry in reversed(SLOW_RING)],
@@ -210,20 +214,29 @@ def turned(x):
 
 
 # met3 links from the slice's left edge: net, x, channels; the fast half's are turned about the centre
-# The drop of a ring node runs from its PMOS drain through the rows to the arbiter's inputs.
+# The drop of a ring node runs from its PMOS drain through the rows to the arbiter's inputs. The
+# latch and grant links sit in the middle of the slice, as far from both drops as the pitch allows,
+# with a VSS shield between each drop and them.
 DROP_X = column_x(2) + 0.245
 SLOW_LINKS = [
     ("VSS", 0.315, ["slow_mid", "slow_gates", "fast_mid", "fast_gates"]),
     ("SF", 0.945, ["slow_strips", "slow_mid", "fast_mid"]),
     ("AS", 0.46 + 1.38 + 0.2625, ["slow_strips", "slow_mid"]),
-    ("GAB", 0.46 + 1.38 + 0.2625, ["slow_mid", "arbiter_gates", "fast_mid"]),
-    ("GA", DROP_X + 0.63, ["slow_mid", "arbiter_gates", "fast_mid"]),
-    ("LA", DROP_X + 1.26, ["slow_mid", "arbiter_gates", "fast_mid"]),
+    ("GAB", 0.945 + 0.63, ["slow_mid", "arbiter_gates", "fast_mid"]),
+    ("GA", SLICE_PITCH / 2 - 0.315, ["slow_mid", "arbiter_gates", "fast_mid"]),
+    ("LA", SLICE_PITCH / 2 - 0.945, ["slow_mid", "arbiter_gates", "fast_mid"]),
     ("xtap_s_mid", column_x(4), ["slow_strips", "slow_mid"]),
 ]
+SHIELD_X = SLICE_PITCH / 2 - 1.575
 FAST_LINKS = {"VSS": "VDD", "SF": "FF", "AS": "AF", "GAB": "GBB", "GA": "GB", "LA": "LB", "xtap_s_mid": "xtap_f_mid"}
 FAST_CHANNELS = {"slow_strips": "fast_strips", "slow_gates": "fast_gates", "slow_mid": "fast_mid",
                  "fast_mid": "slow_mid", "fast_gates": "slow_gates", "arbiter_gates": "arbiter_gates"}
+
+
+def shield(x):
+    """Whether a link at this x is a drop shield, which stays between the arbiter's channels."""
+    offset = x - (x // SLICE_PITCH) * SLICE_PITCH
+    return any(abs(offset - place) < 0.01 for place in (SHIELD_X, turned(SHIELD_X)))
 
 
 def slice_links():
@@ -238,6 +251,10 @@ def slice_links():
         if fast == "VDD":
             fast_channels = ["slow_strips", "slow_gates", "slow_mid", "fast_gates", "fast_strips"]
         links.append((fast, turned(x), fast_channels))
+
+    # shield the drops
+    for x in (SHIELD_X, turned(SHIELD_X)):
+        links.append(("VSS", x, ["slow_mid", "fast_mid"]))
     return links
 
 
@@ -618,7 +635,7 @@ def build(out_dir):
         for pad in [p for p in pads if p[0] == net and abs(p[1] - x) < 0.01]:
             drawing.via12(x, pad[2])
             ys.append(pad[2])
-        for rail in rails.get(net, []):
+        for rail in [] if shield(x) else rails.get(net, []):
             drawing.via2(x, rail)
             drawing.via1(x, rail)
             drawing.box(MET2, x - 0.14, rail - 0.185, x + 0.14, rail + 0.185)
