@@ -354,7 +354,7 @@ def period_corner(bench, code, slow_period_ns):
         launch = drive.get("stop", START_NS) * 1e-9
         slow = [t for t in rises(columns["time"], columns["xcore.s0"], threshold) if t > launch]
         fast = [t for t in rises(columns["time"], columns["xcore.f0"], threshold) if t > launch]
-        restore[state] = restore_level(columns["time"], slow[1:], fast, columns["xcore.xarb0_la"],
+        restore[state] = restore_level(columns["time"], slow[1:], fast[1:], columns["xcore.xarb0_la"],
                                        columns["xcore.xarb0_lb"])
         if restore[state] is not None:
             print(f"{bench.corner}: {state} latch restored to {restore[state]:.3f} V ahead of the next comparison",
