@@ -14,19 +14,19 @@ The core is seven slices of 10.58 µm (23 kit-cell sites), one per ring stage, i
 | slow ring, PMOS | tap-buffer input, stage pull-ups, tap-buffer output |
 | ring channel | the slow ring's node tracks, with VDD and VSS between nodes that follow each other |
 | slow ring, NMOS | footer (three parts), tap-buffer input, stage stack, tap-buffer output |
-| arbiter, PMOS | both halves of the arbiter, the B half mirrored about the slice centre |
-| arbiter gate channel | the latch and grant nets, and the two ring nodes at the arbiter inputs |
+| arbiter, PMOS | both halves of the arbiter, the B half mirrored about the slice centre, the inputs under the ring-node drops |
+| arbiter gate channel | the slow ring node at the top, the latch and grant nets, and the fast ring node at the bottom |
 | arbiter, NMOS | as the PMOS row |
 | fast ring, NMOS and PMOS | the slow ring's rows turned about the slice centre, without the footer |
 | kit cells | buf_2 drivers of CF and TF, taps and fill |
 
-The fast half is the slow half turned about the centre of the slice and the middle of the core, so each fast node sees the same devices, tracks and neighbours as its slow partner. Each arbiter sits in one row pair with its inputs, so its latch nets stay inside that pair, and its B half is the mirror image of its A half.
+The fast half is the slow half turned about the centre of the slice and the middle of the core, so each fast node sees the same devices, tracks and neighbours as its slow partner. Each arbiter sits in one row pair with its inputs, so its latch nets stay inside that pair, and its B half is the mirror image of its A half. The arbiter's own arrangement, and why, is given in the arbiter notes (Arbiter, Drawn arbiter).
 
 ## Devices and wiring
 
 The transistors come from the kit's generators without guard rings, so a device is about 1 µm wide. Each row has one tap strip along its outer edge and one implant layer over all its devices, and each PMOS row sits in one n-well. The footer is drawn as three devices of W/3, so that the slow ring's NMOS row is no taller than the fast ring's, and the partner rows of the two halves are drawn equally high.
 
-Gate pads of a PMOS and an NMOS that share a gate face each other across their channel and are joined by one met1 stub, which lands on the net's met2 track. Source and drain strips leave their rows on met1 stubs to tracks in the channel on the other side. A ring node's drains are joined by a met3 drop from the PMOS strip through the ring channel and the NMOS strip down to the arbiter's gate channel, landing on the node's ring track and on its arbiter input on the way. The tap buffer's output stage takes its gate on a met3 link through both of its gate pads, so that the ring channel carries nothing but ring tracks and supplies. Ring tracks are 0.14 µm wide with pads at their vias, and nodes whose tracks never overlap share a track. Nets that cross rows use met3 links at fixed places in the slice. Port labels sit on met1 over the kit cells' outputs (TS, TF, CS0, CF0) and on met2 tracks (EN_S, EN_F, VBN, FF, VDD, VSS).
+Gate pads of a PMOS and an NMOS that share a gate face each other across their channel and are joined by one met1 stub, which lands on the net's met2 track. Source and drain strips leave their rows on met1 stubs to tracks in the channel on the other side. A ring node's drains are joined by a met3 drop from the PMOS strip through the ring channel and the NMOS strip down to the arbiter's gate channel, landing on the node's ring track and on its arbiter input on the way. The tap buffer's output stage takes its gate on a met3 link through both of its gate pads, so that the ring channel carries nothing but ring tracks and supplies. Ring tracks are 0.14 µm wide with pads at their vias, and nodes whose tracks never overlap share a track. Nets that cross rows use met3 links at fixed places in the slice. The arbiter's latch and grant links sit in the middle of the slice, and a VSS shield link, which stops at the channels on either side of the arbiter rows, runs between each ring-node drop and them. Port labels sit on met1 over the kit cells' outputs (TS, TF, CS0, CF0) and on met2 tracks (EN_S, EN_F, VBN, FF, VDD, VSS).
 
 ## Checks
 
@@ -34,26 +34,28 @@ Gate pads of a PMOS and an NMOS that share a gate face each other across their c
 
 ## Extracted capacitance
 
-The table is the output of `make node-caps` (tools/node_caps.py on build/extracted/core.spice, the extraction of commit af34aac). Each figure is the sum of every extracted capacitor on the net, to the supplies and to other nets, and leaves out the devices' own junction and gate capacitance. The schematic assumed 2 fF of wire on each ring node and 3 fF on each tap net.
+The table is the output of `make node-caps` (tools/node_caps.py on build/extracted/core.spice, the extraction of commit 69ff21d). Each figure is the sum of every extracted capacitor on the net, to the supplies and to other nets, and leaves out the devices' own junction and gate capacitance. The schematic assumed 2 fF of wire on each ring node and 3 fF on each tap net.
 
 | slow net | C (fF) | fast net | C (fF) | slow - fast (fF) |
 |---|---|---|---|---|
-| S0 | 13.28 | F0 | 13.57 | -0.30 |
-| S1 | 12.70 | F1 | 12.99 | -0.28 |
-| S2 | 13.30 | F2 | 13.59 | -0.28 |
-| S3 | 12.46 | F3 | 12.71 | -0.25 |
-| S4 | 12.01 | F4 | 12.26 | -0.25 |
-| S5 | 13.01 | F5 | 13.28 | -0.27 |
-| S6 | 11.61 | F6 | 11.85 | -0.25 |
-| AS0 | 7.79 | AF0 | 7.48 | +0.32 |
-| AS1 | 7.82 | AF1 | 7.50 | +0.32 |
-| AS2 | 7.82 | AF2 | 7.50 | +0.32 |
-| AS3 | 7.78 | AF3 | 7.45 | +0.33 |
-| AS4 | 7.81 | AF4 | 7.49 | +0.32 |
-| AS5 | 7.81 | AF5 | 7.48 | +0.33 |
-| AS6 | 7.81 | AF6 | 7.49 | +0.32 |
+| S0 | 12.64 | F0 | 12.44 | +0.19 |
+| S1 | 12.06 | F1 | 11.86 | +0.20 |
+| S2 | 12.66 | F2 | 12.46 | +0.20 |
+| S3 | 11.82 | F3 | 11.58 | +0.23 |
+| S4 | 11.37 | F4 | 11.14 | +0.23 |
+| S5 | 12.37 | F5 | 12.16 | +0.21 |
+| S6 | 10.97 | F6 | 10.73 | +0.24 |
+| AS0 | 7.80 | AF0 | 7.47 | +0.32 |
+| AS1 | 7.83 | AF1 | 7.50 | +0.33 |
+| AS2 | 7.83 | AF2 | 7.50 | +0.33 |
+| AS3 | 7.79 | AF3 | 7.45 | +0.34 |
+| AS4 | 7.81 | AF4 | 7.48 | +0.33 |
+| AS5 | 7.82 | AF5 | 7.48 | +0.33 |
+| AS6 | 7.82 | AF6 | 7.49 | +0.33 |
 
-Every slow and fast ring-node pair is within 0.30 fF (the worst is S0 and F0, −0.295 fF) and every tap-net pair within 0.33 fF. The ring nodes span 11.6 to 13.6 fF from node to node, because the tracks of different nodes have different neighbours. The arbiter's latch nets carry 11.2 fF (LA) and 11.8 fF (LB), its filter nets 7.0 and 7.1 fF, its grant-bar nets 5.3 to 5.5 fF and its source nodes MA and MB 2.0 fF. LB carries 0.6 fF more than LA because its track in the channel above the arbiter lies one place further from the PMOS row.
+Every slow and fast ring-node pair is within 0.30 fF (the worst is S6 and F6, +0.24 fF) and every tap-net pair within 0.34 fF. The ring nodes span 10.7 to 12.7 fF from node to node, because the tracks of different nodes have different neighbours. The arbiter's latch nets carry 10.1 fF (LA) and 10.3 fF (LB), its grant nets 7.2 and 7.3 fF, its grant-bar nets 6.1 fF and its source nodes MA and MB 2.2 fF.
+
+In the extraction of commit af34aac, before the arbiter was rearranged, the ring nodes carried 11.6 to 13.6 fF with every fast node 0.25 to 0.30 fF above its slow partner, because the fast node's drop then ran on through the arbiter's gate channel to a track shared with the slow node. The latch nets carried 11.2 and 11.8 fF. The fast nodes lost more wiring than the slow ones, so the trim codes fell (tt 10 to 6, ss_cold 5 to 2, ss_hot 3 to 0, ff_cold 18 to 16, ff_hot 17 to 13, from the trim search of tools/arbiter_core.py on the extraction, which runs the same rings-only deck as the `lsb` bench). Note that ss_hot now trims at code 0 (19.7 ps), so the DAC has no code left below it there. The fast stage delay T_F/14 at tt fell from 131.1 to 125.4 ps.
 
 ## Before and after extraction
 
@@ -66,4 +68,4 @@ Every slow and fast ring-node pair is within 0.30 fF (the worst is S0 and F0, �
 | conversion error at tt, 0.1, 2.5, 4.9 ns (LSB) | +0.34, +0.15, −0.04 | +0.39, +95.4, +2.68 |
 | worst conversion error over the five corners (LSB) | +1.18 (ss_cold, 4.9 ns) | +95.4 (tt, 2.5 ns); no reading at ss_hot 2.5 ns |
 
-The extracted figures need the 6 µm footer and the 1.0 µm arbiter input PMOS, which the schematic column did not have (doc/failures/core-wiring-capacitance.md, doc/failures/arbiter-restore.md). The conversion failures on the extracted core are described in doc/failures/extracted-conversions.md.
+The extracted figures are from the core before the arbiter was rearranged. They need the 6 µm footer and the 1.0 µm arbiter input PMOS, which the schematic column did not have (doc/failures/core-wiring-capacitance.md, doc/failures/arbiter-restore.md). The conversion failures on the extracted core are described in doc/failures/extracted-conversions.md.
