@@ -3,7 +3,7 @@
 .subckt arbiter A B A_FIRST B_FIRST VDD VSS
 
 * mutex gate for A, LA low grants A
-xmna_x LA LB MA VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates against the drawn latch net, no taller than the 2 um output PMOS beside it
+xmna_x LA LB MA VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates against the drawn latch net, no taller than the 2 um output PMOS that sets the row pair's height
 xmna_in MA A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input NMOS at the source end, keeps the A pin near 2 fF (Arbiter, Sizes)
 xmpa_in LA A VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores LA after A falls, wide enough to do it within a lap with the drawn wiring (doc/failures/arbiter-restore.md)
 xmpa_x LA LB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerative PMOS, and holds LA up as the source of the B filter while B is granted

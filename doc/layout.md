@@ -55,7 +55,17 @@ The table is the output of `make node-caps` (tools/node_caps.py on build/extract
 
 Every slow and fast ring-node pair is within 0.30 fF (the worst is S6 and F6, +0.24 fF) and every tap-net pair within 0.34 fF. The ring nodes span 10.7 to 12.7 fF from node to node, because the tracks of different nodes have different neighbours. The arbiter's latch nets carry 10.1 fF (LA) and 10.3 fF (LB), its grant nets 7.2 and 7.3 fF, its grant-bar nets 6.1 fF and its source nodes MA and MB 2.2 fF.
 
-In the extraction of commit af34aac, before the arbiter was rearranged, the ring nodes carried 11.6 to 13.6 fF with every fast node 0.25 to 0.30 fF above its slow partner, because the fast node's drop then ran on through the arbiter's gate channel to a track shared with the slow node. The latch nets carried 11.2 and 11.8 fF. The fast nodes lost more wiring than the slow ones, so the trim codes fell (tt 10 to 6, ss_cold 5 to 2, ss_hot 3 to 0, ff_cold 18 to 16, ff_hot 17 to 13, from the trim search of tools/arbiter_core.py on the extraction, which runs the same rings-only deck as the `lsb` bench). Note that ss_hot now trims at code 0 (19.7 ps), so the DAC has no code left below it there. The fast stage delay T_F/14 at tt fell from 131.1 to 125.4 ps.
+In the extraction of commit af34aac, before the arbiter was rearranged, the ring nodes carried 11.6 to 13.6 fF with every fast node 0.25 to 0.30 fF above its slow partner, because the fast node's drop then ran on through the arbiter's gate channel to a track shared with the slow node. The latch nets carried 11.2 and 11.8 fF. The fast nodes lost more wiring than the slow ones, so the trim codes fell, as the table below gives (`signoff run signoff/core.toml` on commit 69ff21d). Note that ss_hot now trims at code 0, so the DAC has no code left below it there.
+
+| corner | TRIM code, af34aac | LSB (ps), af34aac | TRIM code, 69ff21d | LSB (ps), 69ff21d |
+|---|---|---|---|---|
+| tt | 10 | 19.55 | 6 | 20.45 |
+| ss_cold | 5 | 20.23 | 2 | 20.40 |
+| ss_hot | 3 | 20.64 | 0 | 19.97 |
+| ff_cold | 18 | 20.31 | 15 | 19.68 |
+| ff_hot | 17 | 20.55 | 12 | 19.67 |
+
+The fast stage delay T_F/14 at tt fell from 131.1 to 125.3 ps.
 
 ## Before and after extraction
 
