@@ -80,7 +80,7 @@ The rows without a note are from the extraction of commit 69ff21d (`python3 tool
 
 ### Ring period and arbiter state
 
-Each ring node drives its arbiter's input devices directly and couples to its internal nets, so the ring periods depend on which input wins. The period testbench times laps 2 to 6 of node 0 after the launch in three states: both rings launched together through FREE, so that the fast edges lead by 0.2 to 0.8 ns and every fast input wins; STOP 1.35 slow laps after START, so that the slow edges lead by 0.6 ns down to about 0.1 ns and every slow input wins; and the slow ring alone. Note that the idle fast ring rests with its even nodes high, so with the slow ring alone the slow input loses at positions 0, 2, 4 and 6 and wins at the others. The spread is the largest difference between the mean lap periods of a ring's states.
+Each ring node drives its arbiter's input devices directly and couples to its internal nets, so the ring periods depend on which input wins. The period testbench times laps 2 to 6 of node 0 after the launch in three states: both rings launched together through FREE, so that the fast edges lead by 0.2 to 0.8 ns and every fast input wins; STOP 1.35 slow laps after START, so that the slow edges lead by 0.45 ns at the start of the timed laps and the edges meet at their end, with every slow input winning until then; and the slow ring alone. Note that the idle fast ring rests with its even nodes high, so with the slow ring alone the slow input loses at positions 0, 2, 4 and 6 and wins at the others. The spread is the largest difference between the mean lap periods of a ring's states.
 
 | corner, extraction | ring | together (ps) | slow leads (ps) | slow alone (ps) | spread (ps) |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The spread is not under 1.5 ps. The slow ring's fell by a factor of 2.7 at tt, w
 
 ### Latch restore
 
-The period testbench also reads both latch nets of arbiter 0 150 ps ahead of the first input edge of every comparison after the first fast lap. With both rings launched together they were at least 1.66 V at tt and 1.70 V at ss_cold. With the slow edges leading they were at 1.78 V or more at tt at every comparison with a slow lead under 0.4 ns, but LB was at 1.47 V at the first of them (slow lead 0.45 ns), because the grant had passed to B after the slow input fell in the comparison before, with a lead of 0.59 ns, and LB had not come back by the next slow edge. The lowest at ss_cold was 1.65 V. A latch net left that low favours its own side only at the next comparison, where the slow edge still leads by hundreds of picoseconds.
+The period testbench also reads both latch nets of arbiter 0 150 ps ahead of the first input edge of every comparison after the first fast lap. With both rings launched together they were at least 1.66 V at tt and 1.70 V at ss_cold. With the slow edges leading they were at 1.78 V or more at tt at every comparison with a slow lead under 0.4 ns. At the first timed comparison (slow lead 0.45 ns) LB was at 1.47 V, because the grant had passed to B after the slow input fell in the comparison before, with a lead of 0.59 ns, and LB had not come back by the next slow edge. The lowest at ss_cold was 1.65 V. A latch net left that low favours its own side only at the next comparison, where the slow edge still leads by hundreds of picoseconds.
 
 ## Lead-sweep testbench
 
