@@ -70,13 +70,17 @@ The margin is the time from the 50 % rise of FF_k to the 50 % rise of TF_k+4 at 
 | corner | TRIM | lead 2 ps | lead 5 ps | lead 10 ps | lead 20 ps |
 |---|---|---|---|---|---|
 | tt, before | 10 | no grant (2.06) | −254.3 (5.02) | 76.7 (10.07) | 168.5 (19.96) |
+| ss_cold, before | 5 | no grant (1.96) | no grant (4.99) | −172.8 (9.82) | 91.6 (19.75) |
+| ss_hot, before | 3 | no grant (2.00) | no grant (4.98) | 3.2 (9.74) | 174.7 (19.87) |
+| ff_cold, before | 18 | no grant (1.88) | −20.4 (5.12) | 85.9 (10.16) | 145.9 (20.07) |
+| ff_hot, before | 17 | no grant (2.22) | 6.7 (5.22) | 123.3 (10.04) | 184.6 (19.71) |
 | tt | 6 | 294.7 (2.11) | 318.0 (4.82) | 344.7 (9.87) | 374.9 (20.26) |
 | ss_cold | 2 | 304.8 (1.88) | 357.5 (4.94) | 409.3 (10.29) | 458.1 (20.04) |
 | ss_hot | 0 | 380.0 (1.97) | 411.3 (5.24) | 440.2 (9.87) | 478.8 (20.22) |
 | ff_cold | 16 | 222.9 (1.88) | 246.1 (4.94) | 267.2 (10.04) | 289.7 (20.15) |
 | ff_hot | 13 | 248.3 (1.98) | 272.0 (5.06) | 293.1 (10.03) | 316.2 (20.20) |
 
-The rows without a note are from the extraction of commit 69ff21d (`python3 tools/arbiter_core.py margin`, position 5 at tt and the fast corners, position 0 at the slow ones). The "before" row is from the extraction of commit a636940, whose layout is that of af34aac, run with the same tool at 5 ps steps and a 0.5 ns first interval. There the slow input still won at a 2 ps fast lead, so the store found no fast-first grant, and at 5 ps the grant came 254 ps after the store clock. The other corners were not run before the change. The margin must be at least 200 ps at a 2 ps lead, and the lowest is 222.9 ps at ff_cold. The fast corners ran one code above the one that the `lsb` row trims to on this extraction (15 and 12), which moves only the slow ring's falling edges.
+The rows without a note are from the extraction of commit 69ff21d (`python3 tools/arbiter_core.py margin`, position 5 at tt and the fast corners, position 0 at the slow ones). The "before" rows are from the extraction of commit a636940, whose layout is that of af34aac, at position 5 (position 3 at the fast corners), run with the same tool (tt at 5 ps steps and a 0.5 ns first interval, with an earlier version of the tool). There the slow input still won at a 2 ps fast lead at every corner, and at 5 ps at the slow corners, so the store found no fast-first grant, and where a grant came it was mostly after the store clock or less than 200 ps ahead of it even at a 20 ps lead. The margin must be at least 200 ps at a 2 ps lead, and the lowest is 222.9 ps at ff_cold. The fast corners ran one code above the one that the `lsb` row trims to on this extraction (15 and 12), which moves only the slow ring's falling edges.
 
 ### Ring period and arbiter state
 
