@@ -80,7 +80,7 @@ The margin is the time from the 50 % rise of FF_k to the 50 % rise of TF_k+4 at 
 | ff_cold | 16 | 222.9 (1.88) | 246.1 (4.94) | 267.2 (10.04) | 289.7 (20.15) |
 | ff_hot | 13 | 248.3 (1.98) | 272.0 (5.06) | 293.1 (10.03) | 316.2 (20.20) |
 
-The rows without a note are from the extraction of commit 69ff21d (`python3 tools/arbiter_core.py margin`, position 5 at tt and the fast corners, position 0 at the slow ones). The "before" rows are from the extraction of commit a636940, whose layout is that of af34aac, at position 5 (position 3 at the fast corners), run with the same tool (tt at 5 ps steps and a 0.5 ns first interval, with an earlier version of the tool). There the slow input still won at a 2 ps fast lead at every corner, and at 5 ps at the slow corners, so the store found no fast-first grant, and where a grant came it was mostly after the store clock or less than 200 ps ahead of it even at a 20 ps lead. The margin must be at least 200 ps at a 2 ps lead, and the lowest is 222.9 ps at ff_cold. The fast corners ran one code above the one that the `lsb` row trims to on this extraction (15 and 12), which moves only the slow ring's falling edges.
+The rows without a note are from the extraction of commit 69ff21d (`python3 tools/arbiter_core.py margin`, position 5 at tt and the fast corners, position 0 at the slow ones). The "before" rows are from the extraction of commit a636940, whose layout is that of af34aac, at position 4 at tt, 5 at the slow corners and 3 at the fast ones, run with the same tool (tt at 5 ps steps and a 0.5 ns first interval, with an earlier version of the tool). There the slow input still won at a 2 ps fast lead at every corner, and at 5 ps at the slow corners, so the store found no fast-first grant, and where a grant came it was mostly after the store clock or less than 200 ps ahead of it even at a 20 ps lead. The margin must be at least 200 ps at a 2 ps lead, and the lowest is 222.9 ps at ff_cold. The fast corners ran one code above the one that the `lsb` row trims to on this extraction (15 and 12), which moves only the slow ring's falling edges.
 
 ### Ring period and arbiter state
 
