@@ -90,18 +90,20 @@ Each ring node drives its arbiter's input devices directly and couples to its in
 |---|---|---|---|---|---|
 | tt, before | T_S | 1970.03 | 1965.19 | 1959.70 | 10.33 |
 | tt, before | T_F | 1831.45 | 1829.39 | | 2.06 |
+| ss_cold, before | T_S | 2448.27 | 2444.91 | 2434.44 | 13.83 |
+| ss_cold, before | T_F | 2307.54 | 2305.35 | | 2.19 |
 | tt | T_S | 1895.51 | 1896.74 | 1892.88 | 3.85 |
 | tt | T_F | 1751.16 | 1763.87 | | 12.71 |
 | ss_cold | T_S | 2346.48 | 2346.18 | 2341.47 | 5.01 |
 | ss_cold | T_F | 2203.04 | 2218.29 | | 15.25 |
 
-The "before" rows are from the extraction of commit a636940 at code 10 and the others from that of commit 69ff21d at codes 6 (tt) and 2 (ss_cold), all with `python3 tools/arbiter_core.py period`. The state at ss_cold was not run before the change. Within one state the laps also move by up to 12 ps at tt, because the edges of the two rings slide past each other by one LSB a comparison.
+The "before" rows are from the extraction of commit a636940 at codes 10 (tt) and 5 (ss_cold) and the others from that of commit 69ff21d at codes 6 and 2, all with `python3 tools/arbiter_core.py period`. Within one state the laps also move by up to 12 ps at tt, because the edges of the two rings slide past each other by one LSB a comparison.
 
-The spread is not under 1.5 ps. The slow ring's fell by a factor of 2.7 at tt, with the ring node's coupling to the arbiter's switching nets down from 2.2 to 1.1 fF, but the fast ring's rose from 2.1 to 12.7 ps. What is left is mostly the input devices: a losing input discharges its stack node within its own edge and a winning one does not, and before the change the fast node's coupling to GB, GBB and LB happened to offset that (Fast ring slower while its arbiters lose). A smaller input PMOS did not help and slowed the latch restore.
+The spread is not under 1.5 ps. The slow ring's fell by a factor of 2.7 at tt and 2.8 at ss_cold, with the ring node's coupling to the arbiter's switching nets down from 2.2 to 1.1 fF, but the fast ring's rose from 2.1 to 12.7 ps at tt and from 2.2 to 15.3 ps at ss_cold. What is left is mostly the input devices: a losing input discharges its stack node within its own edge and a winning one does not, and before the change the fast node's coupling to GB, GBB and LB happened to offset that (Fast ring slower while its arbiters lose). A smaller input PMOS did not help and slowed the latch restore.
 
 ### Latch restore
 
-The period testbench also reads both latch nets of arbiter 0 150 ps ahead of the first input edge of every comparison after the first fast lap. With both rings launched together they were at least 1.66 V at tt and 1.70 V at ss_cold. With the slow edges leading they were at 1.78 V or more at tt at every comparison with a slow lead under 0.4 ns. At the first timed comparison (slow lead 0.45 ns) LB was at 1.47 V, because the grant had passed to B after the slow input fell in the comparison before, with a lead of 0.59 ns, and LB had not come back by the next slow edge. The lowest at ss_cold was 1.65 V. A latch net left that low favours its own side only at the next comparison, where the slow edge still leads by hundreds of picoseconds.
+The period testbench also reads both latch nets of arbiter 0 150 ps ahead of the first input edge of every comparison after the first fast lap. With both rings launched together they were at least 1.66 V at tt and 1.70 V at ss_cold. With the slow edges leading they were at 1.78 V or more at tt at every comparison with a slow lead under 0.4 ns. At the first timed comparison (slow lead 0.45 ns) LB was at 1.47 V, because the grant had passed to B after the slow input fell in the comparison before, with a lead of 0.59 ns, and LB had not come back by the next slow edge. The lowest at ss_cold was 1.65 V, against 1.66 V before the change. A latch net left that low favours its own side only at the next comparison, where the slow edge still leads by hundreds of picoseconds.
 
 ## Lead-sweep testbench
 
