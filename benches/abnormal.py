@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import _path  # noqa: F401
 from sawvern.decoder import FIRE_LATENCY, Counts, DecodeError, decode
 from sawvern.spice import Context, bench_main, run
-from sawvern.top import CLOCK_PERIOD, OUTPUTS, SWEEP_RUNS, Stimulus, print_trim, top_deck, trim_search
+from sawvern.top import CLOCK_PERIOD, OUTPUTS, SWEEP_RUNS, Stimulus, calibrate, print_trim, top_deck, trim_search
 
 EVENT = 10.3
 END = EVENT + 85.0
@@ -115,8 +115,9 @@ def main():
     context = Context.from_environment()
 
     # trim first, so that the STOP, START, STOP reading can be decoded
-    code, calibration = trim_search(context)
-    print_trim(code, calibration)
+    code, trimmed = trim_search(context)
+    print_trim(code, trimmed)
+    calibration = calibrate(context, code, trimmed)
 
     with ThreadPoolExecutor(max_workers=SWEEP_RUNS) as pool:
         results = list(pool.map(lambda name: one_case(context, code, name), CASES))

@@ -5,7 +5,7 @@ import sys
 import _path  # noqa: F401
 from sawvern.decoder import FIRE_LATENCY, DecodeError, decode, latency_window, ring_laps
 from sawvern.spice import Context, bench_main
-from sawvern.top import conversions, print_trim, trim_search
+from sawvern.top import calibrate, conversions, print_trim, trim_search
 
 INTERVALS = (0.1, 2.5, 4.9)
 
@@ -39,11 +39,12 @@ def report_nodes(interval, counts, calibration, nodes):
 def main():
     context = Context.from_environment()
 
-    # trim the LSB on the free-running rings
-    code, calibration = trim_search(context)
-    print_trim(code, calibration)
+    # trim the LSB on the free-running rings, then calibrate the periods over whole relative laps
+    code, trimmed = trim_search(context)
+    print_trim(code, trimmed)
+    calibration = calibrate(context, code, trimmed)
 
-    # convert the three test intervals, gain-corrected by the measured LSB
+    # convert the three test intervals, gain-corrected by the calibrated periods
     failures = []
     for interval, result in zip(INTERVALS, conversions(context, code, calibration, INTERVALS)):
         counts = result["counts"]

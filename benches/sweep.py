@@ -6,7 +6,7 @@ import _path  # noqa: F401
 from convert import report_nodes
 from sawvern.decoder import FIRE_LATENCY, DecodeError, decode
 from sawvern.spice import Context, bench_main
-from sawvern.top import SWEEP_RUNS, conversions, trim_search
+from sawvern.top import SWEEP_RUNS, calibrate, conversions, trim_search
 
 
 def intervals(kind, calibration):
@@ -22,9 +22,10 @@ def main():
     parser.add_argument("kind", choices=("lap", "positions"))
     kind = parser.parse_args().kind
     context = Context.from_environment()
-    code, calibration = trim_search(context)
+    code, trimmed = trim_search(context)
     print(f"trim_code = {code}")
-    print(f"lsb_ps = {calibration.lsb * 1e3:.3f}")
+    print(f"lsb_ps = {trimmed.lsb * 1e3:.3f}")
+    calibration = calibrate(context, code, trimmed)
 
     misses = 0
     points = intervals(kind, calibration)

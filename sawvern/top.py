@@ -19,6 +19,8 @@ TRIM_TARGET = 0.020
 RING_NODES = [f"v(xdut.xcore.{ring}{k})" for ring in "sf" for k in range(7)]
 # room for five slow laps of up to 2 ns after FREE rises
 RING_WINDOW = 16.0
+# relative laps that the gain calibration spans
+CALIBRATION_BEATS = 2
 # A whole-converter ngspice run holds about 1.9 GB before it saves any vector, and signoff runs
 # every bench and corner at once, so the signed-off benches convert one interval at a time.
 # The review sweeps run alone and take three side by side.
@@ -144,6 +146,52 @@ def ring_periods(context, code, step=0.02):
     slow = (values["slow_b"] - values["slow_a"]) / 3 * 1e9
     fast = (values["fast_b"] - values["fast_a"]) / 3 * 1e9
     return Calibration(slow, fast)
+
+
+def calibration_laps(trimmed, beats=CALIBRATION_BEATS):
+    """Whole laps of each ring that span `beats` relative laps at the trimmed periods."""
+    trimmed.check()
+    beat = trimmed.slow_period * trimmed.fast_period / (trimmed.slow_period - trimmed.fast_period)
+    # round before the ceiling, so that a whole number of laps is not taken one lap up
+    return {ring: math.ceil(round(beats * beat / period, 6))
+            for ring, period in (("slow", trimmed.slow_period), ("fast", trimmed.fast_period))}
+
+
+def periods_from_times(values, laps):
+    """Calibration from the first and last timed rise of each ring, times in s."""
+    periods = {}
+    for ring in ("slow", "fast"):
+        first, last = values.get(f"{ring}_a"), values.get(f"{ring}_b")
+        if not isinstance(first, float) or not isinstance(last, float):
+            raise SimulationError(f"the {ring} ring has no timed rises: {first!r}, {last!r}")
+        periods[ring] = (last - first) / laps[ring] * 1e9
+    calibration = Calibration(periods["slow"], periods["fast"])
+    calibration.check()
+    return calibration
+
+
+def calibrate(context, code, trimmed, beats=CALIBRATION_BEATS, step=0.02):
+    """Ring periods over whole relative laps of the free-running rings, in ns.
+
+    The start-up calibration counts both rings over a long window, in which the rings slip
+    through every phase, so their periods are averaged over every arbiter state. The trim
+    search times three laps after a common launch, where every fast input wins.
+    """
+    half = context.vdd / 2
+    laps = calibration_laps(trimmed, beats)
+    controls = []
+    for ring, node in (("slow", "xcore.s0"), ("fast", "xcore.f0")):
+        controls.append(f"meas tran {ring}_a when v({node})={half} rise=2")
+        controls.append(f"meas tran {ring}_b when v({node})={half} rise={2 + laps[ring]}")
+    stop = 1.0 + (laps["slow"] + 3) * trimmed.slow_period
+    deck = rings_deck(context, code, stop, controls, step)
+    values = run(context, f"calibration_code{code:02d}", deck, ["slow_a", "slow_b", "fast_a", "fast_b"])
+    calibration = periods_from_times(values, laps)
+    print(f"calibrated over {laps['slow']} slow and {laps['fast']} fast laps", flush=True)
+    print(f"calibrated_slow_period_ns = {calibration.slow_period:.5f}")
+    print(f"calibrated_fast_period_ns = {calibration.fast_period:.5f}")
+    print(f"calibrated_lsb_ps = {calibration.lsb * 1e3:.3f}")
+    return calibration
 
 
 def trim_search(context, target=TRIM_TARGET):
