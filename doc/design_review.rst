@@ -309,6 +309,26 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
        laps and fails when VALID is low (``doc/failures/control-timeout.md``).
      - ``abnormal`` and ``deadtime`` on the extracted core at ss_cold; ``tests/test_control_rtl.py``
        checks the 14 cycles from START to the timeout's DONE.
+   * - C16
+     - high
+     - Found in C12's runs. The drawn arbiter granted late: at a 2 ps fast lead the slow input won at
+       every corner, and leads of up to 17.5 ps registered a comparison late at ss_cold, because
+       the latch nets carried 11 to 12 fF, 3.35 fF of it from LA to LB.
+     - The arbiter's inputs sit under the ring-node drops, its latch and grant links sit behind
+       VSS shields, and its cross pair, filter PMOS and first pull-down are 2 µm wide
+       (``doc/arbiter.md``, ``doc/failures/arbiter-grant-ff-cold.md``).
+     - ``make arbiter-core``: the grant rises 223 to 380 ps before the store clock at a 2 ps lead
+       at the five corners. The fast ring's state-dependent period rose to 12.7 ps a lap at tt
+       (``doc/failures/arbiter-losing-input-period.md``), listed as ``arbiter_state_period``.
+   * - C17
+     - medium
+     - The convert bench's gain correction timed three laps after a common launch, where every fast
+       input wins, so with state-dependent periods it was biased against every conversion, where
+       the fast inputs lose.
+     - The convert, sweep and abnormal benches calibrate the periods over two relative laps at the
+       trimmed code, as the start-up calibration averages every state.
+     - ``tests/test_calibration.py``; ``convert`` on the extracted core: ss_cold and ss_hot hold,
+       tt, ff_cold and ff_hot read up to +1.55, +1.66 and +2.00 LSB.
    * - V1
      - high
      - The first changed plan held the grant until both arbiter inputs fell. Its gates held a fast

@@ -35,6 +35,20 @@ A second attempt mended the detection faults that these runs showed. A late gran
 
 Every conversion now decodes the laps that the ring nodes show, and every one raised DONE. Two faults remain, both in the arbiter as drawn. The grant is late for leads of up to 17.5 ps at ss_cold, so a coincidence registers one comparison late (+1 LSB). The ring periods during a conversion differ from the calibrated ones. At tt, 4.9 ns, the slow ring ran its laps at 1956 to 1971 ps against 1972.7 ps calibrated, and it ran faster still (8 to 16 ps a lap at ff_cold and ss_cold) before the fast ring was launched. That adds 1.0 to 2.3 LSB to the readings that registered on time, growing with the laps.
 
-Fix: none yet for the arbiter.
+A third attempt rearranged the arbiter in the layout and widened its latch devices for their wiring (doc/arbiter.md, doc/failures/arbiter-grant-ff-cold.md), and took the launch skew out of the qualifier (doc/failures/launch-offset.md). The grant then rose 223 to 380 ps before the store clock at a 2 ps lead at all five corners, and the convert runs (cv3, commit 76eef4f, same bench) registered every coincidence at its own comparison but two, which were near ties. The ring periods, however, moved more with the arbiter states than before: the slow ring's spread fell from 10.3 to 3.9 ps a lap at tt, but the fast ring's rose from 2.1 to 12.7 ps, because a losing input now draws more charge within its own edge than a winning one (doc/failures/arbiter-losing-input-period.md). The readings were +0.61, +2.00 and +2.39 LSB at tt, and up to +2.92 LSB at ff_hot.
+
+The bench's gain correction was also biased. It timed three laps after a common launch, where every fast input wins, while a conversion runs with the slow edges leading, where every fast input loses. The start-up calibration will count the free-running rings over a window of microseconds, in which they slip through every phase. The convert, sweep and abnormal benches therefore calibrate the periods over two relative laps at the trimmed code (`calibrate` in sawvern/top.py), and the trim search still picks the code. At tt the calibrated fast period was 1757.3 ps against 1753.9 ps from the trim search. With it (runs cv4, commit 72e7cca):
+
+| corner | TRIM code | calibrated LSB (ps) | error at 0.1, 2.5, 4.9 ns (LSB) | t_0 at 0.1 ns (ps) |
+|---|---|---|---|---|
+| tt | 6 | 20.09 | +0.52, +1.54, +1.55 | +3.67 |
+| ss_cold | 2 | 19.78 | +0.44, +0.75, +1.05 | +4.85 |
+| ss_hot | 0 | 19.11 | +0.27, +0.13, +0.99 | +3.19 |
+| ff_cold | 15 | 19.24 | +0.30, +0.85, +1.66 | +3.15 |
+| ff_hot | 12 | 19.25 | +0.31, +2.00, +1.03 | +2.45 |
+
+Every conversion decodes its laps, and all but the 4.9 ns tie at tt and the 4.9 ns tie at ff_hot register at their own comparison. What remains is the state-dependent ring period, about +0.9 to +1.7 LSB after four to ten slow laps, so the rows still miss at tt, ff_cold and ff_hot. The t_0 figures at 2.5 and 4.9 ns (from −15 to +6 ps) come from fits over laps whose period moves with the arbiter state, and only the 0.1 ns ones, where both rings run in the same state, measure the launch.
+
+Fix: none yet for the state-dependent period. The arbiter's input stage must draw the same charge within its edge whether its input wins or loses (doc/failures/arbiter-losing-input-period.md).
 
 The decoder's FIRE latency, the store tap and the counter gate must be set again for the drawn core, the arbiter sized for its wiring, and the launch skew centred on the extracted core, each checked with the positions and lap sweeps on the extraction. The rows stand in `signoff/pending` with these figures.
