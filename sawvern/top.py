@@ -40,7 +40,7 @@ class Stimulus:
     start_pwl: str = ""
 
 
-def _steps(times, vdd, initial=0.0):
+def pwl_steps(times, vdd, initial=0.0):
     """PWL points for a level that toggles at each time, 100 ps edges."""
     points = [(0.0, initial)]
     level = initial
@@ -55,7 +55,7 @@ def _pulses(times, vdd, width=2.0):
     edges = []
     for time in times:
         edges += [time, time + width]
-    return _steps(edges, vdd)
+    return pwl_steps(edges, vdd)
 
 
 def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
@@ -67,8 +67,8 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
     drives = {
         "START": stimulus.start_pwl or _pulses(stimulus.starts, vdd),
         "STOP": _pulses(stimulus.stops, vdd),
-        "RST_N": _steps([stimulus.reset_release], vdd),
-        "FREE": _steps([1.0] if stimulus.free else [], vdd),
+        "RST_N": pwl_steps([stimulus.reset_release], vdd),
+        "FREE": pwl_steps([1.0] if stimulus.free else [], vdd),
     }
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0.0
@@ -114,7 +114,7 @@ def rings_deck(context, code, stop_time, controls, step):
     vdd = context.vdd
     lines = [context.preamble(f"free-running rings, code {code}")]
     lines.append(f"vsupply vdd 0 {vdd}")
-    drives = {"FREE": _steps([1.0], vdd), "START": "0 0", "STOP": "0 0", "ARM": "0 0"}
+    drives = {"FREE": pwl_steps([1.0], vdd), "START": "0 0", "STOP": "0 0", "ARM": "0 0"}
     for bit in range(5):
         drives[f"TRIM{bit}"] = f"0 {vdd if (code >> bit) & 1 else 0.0}"
     for name, pwl in drives.items():

@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import ring_trim  # noqa: E402
 from corners import CORNERS  # noqa: E402
 from sawvern.spice import Context, SimulationError, run  # noqa: E402
-from sawvern.top import ring_periods, trim_search  # noqa: E402
+from sawvern.top import pwl_steps, ring_periods, trim_search  # noqa: E402
 
 ROOT = ring_trim.ROOT
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -30,7 +30,6 @@ LEADS_PS = (2.0, 5.0, 10.0, 20.0)
 MARGIN_LIMIT_PS = 200.0
 LEAD_TOLERANCE_PS = 0.3
 SOURCE_OHMS = 50
-EDGE_NS = 0.1
 RUNS = 3
 RESET_NS = 2.0
 START_NS = 3.0
@@ -171,16 +170,6 @@ def spread(periods_by_state):
 
 
 # decks
-
-def pwl_steps(times, vdd, initial=0.0):
-    points = [(0.0, initial)]
-    level = initial
-    for time in sorted(times):
-        points.append((time - EDGE_NS / 2, level))
-        level = vdd - level
-        points.append((time + EDGE_NS / 2, level))
-    return " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
-
 
 class Bench:
     """Model header, core netlist and run folder of one corner."""

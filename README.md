@@ -7,7 +7,7 @@ make convert
 make test
 ```
 
-The first command installs the Python packages, draws the core, searches the TRIM code on its extraction at the typical corner and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder, the event-level model, the waveform reader, the launch-offset fit, the coincidence helper, the node-capacitance reader of the extraction, the crossed-corner and ring-mismatch readers and the control reference in Icarus.
+The first command installs the Python packages, draws the core, searches the TRIM code on its extraction at the typical corner, calibrates the ring periods over two relative laps and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder, the event-level model, the waveform reader, the launch-offset fit, the coincidence helper, the node-capacitance reader of the extraction, the crossed-corner and ring-mismatch readers, the arbiter-core readers, the gain calibration and the control reference in Icarus.
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice with the SKY130 PDK under `$PDK_ROOT`, and Magic, whose device generators the layout script runs (gdstk comes from PyPI). `make signoff` draws the core (`make layout`) and runs `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and its `lsb` row). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
@@ -49,24 +49,24 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-The core is drawn (doc/layout.md) and every conversion row now simulates its extraction beside the schematic of the other blocks. The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn, with estimated wire loads, the 4 µm footer and the 0.42 µm arbiter input PMOS. The extracted columns are from `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` on commit af34aac, run in a separate work tree while other simulations shared the machine. The circuits and the layout have not changed since that commit.
+The core is drawn (doc/layout.md) and every conversion row simulates its extraction beside the schematic of the other blocks. The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn, with estimated wire loads. The extracted columns are from `signoff sim signoff/sawvern.toml convert` at each corner on commit 72e7cca (runs cv4), and the dead time and power from `signoff sim ... deadtime` and `... power` on the same circuits (runs f5). The convert bench picks the TRIM code with the trim search and then calibrates the periods over two relative laps, as the start-up calibration will.
 
 | figure | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ss_hot | extracted, ff_cold | extracted, ff_hot | limit |
 |---|---|---|---|---|---|---|---|
-| conversion error at 0.1, 2.5, 4.9 ns (LSB) | +0.34, +0.15, −0.04 | +0.39, +95.4, +2.68 | +1.56, +2.07, +2.59 | no reading at 2.5 ns, bench stopped | +0.58, +1.86, +79.1 | +0.63, +77.0, +76.7 | ±1.5 |
-| launch offset t_0 at 0.1, 2.5, 4.9 ns (ps) | +3.1, +2.8, +2.3 | +6.7, −2.7, +7.0 | +10.0, +6.3, −1.0 | | +5.7, +1.7, +1.3 | +6.0, +4.8, +6.7 | 6 (budget) |
-| LSB at the trimmed code (ps) | 19.37 | 19.55 | 20.23 | 20.64 | 20.31 | 20.55 | 18 to 22 |
-| TRIM code found | 10 | 10 | 5 | 3 | 18 | 17 | |
-| fast stage delay t_f = T_F/14 (ps) | 76.6 | 131.1 | 164.9 | 164.5 | 102.2 | 109.4 | |
-| STOP to READY at 2 T_S − LSB/2 and at 4.9 ns (ns) | | | 27.78, 27.77 | 27.78, 27.77 | | | 80 |
-| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | 0.850 | | | | | 1 |
-| supply current idle after reset, CLK running (µA) | 43.7 | 43.7 | | | | | |
+| conversion error at 0.1, 2.5, 4.9 ns (LSB) | +0.34, +0.15, −0.04 | +0.52, +1.54, +1.55 | +0.44, +0.75, +1.05 | +0.27, +0.13, +0.99 | +0.30, +0.85, +1.66 | +0.31, +2.00, +1.03 | ±1.5 |
+| launch offset t_0 at 0.1 ns (ps) | +3.1 | +3.67 | +4.85 | +3.19 | +3.15 | +2.45 | 6 (budget) |
+| LSB at the trimmed code, trim search (ps) | 19.37 | 20.44 | 20.36 | 19.94 | 19.67 | 19.66 | 18 to 22 |
+| LSB calibrated over two relative laps (ps) | | 20.09 | 19.78 | 19.11 | 19.24 | 19.25 | |
+| TRIM code found | 10 | 6 | 2 | 0 | 15 | 12 | |
+| fast stage delay t_f = T_F/14 (ps) | 76.6 | 125.3 | 157.5 | 157.4 | 97.7 | 104.7 | |
+| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | | | DT_SS_COLD | DT_SS_HOT | | | 80 |
+| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | POWER_TT | | | | | 1 |
 
-The schematic figures at the other corners are in the history of this file (commit e4727d9). On the extracted core the LSB row holds at every corner, in both configurations, and so do the dead time and the power, but the conversion rows do not: four conversions miscount a lap near node 0, every coincidence at ss_cold registers a comparison late, and one conversion at ss_hot raised no DONE (doc/failures/extracted-conversions.md). The dead time on the schematic was 39.75 ns at ss_cold. The power rose from 0.302 to 0.850 mW; the larger switched capacitance of the drawn core is the likely cause, and it was not traced further.
+The schematic figures at the other corners are in the history of this file (commit e4727d9). On the extracted core every conversion decodes the laps that the ring nodes show, the coincidence registers at its own comparison except for near ties, and the readings hold at ss_cold and ss_hot. At tt, ff_cold and ff_hot they miss by up to 0.5 LSB, because the ring periods move with the arbiter states: a conversion runs with every fast input losing, and the fast ring then laps up to 15 ps slower than with its inputs winning (doc/failures/extracted-conversions.md, doc/failures/arbiter-losing-input-period.md). The t_0 fits at 2.5 and 4.9 ns are left out, because those laps run at periods that move with the arbiter state. The dead time grew from 39.75 ns on the schematic, because the drawn rings take about 40 ns for a relative lap at the slow corners (doc/failures/control-timeout.md).
 
-The extracted core is 75 µm by 55 µm (4198 µm² in LVS), with 913 fF of wiring. Its ring nodes carry 11.6 to 13.6 fF each, and every slow and fast pair is within 0.30 fF (doc/layout.md).
+The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d).
 
-The whole converter with kit mismatch was run before the core was drawn, with `signoff sim signoff/sawvern.toml convert --corner tt --samples 4` on the schematic. Sample 1 launched the fast ring about 21 ps late through the mismatch of the qualifier's launch paths and read up to +1.47 LSB. The block-level runs (doc/rings.md, doc/arbiter.md, doc/detection.md, doc/qualifier.md, doc/logic.md and doc/crossed_corners.md) are also from the schematic core before it was drawn. Every miss is on the list in `signoff/pending`.
+The whole converter with kit mismatch was run at tt on the schematic before the core was drawn, and at ss_cold on the extracted core before the arbiter was rearranged (commit 18ab166, `make mismatch`, second half). At ss_cold the nominal run and samples 2 to 4 read +0.31 to +0.65 LSB at 0.1 ns, +1.04 to +2.42 LSB at 2.5 ns and +1.50 to +2.52 LSB at 4.9 ns, and sample 1 gave no reading because its run ended before the outputs were sampled, which the bench no longer does. The block-level runs (doc/rings.md, doc/arbiter.md, doc/detection.md, doc/qualifier.md, doc/logic.md and doc/crossed_corners.md) are from the schematic core unless they say otherwise. Every miss is on the list in `signoff/pending`.
 
 ## Layout of the project
 
