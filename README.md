@@ -59,10 +59,10 @@ The core is drawn (doc/layout.md) and every conversion row simulates its extract
 | LSB calibrated over two relative laps (ps) | | 20.09 | 19.78 | 19.11 | 19.24 | 19.25 | |
 | TRIM code found | 10 | 6 | 2 | 0 | 15 | 12 | |
 | fast stage delay t_f = T_F/14 (ps) | 76.6 | 125.3 | 157.5 | 157.4 | 97.7 | 104.7 | |
-| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | | | DT_SS_COLD | DT_SS_HOT | | | 80 |
-| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | POWER_TT | | | | | 1 |
+| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | | | 63.05, 32.78 | 63.05, 32.78 | | | 80 |
+| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | 0.987 (run f6) | | | | | 1 |
 
-The schematic figures at the other corners are in the history of this file (commit e4727d9). On the extracted core every conversion decodes the laps that the ring nodes show, the coincidence registers at its own comparison except for near ties, and the readings hold at ss_cold and ss_hot. At tt, ff_cold and ff_hot they miss by up to 0.5 LSB, because the ring periods move with the arbiter states: a conversion runs with every fast input losing, and the fast ring then laps up to 15 ps slower than with its inputs winning (doc/failures/extracted-conversions.md, doc/failures/arbiter-losing-input-period.md). The t_0 fits at 2.5 and 4.9 ns are left out, because those laps run at periods that move with the arbiter state. The dead time grew from 39.75 ns on the schematic, because the drawn rings take about 40 ns for a relative lap at the slow corners (doc/failures/control-timeout.md).
+The schematic figures at the other corners are in the history of this file (commit e4727d9). On the extracted core every conversion decodes the laps that the ring nodes show, the coincidence registers at its own comparison except for near ties, and the readings hold at ss_cold and ss_hot. At tt, ff_cold and ff_hot they miss by up to 0.5 LSB, because the ring periods move with the arbiter states: a conversion runs with every fast input losing, and the fast ring then laps up to 15 ps slower than with its inputs winning (doc/failures/extracted-conversions.md, doc/failures/arbiter-losing-input-period.md). The t_0 fits at 2.5 and 4.9 ns are left out, because those laps run at periods that move with the arbiter state. The dead time grew from 39.75 ns on the schematic, because the drawn rings take about 40 ns for a relative lap at the slow corners (doc/failures/control-timeout.md). The power is 1.3 % under its limit. It was 0.850 mW on the first drawn core, and since then the 4.9 ns conversion at tt catches up for about 14 ns at code 6, the rings run up to half a lap longer after FIRE and the arbiter's latch devices are wider; the share of each was not traced.
 
 The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d).
 
