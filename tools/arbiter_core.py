@@ -18,6 +18,7 @@ import ring_trim  # noqa: E402
 from corners import CORNERS  # noqa: E402
 from sawvern.spice import Context, SimulationError, run  # noqa: E402
 from sawvern.top import pwl_steps, ring_periods, trim_search  # noqa: E402
+from sawvern.waveforms import WaveformError, edges, read_table  # noqa: E402
 
 ROOT = ring_trim.ROOT
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -55,11 +56,7 @@ class MeasureError(ValueError):
 
 def rises(times, values, threshold):
     """Rising crossings of the threshold, linearly interpolated."""
-    above = values > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = times[index], times[index + 1]
-    v0, v1 = values[index], values[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return np.array([time for time, level in edges(times, values, threshold) if level == 1])
 
 
 # grant margin
@@ -231,8 +228,8 @@ class Bench:
         lines.append("xqualifier start stop arm free launch_s launch_f vdd 0 qualifier")
         lines.append("xdac trim0 trim1 trim2 trim3 trim4 vbn vdd 0 trim_dac")
         lines.append(f"xcore launch_s launch_f vbn cs0 cf0 {taps} {grants} vdd 0 core")
-        lines.append(f"xdetect {taps} {grants} arm clr_n fire pos0 pos1 pos2 qarm vdd 0 detect")
-        lines.append(f"xlaps cs0 cf0 fire clr_n {' '.join(LAP_COUNTS)} vdd 0 laps")
+        lines.append(f"xdetect {taps} {grants} arm clr_n fire pos0 pos1 pos2 qarm closed vdd 0 detect")
+        lines.append(f"xlaps cs0 cf0 fire clr_n closed {' '.join(LAP_COUNTS)} vdd 0 laps")
         for name in LAP_COUNTS + ["pos0", "pos1", "pos2", "qarm"]:
             lines.append(f"xload_{name} {name} 0 0 vdd vdd {name}_load sky130_fd_sc_hd__inv_1")
 
@@ -255,21 +252,15 @@ class Bench:
 
 
 def read_columns(path):
-    """wrdata with one time scale: time followed by one column per vector."""
+    """wrdata with one time scale, keyed by vector names without v()."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path}: no waveform file")
-    with path.open() as handle:
-        names = handle.readline().split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: no 'time' header")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable sample ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: {data.shape} does not fit {len(names)} columns")
-    return {name.lower().removeprefix("v(").removesuffix(")"): data[:, index] for index, name in enumerate(names)}
+        table = read_table(path)
+    except (WaveformError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return {name.lower().removeprefix("v(").removesuffix(")"): column for name, column in table.items()}
 
 
 MARGIN_VECTORS = ([f"xcore.s{k}" for k in range(STAGES)] + [f"xcore.f{k}" for k in range(STAGES)]
