@@ -29,16 +29,16 @@ SWEEP = (1.0, 100e9, 10)
 WHITE_LOW = 100e6
 SPECTRUM_POINTS = 100
 VBN_TOLERANCE = 0.001
-PULSE_START = 0.5
-PULSE_WIDTH = 2.0
+PULSE_START = 0.2
+PULSE_WIDTH = 1.2
 EDGE = 0.1
-STOP_TIME = 5.0
+STOP_TIME = 2.6
 # windows within 0.2 ps of a 2 ps step at tt, in a sixth of the time
 TIME_STEP = 0.02
 INTERVAL = 4.9
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALAR = re.compile(rf"^([a-z_]+) = ({NUMBER})$")
-POINT = re.compile(rf"^([a-z_]+)_point = ({NUMBER}) ({NUMBER})$")
+VECTOR = re.compile(rf"^([a-z_]+) = ({NUMBER}(?: {NUMBER})*)$")
 
 
 class NoiseError(RuntimeError):
@@ -264,17 +264,11 @@ def noise_deck(context, code, caps):
     for edge in EDGES:
         controls += [f"let {edge}_i = i(l{edge})", f'echo "{edge}_current = $&{edge}_i"']
     for number, edge in enumerate(EDGES):
-        controls += [
-            f"noise v({edge}) i{edge} dec {per_decade} {start:g} {stop:g}",
-            f"setplot noise{2 * number + 1}",
-            "let k = 0",
-            "while k < length(frequency)",
-            "let f = frequency[k]",
-            "let s = inoise_spectrum[k]",
-            f'echo "{edge}_point = $&f $&s"',
-            "let k = k + 1",
-            "end",
-        ]
+        # unquoted, so that echo writes the whole vector on one line
+        controls += [f"noise v({edge}) i{edge} dec {per_decade} {start:g} {stop:g}",
+                     f"setplot noise{2 * number + 1}",
+                     f"echo {edge}_frequency = $&frequency",
+                     f"echo {edge}_density = $&inoise_spectrum"]
     controls += [".endc", ".end", ""]
     return "\n".join(lines + [""] + controls)
 
@@ -357,36 +351,41 @@ def dac_noise_deck(context, code):
 
 def read_log(text, scalars, spectra=(), points=SPECTRUM_POINTS):
     """Named values and spectra echoed by a deck; a missing, repeated or garbled line fails."""
-    values, spectrum = {}, {name: [] for name in spectra}
+    vectors = [f"{name}_{part}" for name in spectra for part in ("frequency", "density")]
+    values, found = {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         head = line.split(" ", 1)[0]
+        if head not in scalars and head not in vectors:
+            continue
+        match = (SCALAR if head in scalars else VECTOR).match(line)
+        if not match:
+            raise NoiseError(f"log line {number} is garbled: {line[:80]!r}")
+        if head in values or head in found:
+            raise NoiseError(f"log line {number} repeats {head}")
         if head in scalars:
-            match = SCALAR.match(line)
-            if not match:
-                raise NoiseError(f"log line {number} is garbled: {line!r}")
-            if head in values:
-                raise NoiseError(f"log line {number} repeats {head}")
             values[head] = float(match.group(2))
-        elif head.endswith("_point") and head[:-len("_point")] in spectra:
-            match = POINT.match(line)
-            if not match:
-                raise NoiseError(f"log line {number} is garbled: {line!r}")
-            spectrum[match.group(1)].append((float(match.group(2)), float(match.group(3))))
-    missing = [name for name in scalars if name not in values]
+        else:
+            found[head] = [float(word) for word in match.group(2).split()]
+    missing = [name for name in list(scalars) + vectors if name not in values and name not in found]
     if missing:
         raise NoiseError(f"not in the log: {', '.join(missing)}")
-    for name, found in spectrum.items():
-        if len(found) < points:
-            raise NoiseError(f"{name}: {len(found)} spectrum points in the log, {points} expected")
-        frequencies = [frequency for frequency, _ in found]
-        if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
-            raise NoiseError(f"{name}: spectrum frequencies do not rise")
-        if any(not math.isfinite(density) or density <= 0 for _, density in found):
-            raise NoiseError(f"{name}: spectrum density not a positive number")
     for name, value in values.items():
         if not math.isfinite(value):
             raise NoiseError(f"{name} is not a number: {value}")
+
+    spectrum = {}
+    for name in spectra:
+        frequencies, densities = found[f"{name}_frequency"], found[f"{name}_density"]
+        if len(frequencies) != len(densities):
+            raise NoiseError(f"{name}: {len(frequencies)} frequencies against {len(densities)} densities")
+        if len(frequencies) < points:
+            raise NoiseError(f"{name}: {len(frequencies)} spectrum points in the log, {points} expected")
+        if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+            raise NoiseError(f"{name}: spectrum frequencies do not rise")
+        if any(not math.isfinite(density) or density <= 0 for density in densities):
+            raise NoiseError(f"{name}: spectrum density not a positive number")
+        spectrum[name] = list(zip(frequencies, densities))
     return values, spectrum
 
 
