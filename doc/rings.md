@@ -110,7 +110,7 @@ The largest step counts every pair of adjacent codes with the lower LSB under 24
 
 At every corner the fast stage delay is inside its window, some code gives 16 ps or less and some code gives 24 ps or more, and the step inside the band is at most 1.48 ps. The string current is at most 13.6 µA, and the MIM capacitance is at least 2.23 pF.
 
-What has not been run: mismatch of the footers, the tap buffers or the string units, jitter from .noise of the ring stages, and any extracted layout. The stage mismatch is in the Mismatch section below.
+What has not been run here: mismatch of the footers, the tap buffers or the string units, and any extracted layout. The stage mismatch is in the Mismatch section below, and the jitter of a ring stage, estimated from .noise with the extracted wiring, is on the Ring-stage jitter page.
 
 ## Mismatch
 
