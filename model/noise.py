@@ -154,12 +154,15 @@ def node_capacitance(netlist):
     path = Path(netlist)
     if not path.exists():
         raise NoiseError(f"no netlist at {path}")
-    body = subcircuit(path.read_text().splitlines(), CORE)
     try:
-        totals = net_caps(body)
+        body = subcircuit(path.read_text().splitlines(), CORE)
+        capacitors = [line for line in body if line.split() and line.split()[0][0] in "cC"]
+        if not capacitors:
+            raise NoiseError(f"{path}: the {CORE} cell carries no extracted capacitance; "
+                             "the jitter estimate needs the extracted core, not its schematic")
+        totals = net_caps(capacitors)
     except NetlistError as error:
-        raise NoiseError(f"{path}: the {CORE} cell carries no extracted capacitance ({error}); "
-                         "the jitter estimate needs the extracted core, not its schematic") from error
+        raise NoiseError(f"{path}: {error}") from error
     means = {}
     for name, prefix in (("slow", "s"), ("fast", "f"), ("slow_tap", "as"), ("fast_tap", "af")):
         nets = [f"{prefix}{stage}" for stage in range(STAGES)]

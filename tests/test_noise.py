@@ -143,6 +143,21 @@ def test_missing_netlist_fails(tmp_path):
         node_capacitance(tmp_path / "none.spice")
 
 
+def test_netlist_without_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other A VSS\nC1 s0 VSS 1f\n.ends other\n")
+    with pytest.raises(NoiseError, match="no subcircuit core"):
+        node_capacitance(path)
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    text = (CASES / "core_extracted_small.spice").read_text()
+    path = tmp_path / "core.spice"
+    path.write_text(text.replace("Cw4 s1 VSS 11f", "Cw4 s1 VSS 11q"))
+    with pytest.raises(NoiseError, match="11q"):
+        node_capacitance(path)
+
+
 # log reader, on the logs of the tt run
 
 def test_real_logs_give_the_run_figures():
