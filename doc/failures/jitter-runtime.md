@@ -4,4 +4,4 @@ The model bench calls the stage-jitter estimate 45 times, and the first version 
 
 Cause: most of the transient's time points fell where nothing moves, and every point carries the trim DAC's string and switches. Each echo in a control loop is interpreted separately.
 
-Fix: the transient runs 2.6 ns at a 20 ps maximum step, with windows within 0.35 ps of the 2 ps run at tt, and each spectrum is echoed as two whole vectors. One call now takes 10.4 s of one core at ss_cold, about 4.5 s of which is netlist expansion in the two decks.
+Fix: the transient runs 2.6 ns at a 20 ps maximum step, with windows within 0.35 ps of the 2 ps run at tt, and each spectrum is echoed as two whole vectors. One call now takes 10.4 s of one core at ss_cold, about 4.8 s of which is subcircuit expansion in the two decks.
