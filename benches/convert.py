@@ -3,9 +3,10 @@
 import sys
 
 import _path  # noqa: F401
+from model.sample import trim
 from sawvern.decoder import FIRE_LATENCY, DecodeError, decode, latency_window, ring_laps
 from sawvern.spice import Context, bench_main
-from sawvern.top import calibrate, conversions, print_trim, trim_search
+from sawvern.top import calibrate, conversions, print_trim
 
 INTERVALS = (0.1, 2.5, 4.9)
 
@@ -39,10 +40,11 @@ def report_nodes(interval, counts, calibration, nodes):
 def main():
     context = Context.from_environment()
 
-    # trim the LSB on the free-running rings, then calibrate the periods over whole relative laps
-    code, trimmed = trim_search(context)
+    # trim by the model's search, then calibrate the periods over whole relative laps
+    code, trimmed, sample = trim(context)
     print_trim(code, trimmed)
     calibration = calibrate(context, code, trimmed)
+    model = sample.converter(code, trimmed)
 
     # convert the three test intervals, gain-corrected by the calibrated periods
     failures = []
@@ -61,6 +63,12 @@ def main():
             continue
         print(f"reading_ns = {reading:.5f}")
         print(f"error_lsb = {(reading - interval) / calibration.lsb:.3f}")
+
+        # the model's reading of the same interval, noiseless, with its own calibration
+        predicted = model.reading(interval, coded=False)
+        print(f"interval {interval} ns: the model reads {predicted:.5f} ns, "
+              f"{(predicted - interval) / trimmed.lsb:+.3f} LSB", flush=True)
+        print(f"model_diff_lsb = {(reading - predicted) / calibration.lsb:.3f}")
     if failures:
         print("conversion failed: " + "; ".join(failures), file=sys.stderr)
         return 1

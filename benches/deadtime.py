@@ -3,13 +3,14 @@
 import sys
 
 import _path  # noqa: F401
+from model.sample import trim
 from sawvern.spice import Context, bench_main
-from sawvern.top import conversions, trim_search
+from sawvern.top import conversions
 
 
 def main():
     context = Context.from_environment()
-    code, calibration = trim_search(context)
+    code, calibration, _ = trim(context)
 
     # take a residue three LSB under a whole slow lap, the longest catch-up
     # The slow ring runs up to about one LSB a lap faster before the fast ring starts than in the

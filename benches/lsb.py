@@ -5,8 +5,9 @@ import argparse
 from dataclasses import replace
 
 import _path  # noqa: F401
-from sawvern.spice import Context, bench_main
-from sawvern.top import print_trim, trim_search
+from model.sample import trim
+from sawvern.spice import Context, SimulationError, bench_main
+from sawvern.top import print_trim, ring_periods
 
 
 def main():
@@ -15,7 +16,12 @@ def main():
                         help="schematic of a block that drives the core in this bench, relative to the project")
     args = parser.parse_args()
     context = replace(Context.from_environment(), fixtures=tuple(args.fixture))
-    code, calibration = trim_search(context)
+    code, _, _ = trim(context)
+
+    # the free-running rings on transistors at that code
+    calibration = ring_periods(context, code)
+    if calibration is None:
+        raise SimulationError(f"the slow ring ran under five laps in the window at code {code}")
     print_trim(code, calibration)
     return 0
 

@@ -2,8 +2,9 @@
 
 
 import _path  # noqa: F401
+from model.sample import trim
 from sawvern.spice import Context, SimulationError, bench_main, run
-from sawvern.top import CLOCK_PERIOD, Stimulus, top_deck, trim_search
+from sawvern.top import CLOCK_PERIOD, Stimulus, top_deck
 
 PERIOD = 100.0
 IDLE_FROM = 10.0
@@ -17,7 +18,7 @@ WINDOW = 14 * CLOCK_PERIOD
 
 def main():
     context = Context.from_environment()
-    code, _ = trim_search(context)
+    code, _, _ = trim(context)
 
     # idle after reset, then one 4.9 ns conversion with CLK running
     # Only the conversion window is simulated. The rest of the 100 ns cycle is idle and

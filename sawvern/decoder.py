@@ -1,5 +1,6 @@
 """Interval decoder"""
 
+import math
 from dataclasses import dataclass
 
 COMPARISONS_PER_LAP = 7
@@ -123,6 +124,43 @@ def decode(counts, calibration, fire_latency):
     j = tap_index(counts.position)
     return (slow_laps * calibration.slow_period - fast_laps * calibration.fast_period
             + (j - 3.5) * calibration.lsb)
+
+
+def coded_reading(counts, calibration, fire_latency):
+    """Interval in ns with the seam rule of the output coding applied.
+
+    T_S/LSB is not an integer, so the last code of every slow lap (the seam code) is only
+    frac(T_S/LSB) of an LSB wide. Under half an LSB it is merged with the first code of the next
+    slow lap, and both read the middle of the two.
+    """
+    reading = decode(counts, calibration, fire_latency)
+    (slow_laps, _), (fast_laps, _) = ring_laps(counts, calibration, fire_latency)
+    laps_per_lsb = calibration.slow_period / calibration.lsb
+    fraction = laps_per_lsb - math.floor(laps_per_lsb)
+    if fraction >= 0.5:
+        return reading
+    # place of the reading in its slow lap, in LSB from the lap's start
+    place = (reading - (slow_laps - fast_laps) * calibration.slow_period) / calibration.lsb
+    if place > laps_per_lsb + 0.5:
+        return reading + fraction * calibration.lsb / 2
+    if place < 2.0:
+        return reading - fraction * calibration.lsb / 2
+    return reading
+
+
+def search_code(lsb_of, target, codes=32):
+    """Code whose LSB lies nearest the target, by bisection on a rising LSB.
+
+    `lsb_of(code)` gives the measured LSB, or infinity where the code gives none.
+    """
+    low, high = 0, codes - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if lsb_of(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(lsb_of(code) - target))
 
 
 def latency_window(counts, calibration, laps, assumed=FIRE_LATENCY, span=8.0, step=0.05):

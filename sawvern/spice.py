@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -46,9 +47,14 @@ class Context:
             corner=os.environ.get("SIGNOFF_CORNER", "unknown"),
         )
 
+    def includes(self):
+        """Models, cell netlists and fixtures, without the levels above the leaf blocks."""
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        return lines + [f".include {ROOT / fixture}" for fixture in self.fixtures]
+
     def preamble(self, title):
-        lines = [f"* {title}", ".option klu", f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT / level}" for level in list(self.fixtures) + LEVELS]
+        lines = [f"* {title}", ".option klu"] + self.includes()
+        lines += [f".include {ROOT / level}" for level in LEVELS]
         return "\n".join(lines) + "\n"
 
 
@@ -86,6 +92,83 @@ def run(context, name, deck, measures, optional=()):
                 measure in line.lower() for measure in optional):
             raise SimulationError(f"{name}: {line.strip()}")
     return parse_measures(log, [m.lower() for m in measures], optional)
+
+
+class Session:
+    """One ngspice process in pipe mode, for runs that alter the circuit between analyses.
+
+    The netlist is parsed once, so the mismatch draw of a sample holds for every analysis.
+    Every command and its output go to the run's log, and the commands alone to commands.txt,
+    from which `ngspice -b` can repeat the run inside a .control block.
+    """
+
+    # output of a command that went wrong
+    TROUBLE = re.compile(r"\berror\b|no such command|failed!|timestep too small|singular matrix|aborted",
+                         re.IGNORECASE)
+
+    def __init__(self, context, name, netlist):
+        self.folder = context.folder / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "netlist.sp").write_text(netlist)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.log = (self.folder / "run.log").open("w")
+        self.commands = (self.folder / "commands.txt").open("w")
+        self.count = 0
+        print(f"running {name} at {context.corner}", flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("source netlist.sp")
+
+    def command(self, text, allowed=None):
+        """Run one command and return its output lines; raise on anything that went wrong."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.commands.write(text + "\n")
+        self.commands.flush()
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        started = time.monotonic()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"ngspice ended during: {text} (see {self.folder / 'run.log'})")
+            self.log.write(line)
+            stripped = line.strip()
+            if stripped == marker:
+                self.log.write(f"* {time.monotonic() - started:.2f} s\n")
+                break
+            if not stripped.startswith(("ngspice", "Circuit:")):
+                lines.append(stripped)
+        for line in lines:
+            if self.TROUBLE.search(line) and not (allowed and allowed.search(line)):
+                self.close()
+                raise SimulationError(f"{text}: {line} (see {self.folder / 'run.log'})")
+        return lines
+
+    def measures(self, text, names):
+        """Run commands that print 'name = value' and return the named values."""
+        return parse_measures("\n".join(self.command(text)), [name.lower() for name in names])
+
+    def close(self):
+        if self.log.closed:
+            return
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+        self.commands.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def bench_main(main):

@@ -4,7 +4,7 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from .decoder import FIRE_LATENCY, Calibration, Counts
+from .decoder import FIRE_LATENCY, Calibration, Counts, search_code
 from .events import NODES, Converter
 from .spice import SimulationError, run
 from .waveforms import WaveformError, edges, launch_time, read_table
@@ -209,15 +209,7 @@ def trim_search(context, target=TRIM_TARGET):
                       f"LSB {cal.lsb * 1e3:.2f} ps", flush=True)
         return math.inf if measured[code] is None else measured[code].lsb
 
-    # the LSB rises with the code
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if lsb(middle) < target:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda code: abs(lsb(code) - target))
+    best = search_code(lsb, target)
     if measured[best] is None:
         raise SimulationError(f"no TRIM code brings the LSB near {target * 1e3:.0f} ps")
     return best, measured[best]

@@ -2,8 +2,9 @@
 
 import pytest
 
-from sawvern.decoder import (Calibration, Counts, DecodeError, decode, lap_count, latency_window, ring_laps,
-                             tap_index)
+from model.linearity import dnl, inl, transfer
+from sawvern.decoder import (Calibration, Counts, DecodeError, coded_reading, decode, lap_count, latency_window,
+                             ring_laps, tap_index)
 from sawvern.events import Converter
 
 # ideal rings of the design-review known-answer test: 65 and 55 ps stages
@@ -117,3 +118,36 @@ def test_latency_window_refuses_garbled_counts(ideal):
     _, calibration, latency = ideal
     with pytest.raises(DecodeError):
         latency_window(Counts(3, 3, 64, 3, 2), calibration, (3, 3), assumed=latency)
+
+
+def seam_curve(fast_stage):
+    converter = Converter(0.070, fast_stage, fire_delay=0.3, horizon=30.0)
+    calibration = Calibration(*converter.periods)
+    latency = converter.fire_latency()
+    curve = transfer(lambda t: coded_reading(converter.convert(t), calibration, latency),
+                     start=0.85, stop=1.15, coarse=0.004, fine=0.0002)
+    return curve, calibration
+
+
+@pytest.mark.parametrize("fast_stage, fraction", [(0.0601, 0.49), (0.0603, 0.515)])
+def test_seam_code_is_merged_under_half_an_lsb(fast_stage, fraction):
+    curve, calibration = seam_curve(fast_stage)
+    laps = calibration.slow_period / calibration.lsb
+    assert laps % 1 == pytest.approx(fraction, abs=0.005)
+    widths = dnl(curve, calibration.lsb)
+    if fraction < 0.5:
+        # the seam and the code after it read as one code, 1 + fraction wide, at its middle
+        assert max(widths) == pytest.approx(fraction, abs=0.02)
+        assert min(widths) > -0.05
+    else:
+        assert min(widths) == pytest.approx(fraction - 1, abs=0.02)
+        assert max(widths) < 0.05
+    assert max(abs(inl(curve, calibration.lsb))) < 0.3
+
+
+def test_seam_rule_leaves_other_codes_alone():
+    converter = Converter(0.070, 0.0601, fire_delay=0.3, horizon=30.0)
+    calibration = Calibration(*converter.periods)
+    latency = converter.fire_latency()
+    counts = converter.convert(0.5)
+    assert coded_reading(counts, calibration, latency) == decode(counts, calibration, latency)

@@ -1,0 +1,72 @@
+"""The model of one corner and mismatch sample, from its block runs"""
+
+from dataclasses import dataclass, field
+
+from sawvern.decoder import FIRE_LATENCY, search_code
+
+from .blocks import PROBES, CoreRuns, RingRun, Sweep, dac_levels
+from .calibration import TARGET_LSB, Counting, TrimSearch
+from .converter import Detection, ModelConverter
+from .timing import LAP, NODES, RingModel, RingPair
+
+
+@dataclass
+class Sample:
+    """Block-run results of one sample and the model built from them."""
+
+    ring: RingRun
+    sweep: Sweep
+    search: TrimSearch = field(init=False)
+
+    def __post_init__(self):
+        # the sweep times the slow ring alone at its own code exactly
+        self.ring.slow[self.sweep.code] = self.sweep.slow_alone
+        self.ring.launch[self.sweep.code] = self.sweep.launch["slow"]
+        self.fast = RingModel(self.sweep.fast_far, shift=self.sweep.fast_shift,
+                              first_lap=self.sweep.fast_first_lap)
+        self.search = TrimSearch(self.slow_at, self.fast, Counting())
+
+    def slow_at(self, code):
+        return RingModel(self.ring.slow_at(code), self.sweep.slow_far, self.sweep.slow_shift,
+                         self.sweep.slow_first_lap)
+
+    def fire_delay(self):
+        """Compare clock to counter gate, placed at the decoder's FIRE latency.
+
+        The compare clock of position k is fast tap k + 1 falling, fifteen fast stages after the
+        fast node k edge that the latency counts from.
+        """
+        stage = self.fast.alone.period / LAP
+        return (2 * FIRE_LATENCY - 15) * stage - self.sweep.tap_delay
+
+    def converter(self, code, calibration, offsets=(0.0,) * NODES, jitter=None):
+        rings = RingPair(self.slow_at(code), self.fast, slow_launch=self.ring.launch_at(code),
+                         fast_launch=self.sweep.launch["fast"], jitter=dict(jitter or {}))
+        detection = Detection(tap_delay=self.sweep.tap_delay, fire_delay=self.fire_delay(),
+                              offsets=tuple(offsets))
+        return ModelConverter(rings, detection, calibration)
+
+
+def run_blocks(context, probes=PROBES):
+    """DAC levels, the ring run and the lead sweep at the provisional code, in one session."""
+    levels = dac_levels(context)
+    runs = CoreRuns(context)
+    try:
+        ring = runs.ring_run(levels, probes)
+        provisional = search_code(ring.provisional_lsb, TARGET_LSB)
+        print(f"provisional code {provisional}: LSB {ring.provisional_lsb(provisional) * 1e3:.2f} ps "
+              "with the slow ring alone", flush=True)
+        sweep = runs.sweep(provisional, ring)
+    finally:
+        runs.close()
+    return Sample(ring, sweep)
+
+
+def trim(context):
+    """TRIM code from the model's search, its calibration, and the model it came from."""
+    sample = run_blocks(context)
+    code, calibration = sample.search.search()
+    slow_period, fast_period = sample.search.periods(code)
+    print(f"model search: code {code}, LSB {calibration.lsb * 1e3:.3f} ps by counting the free-running rings "
+          f"(T_S {slow_period:.5f} ns, T_F {fast_period:.5f} ns)", flush=True)
+    return code, calibration, sample
