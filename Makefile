@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables layout picture node-caps build signoff review mismatch positions crossed ring-mismatch arbiter arbiter-core detection clean
+.PHONY: setup convert test tables layout picture node-caps build signoff review model isolated mismatch positions crossed ring-mismatch arbiter arbiter-core detection clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,9 +44,21 @@ signoff: build
 
 # design-review runs that no locked row reads, one bench at one corner each
 review: setup layout
+	signoff sim $(CONFIG) residues --corner ss_cold --out build/signoff/residues_ss_cold
+	signoff sim $(CONFIG) residues --corner ss_hot --out build/signoff/residues_ss_hot
 	signoff sim $(CONFIG) abnormal --corner ss_cold
 	signoff sim $(CONFIG) positions --corner tt
 	signoff sim $(CONFIG) lapsweep --corner ss_cold
+
+# error model at one corner, nominal and eight mismatch samples
+model: setup layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# the model's prediction for arbiters whose inputs draw no state-dependent charge, nominal runs
+isolated: setup layout
+	signoff sim $(CONFIG) model_isolated --corner tt --samples 0 --out build/signoff/isolated_tt
+	signoff sim $(CONFIG) model_isolated --corner ss_cold --samples 0 --out build/signoff/isolated_ss_cold
+	signoff sim $(CONFIG) model_isolated --corner ss_hot --samples 0 --out build/signoff/isolated_ss_hot
 
 # whole converter with four mismatch samples at tt and ss_cold, one bench a corner
 mismatch: setup layout

@@ -1,5 +1,6 @@
 """Whole-converter conversion bench"""
 
+import argparse
 import sys
 
 import _path  # noqa: F401
@@ -38,6 +39,10 @@ def report_nodes(interval, counts, calibration, nodes):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--residues", action="store_true",
+                        help="convert a slow lap plus 0.6 ns and three LSB under two slow laps instead")
+    args = parser.parse_args()
     context = Context.from_environment()
 
     # trim by the model's search, then calibrate the periods over whole relative laps
@@ -45,10 +50,13 @@ def main():
     print_trim(code, trimmed)
     calibration = calibrate(context, code, trimmed)
     model = sample.converter(code, trimmed)
+    intervals = INTERVALS
+    if args.residues:
+        intervals = (round(trimmed.slow_period + 0.6, 4), round(2 * trimmed.slow_period - 3 * trimmed.lsb, 4))
 
-    # convert the three test intervals, gain-corrected by the calibrated periods
+    # convert the test intervals, gain-corrected by the calibrated periods
     failures = []
-    for interval, result in zip(INTERVALS, conversions(context, code, calibration, INTERVALS)):
+    for interval, result in zip(intervals, conversions(context, code, calibration, intervals)):
         counts = result["counts"]
         print(f"interval {interval} ns: {counts}, valid {result['valid']}, "
               f"DONE {result['done_ns']:.2f} ns after STOP", flush=True)

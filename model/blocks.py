@@ -29,6 +29,9 @@ SWEEP_TO = -0.30
 # slow leads at which the arbiter's contest is long over, in ns
 FAR_LEADS = (0.45, 0.90)
 SHIFT_BIN = 0.02
+# a lap and START to the slow ring's first edge through the qualifier's delay line, at the slow corners
+LAP_GUESS = 2.0
+LAUNCH_GUESS = 1.2
 
 
 class BlockError(ValueError):
@@ -266,13 +269,21 @@ class CoreRuns:
         self.session.command(f"wrdata {path.name} {vectors}")
         return path
 
-    def slow_alone(self, code, lap):
-        """Stage delays of the slow ring launched by START alone, and START to its first edge."""
+    def slow_alone(self, code, lap, launch=LAUNCH_GUESS):
+        """Stage delays of the slow ring launched by START alone, and START to its first edge.
+
+        A run that ends before its lap is timed is made once more, half as long again.
+        """
         self.set_code(code)
         self.set_inputs(start=ENABLE_AT)
         nodes = [f"xcore.s{k}" for k in range(NODES)]
-        path = self.transient(ENABLE_AT + 0.5 + 1.55 * lap, nodes, f"slow_alone_code{code:02d}")
-        times = table_transitions(path, "xcore.s", self.half)
+        stop = ENABLE_AT + launch + 0.2 + 1.5 * lap
+        for attempt in range(2):
+            path = self.transient(stop, nodes, f"slow_alone_code{code:02d}")
+            times = table_transitions(path, "xcore.s", self.half)
+            if len(times) > LAP + NODES or attempt:
+                break
+            stop *= 1.5
         return stage_delays(times), float(times[0] - ENABLE_AT - EDGE / 2)
 
     def fast_far(self, code, slow, launch):
@@ -303,11 +314,12 @@ class CoreRuns:
         middle = probes[len(probes) // 2]
         slow, launch = {}, {}
         lap = LAP_GUESS * (1.0 if self.context.vdd > 1.75 else 1.3)
+        start = LAUNCH_GUESS
         for code in probes:
             if code != middle:
                 # each probe is slower than the last, by up to a fifth at the highest codes
-                slow[code], launch[code] = self.slow_alone(code, 1.2 * lap)
-                lap = slow[code].period
+                slow[code], launch[code] = self.slow_alone(code, 1.2 * lap, start)
+                lap, start = slow[code].period, launch[code]
         guess = slow[probes[0]] if middle != probes[0] else None
         first, launch_guess = (guess, launch[probes[0]]) if guess else self.slow_alone(middle, 1.2 * lap)
         slow[middle], launch[middle], fast = self.fast_far(middle, first, launch_guess)
@@ -332,7 +344,7 @@ class CoreRuns:
                        / slow_guess.period)
         stop_at = slow_rise + laps * slow_guess.period + start_lead - fast_rise
         # the fast ring slows while it loses, so the lead falls by less than an LSB a comparison
-        comparisons = 1.12 * (start_lead - SWEEP_TO) / lsb + 3
+        comparisons = 1.3 * (start_lead - SWEEP_TO) / lsb + 3
         end = stop_at + 0.3 + comparisons * fast_period / NODES
 
         self.set_code(code)
@@ -341,7 +353,6 @@ class CoreRuns:
         return analyse_sweep(path, code, self.half, start_at, stop_at)
 
 
-LAP_GUESS = 2.0
 
 
 def _first_lap(times, steady):

@@ -1,13 +1,13 @@
 """The model of one corner and mismatch sample, from its block runs"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from sawvern.decoder import FIRE_LATENCY, search_code
 
 from .blocks import PROBES, CoreRuns, RingRun, Sweep, dac_levels
 from .calibration import TARGET_LSB, Counting, TrimSearch
 from .converter import Detection, ModelConverter
-from .timing import LAP, NODES, RingModel, RingPair
+from .timing import LAP, NODES, LeadShift, RingModel, RingPair, StageDelays
 
 
 @dataclass
@@ -26,9 +26,27 @@ class Sample:
                               first_lap=self.sweep.fast_first_lap)
         self.search = TrimSearch(self.slow_at, self.fast, Counting())
 
+    def with_arbiter_load(self, scale):
+        """The model with the arbiters' state-dependent load on the ring nodes scaled, as an
+        isolated arbiter input would leave it: the lead shifts and the slow ring's step from its
+        delays alone to its delays at far leads."""
+        sweep = replace(self.sweep,
+                        slow_far=_scaled(self.sweep.slow_far, scale),
+                        slow_shift=_scaled_shift(self.sweep.slow_shift, scale),
+                        fast_shift=_scaled_shift(self.sweep.fast_shift, scale))
+        ring = replace(self.ring, slow=dict(self.ring.slow), launch=dict(self.ring.launch))
+        return Sample(ring, sweep)
+
     def slow_at(self, code):
         return RingModel(self.ring.slow_at(code), self.sweep.slow_far, self.sweep.slow_shift,
                          self.sweep.slow_first_lap)
+
+    def comparison_gains(self, code):
+        """Gain of the comparison at each node, in ns: the slow ring's fall of the stage before
+        and rise of the node's own stage, less the fast ring's, both running at far leads."""
+        slow = self.slow_at(code).alone.shifted(*_steps(self.sweep.slow_far))
+        fast = self.fast.alone
+        return tuple((slow.fall[k - 1] + slow.rise[k]) - (fast.fall[k - 1] + fast.rise[k]) for k in range(NODES))
 
     def fire_delay(self):
         """Compare clock to counter gate, placed at the decoder's FIRE latency.
@@ -45,6 +63,18 @@ class Sample:
         detection = Detection(tap_delay=self.sweep.tap_delay, fire_delay=self.fire_delay(),
                               offsets=tuple(offsets))
         return ModelConverter(rings, detection, calibration)
+
+
+def _scaled(delays, scale):
+    return StageDelays(tuple(scale * v for v in delays.rise), tuple(scale * v for v in delays.fall))
+
+
+def _scaled_shift(shift, scale):
+    return LeadShift(shift.leads, tuple(scale * v for v in shift.rise), tuple(scale * v for v in shift.fall))
+
+
+def _steps(delays):
+    return delays.rise, delays.fall
 
 
 def run_blocks(context, probes=PROBES):
