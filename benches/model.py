@@ -29,6 +29,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--arbiter-load", type=float, default=1.0,
                         help="scale of the arbiters' state-dependent load on the ring nodes, to predict a change")
+    parser.add_argument("--stage-mismatch", type=float, default=1.0,
+                        help="scale of each stage's difference from its ring's mean delay, to predict a change")
     args = parser.parse_args()
     context = Context.from_environment()
     started = time.time()
@@ -37,6 +39,9 @@ def main():
     if args.arbiter_load != 1.0:
         print(f"arbiter state-dependent load scaled by {args.arbiter_load}", flush=True)
         sample = sample.with_arbiter_load(args.arbiter_load)
+    if args.stage_mismatch != 1.0:
+        print(f"stage mismatch scaled by {args.stage_mismatch}", flush=True)
+        sample = sample.with_stage_mismatch(args.stage_mismatch)
     # keep what the block runs gave, for a look at the model by hand
     (context.folder / "sample.pickle").write_bytes(pickle.dumps(sample))
 

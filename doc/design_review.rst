@@ -375,3 +375,60 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
        B_k-2 (C1).
      - ``tests/test_events.py`` shows the gated rule firing early with a tap skew of +15 and -10 ps
        and the paired rule holding, over residues under one LSB and near a whole slow lap.
+
+Review of the drawn core
+------------------------
+
+The landed converter with its drawn and extracted core was read as netlists and failure notes,
+with two arbiter block decks at tt on ring-like nodes that carry the drawn latch, grant and
+coupling capacitances, and a Monte Carlo of the code widths. Findings D1 to D5 were reported
+with a failing case each. The error model (``doc/model.md``) was built to judge them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - D1
+     - high
+     - The ring-period shift lives in the arbiter's contest window: at slow leads of 40 to 300 ps
+       the fast input was delayed by up to 1.45 ps a comparison, while a settled losing state moved
+       it by under 0.25 ps. The block deck explained about 60 % of the extracted 12.7 ps a lap.
+     - Not fixed in the circuit. The error model carries it: the lead sweep of the extracted core
+       gives each ring's delay shift against the slow lead, the slow ring's delays alone and each
+       stage's step to far leads (``model/blocks.py``), and the model applies them edge by edge.
+     - The ``model`` bench at every corner and sample (lead sweep of -0.3 to about +1.0 ns, one
+       run a sample). RESULT_D1
+   * - D2
+     - high
+     - The locked intervals have residues of only 100 to 225 ps at ss_cold and ss_hot, so they
+       barely cross the contest window there, while longer residues at the other corners read
+       0.55 to 1.69 LSB above the 0.1 ns reading. The INL row judges the whole range.
+     - None in the circuit. The model sweeps 0 to 5 ns at every corner, and ``make review``
+       converts a slow lap plus 0.6 ns and three LSB under two slow laps on transistors at
+       ss_cold and ss_hot, with the model's reading beside each.
+     - ``inl`` row (``model`` bench) and the ``residues`` bench. RESULT_D2
+   * - D3
+     - high
+     - FREE mode could not be counted: with both rings free the first coincidence fired within a
+       relative lap, FIRE gated and cleared the lap counters, and DONE and VALID pulsed about 360
+       times in 16 us at tt.
+     - RESULT_D3_FIX
+     - RESULT_D3
+   * - D4
+     - high
+     - The DNL row was at risk. A Monte Carlo of the code widths passed in 72 % of trials with the
+       schematic sigmas and in 0.2 % with both scaled by 1.67 for the extracted edges, and neither
+       sigma had been measured on the extraction.
+     - RESULT_D4_FIX
+     - RESULT_D4
+   * - D5
+     - medium
+     - ss_hot trimmed at code 0 (19.94 ps on the extraction), under the trim-span budget of 16 ps
+       or less at code 0, and about 9 % of parts would lie over 22 ps there.
+     - RESULT_D5_FIX
+     - RESULT_D5

@@ -23,8 +23,9 @@ SOURCE_OHMS = 50
 INPUTS = ("start", "stop", "free")
 RING_NODES = [f"xcore.{ring}{k}" for ring in "sf" for k in range(NODES)]
 FAST_TAPS = [f"tf{k}" for k in range(NODES)]
-# slow leads of the sweep after the fast ring's first lap, in ns: it covers the two
-SWEEP_FROM = 0.92
+# slow leads of the sweep after the fast ring's first lap, in ns: it aims at the first and runs
+# below the second, so that it covers FAR_LEADS and the contest window with room for mismatch
+SWEEP_FROM = 0.95
 SWEEP_TO = -0.30
 # slow leads at which the arbiter's contest is long over, in ns
 FAR_LEADS = (0.45, 0.90)

@@ -37,6 +37,15 @@ class Sample:
         ring = replace(self.ring, slow=dict(self.ring.slow), launch=dict(self.ring.launch))
         return Sample(ring, sweep)
 
+    def with_stage_mismatch(self, scale):
+        """The model with every stage's difference from its ring's mean delay scaled, as devices
+        of 1/scale^2 times the area would leave it."""
+        ring = replace(self.ring, slow={code: _spread(delays, scale) for code, delays in self.ring.slow.items()},
+                       launch=dict(self.ring.launch))
+        sweep = replace(self.sweep, slow_alone=_spread(self.sweep.slow_alone, scale),
+                        fast_far=_spread(self.sweep.fast_far, scale))
+        return Sample(ring, sweep)
+
     def slow_at(self, code):
         return RingModel(self.ring.slow_at(code), self.sweep.slow_far, self.sweep.slow_shift,
                          self.sweep.slow_first_lap)
@@ -63,6 +72,14 @@ class Sample:
         detection = Detection(tap_delay=self.sweep.tap_delay, fire_delay=self.fire_delay(),
                               offsets=tuple(offsets))
         return ModelConverter(rings, detection, calibration)
+
+
+def _spread(delays, scale):
+    def one(values):
+        mean = sum(values) / len(values)
+        return tuple(mean + scale * (v - mean) for v in values)
+
+    return StageDelays(one(delays.rise), one(delays.fall))
 
 
 def _scaled(delays, scale):
