@@ -42,11 +42,13 @@ signoff: build
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
-# design-review runs that no locked row reads, one bench at one corner each
+# design-review runs that no locked row reads, one bench and one corner a run
 review: setup layout
 	signoff sim $(CONFIG) abnormal --corner ss_cold
 	signoff sim $(CONFIG) positions --corner tt
 	signoff sim $(CONFIG) lapsweep --corner ss_cold
+	signoff sim $(CONFIG) free --corner tt --out build/signoff/free_tt
+	signoff sim $(CONFIG) free --corner ff_cold --out build/signoff/free_ff_cold
 
 # whole converter with four mismatch samples at tt and ss_cold, one bench a corner
 mismatch: setup layout

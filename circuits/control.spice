@@ -1,9 +1,15 @@
 * Conversion control
 
-.subckt control CLK RST_N FIRE LAUNCH_S LAUNCH_F ARM CLR_N DONE READY VALID VDD VSS
+.subckt control CLK RST_N FREE FIRE LAUNCH_S LAUNCH_F ARM CLR_N DONE READY VALID VDD VSS
 
 * buffer the clock
 xck CLK VSS VSS VDD VDD clkb sky130_fd_sc_hd__clkbuf_2 $ one small load on the CLK line, drives thirteen clock pins with little skew
+
+* hold the registers in reset while FREE is high
+* FREE raises both launches whatever ARM is, and the detect would find a coincidence within a relative
+* lap of the free-running rings. FREE therefore resets the control as RST_N does, so ARM and CLR_N hold
+* the detect and the lap counters clear and DONE, VALID and READY stay low.
+xfree FREE RST_N VSS VSS VDD VDD reset_n sky130_fd_sc_hd__and2b_1 $ RST_N and not FREE, unit drive into four reset pins
 
 * synchronise FIRE
 * The clear also resets every synchroniser, so READY never waits for a stale launch or FIRE to drain.
@@ -43,21 +49,21 @@ xto t3 t1 t0 VSS VSS VDD VDD timeout sky130_fd_sc_hd__and3_1 $ count of eleven
 
 * assert DONE for one cycle on FIRE or timeout
 xdd fire_s timeout done_n VSS VSS VDD VDD done_d sky130_fd_sc_hd__o21a_1 $ one cell for the request and the one-cycle limit
-xdone clkb done_d RST_N VSS VSS VDD VDD DONE done_n sky130_fd_sc_hd__dfrbp_1 $ Q_N feeds the clear and the DONE limit without an inverter
+xdone clkb done_d reset_n VSS VSS VDD VDD DONE done_n sky130_fd_sc_hd__dfrbp_1 $ Q_N feeds the clear and the DONE limit without an inverter
 
 * capture VALID with DONE
 * VALID needs FIRE and both launches, so a ring launched alone never gives a result.
 xgood fire_s sync_s sync_f VSS VSS VDD VDD good sky130_fd_sc_hd__and3_1 $ unit drive, one mux input
 xvm VALID good done_d VSS VSS VDD VDD valid_d sky130_fd_sc_hd__mux2_1 $ loads good on the DONE edge, holds otherwise
-xvalid clkb valid_d RST_N VSS VSS VDD VDD VALID sky130_fd_sc_hd__dfrtp_1 $ reset by RST_N only, so VALID holds through the clear
+xvalid clkb valid_d reset_n VSS VSS VDD VDD VALID sky130_fd_sc_hd__dfrtp_1 $ reset by RST_N and FREE only, so VALID holds through the clear
 
 * clear and re-arm in the cycle after DONE
-xclr clkb done_n RST_N VSS VSS VDD VDD clr_q sky130_fd_sc_hd__dfrtp_1 $ one flop gives ARM and CLR_N, low together in reset and in the clear cycle
+xclr clkb done_n reset_n VSS VSS VDD VDD clr_q sky130_fd_sc_hd__dfrtp_1 $ one flop gives ARM and CLR_N, low together in reset, in FREE and in the clear cycle
 xbc clr_q VSS VSS VDD VDD CLR_N sky130_fd_sc_hd__buf_4 $ drives about 50 reset pins across detect, laps and control
 xba clr_q VSS VSS VDD VDD ARM sky130_fd_sc_hd__buf_2 $ drives the detect AND gate and its wire
 
 * register READY while armed and idle
 xrn sync_s fire_s DONE VSS VSS VDD VDD ready_d sky130_fd_sc_hd__nor3_1 $ unit drive, one D pin
-xready clkb ready_d RST_N VSS VSS VDD VDD READY sky130_fd_sc_hd__dfrtp_1 $ unit drive, output port
+xready clkb ready_d reset_n VSS VSS VDD VDD READY sky130_fd_sc_hd__dfrtp_1 $ unit drive, output port
 
 .ends control

@@ -12,6 +12,6 @@ xdetect TS0 TS1 TS2 TS3 TS4 TS5 TS6 TF0 TF1 TF2 TF3 TF4 TF5 TF6 FF0 FF1 FF2 FF3 
 xlaps CS0 CF0 FIRE CLR_N CLOSED
 + NS_R0 NS_R1 NS_R2 NS_R3 NS_R4 NS_R5 NS_F0 NS_F1 NS_F2 NS_F3 NS_F4 NS_F5
 + NF_R0 NF_R1 NF_R2 NF_R3 NF_R4 NF_R5 NF_F0 NF_F1 NF_F2 NF_F3 NF_F4 NF_F5 VDD VSS laps
-xcontrol CLK RST_N FIRE LAUNCH_S LAUNCH_F ARM CLR_N DONE READY VALID VDD VSS control
+xcontrol CLK RST_N FREE FIRE LAUNCH_S LAUNCH_F ARM CLR_N DONE READY VALID VDD VSS control
 
 .ends sawvern

@@ -5,6 +5,7 @@
 module control (
     input  logic clk,
     input  logic rst_n,
+    input  logic free,
     input  logic fire,
     input  logic launch_s,
     input  logic launch_f,
@@ -20,6 +21,10 @@ module control (
   logic [3:0] count;
   logic clear_q;
   logic timeout, done_d;
+  logic reset_n;
+
+  // hold the registers in reset while the rings run free
+  assign reset_n = rst_n & ~free;
 
   // synchronise FIRE, cleared with the converter
   always_ff @(posedge clk or negedge clr_n) begin
@@ -66,8 +71,8 @@ module control (
   assign done_d  = (fire_s | timeout) & ~done;
 
   // DONE, VALID, clear and READY
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       done    <= 1'b0;
       valid   <= 1'b0;
       clear_q <= 1'b0;

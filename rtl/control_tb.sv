@@ -9,13 +9,19 @@ module control_tb;
   logic start = 1'b0;
   logic stop = 1'b0;
   logic hit = 1'b0;
-  logic fire = 1'b0;
-  logic launch_s = 1'b0;
-  logic launch_f = 1'b0;
+  logic stray = 1'b0;
+  logic free = 1'b0;
+  logic fire_q = 1'b0;
+  logic launch_s_q = 1'b0;
+  logic launch_f_q = 1'b0;
   logic arm, clr_n, done, ready, valid;
+  wire fire = fire_q | stray;
+  wire launch_s = launch_s_q | free;
+  wire launch_f = launch_f_q | free;
   wire qarm = arm & ~fire;
   integer errors = 0;
   integer cycle = 0;
+  integer rises_in_free = 0;
 
   control dut (.*);
 
@@ -23,16 +29,24 @@ module control_tb;
   always @(posedge clk) cycle <= cycle + 1;
 
   // stand-ins for the qualifier and detect
-  // FIRE ends both launches through QARM, as the detect does.
+  // FIRE ends both launches through QARM, as the detect does, and FREE raises both launches
+  // whatever ARM is, as the launch gates do. A stray pulse reaches FIRE past the clear, so FREE
+  // is shown to hold the control idle even if the detect fired.
   always @(posedge start or negedge qarm)
-    if (!qarm) launch_s <= 1'b0;
-    else launch_s <= 1'b1;
+    if (!qarm) launch_s_q <= 1'b0;
+    else launch_s_q <= 1'b1;
   always @(posedge stop or negedge qarm)
-    if (!qarm) launch_f <= 1'b0;
-    else launch_f <= 1'b1;
+    if (!qarm) launch_f_q <= 1'b0;
+    else launch_f_q <= 1'b1;
   always @(posedge hit or negedge clr_n)
-    if (!clr_n) fire <= 1'b0;
-    else fire <= 1'b1;
+    if (!clr_n) fire_q <= 1'b0;
+    else fire_q <= 1'b1;
+
+  // count output rises while FREE is high
+  always @(posedge done) if (free) rises_in_free = rises_in_free + 1;
+  always @(posedge valid) if (free) rises_in_free = rises_in_free + 1;
+  always @(posedge ready) if (free) rises_in_free = rises_in_free + 1;
+  always @(posedge arm) if (free) rises_in_free = rises_in_free + 1;
 
   // fail on any unknown output once reset has been applied
   always @(posedge clk)
@@ -79,6 +93,31 @@ module control_tb;
     expect_level("READY after the clear", ready, 1'b1);
     expect_level("VALID held after the clear", valid, want_valid);
     to_ready = cycle - start_cycle;
+  endtask
+
+  // every output held as in reset while FREE is high
+  task automatic expect_in_free();
+    expect_level("ARM in FREE", arm, 1'b0);
+    expect_level("CLR_N in FREE", clr_n, 1'b0);
+    expect_level("DONE in FREE", done, 1'b0);
+    expect_level("READY in FREE", ready, 1'b0);
+    expect_level("VALID in FREE", valid, 1'b0);
+  endtask
+
+  // drop FREE after a CLK edge, then expect the re-arm on the next edge as after reset
+  task automatic release_free();
+    @(posedge clk);
+    #0.7 free = 1'b0;
+    #0.5;
+    expect_level("ARM before the first edge after FREE", arm, 1'b0);
+    expect_level("READY before the first edge after FREE", ready, 1'b0);
+    @(posedge clk);
+    #0.5;
+    expect_level("ARM after FREE", arm, 1'b1);
+    expect_level("CLR_N after FREE", clr_n, 1'b1);
+    expect_level("READY after FREE", ready, 1'b1);
+    expect_level("VALID after FREE", valid, 1'b0);
+    expect_level("DONE after FREE", done, 1'b0);
   endtask
 
   integer to_done, to_ready;
@@ -150,6 +189,58 @@ module control_tb;
     expect_level("ARM after reset", arm, 1'b1);
     expect_level("READY after reset", ready, 1'b1);
 
+    // FREE after a valid result, with FIRE pulsing every cycle
+    repeat (3) @(posedge clk);
+    convert(1'b1, 1'b1, 1'b1, 1'b1, to_done, to_ready);
+    repeat (3) @(posedge clk);
+    $display("control_tb: FREE for 40 cycles with FIRE pulsing");
+    #0.7 free = 1'b1;
+    #0.5;
+    expect_in_free();
+    repeat (40) begin
+      @(posedge clk);
+      #1.3 stray = 1'b1;
+      #1 stray = 1'b0;
+      expect_in_free();
+    end
+    release_free();
+
+    // a conversion after FREE
+    repeat (3) @(posedge clk);
+    $display("control_tb: conversion after FREE");
+    convert(1'b1, 1'b1, 1'b1, 1'b1, to_done, to_ready);
+    $display("control_tb: FIRE to DONE %0d cycles, to READY %0d cycles", to_done, to_ready);
+    if (to_done != 3 || to_ready > 5) begin
+      $display("control_tb: FAIL conversion after FREE took %0d and %0d cycles", to_done, to_ready);
+      errors = errors + 1;
+    end
+
+    // FREE between FIRE and DONE abandons the conversion
+    repeat (3) @(posedge clk);
+    $display("control_tb: FREE with FIRE caught but not yet synchronised");
+    #0.7 start = 1'b1;
+    #1 start = 1'b0;
+    #0.5 stop = 1'b1;
+    #1 stop = 1'b0;
+    repeat (2) @(posedge clk);
+    #1.3 hit = 1'b1;
+    #1 hit = 1'b0;
+    @(posedge clk);
+    #0.7 free = 1'b1;
+    #0.5;
+    expect_in_free();
+    repeat (8) begin
+      @(posedge clk);
+      #0.5;
+      expect_in_free();
+    end
+    release_free();
+    repeat (3) @(posedge clk);
+    convert(1'b1, 1'b1, 1'b1, 1'b1, to_done, to_ready);
+
+    $display("control_tb: %0d output rises while FREE was high", rises_in_free);
+    if (rises_in_free != 0) errors = errors + 1;
+
     if (errors == 0) $display("control_tb: PASS");
     else $display("control_tb: FAIL %0d errors", errors);
     $finish;
@@ -157,7 +248,7 @@ module control_tb;
 
   // bound the run
   initial begin
-    #2000;
+    #4000;
     $display("control_tb: FAIL time limit");
     $finish;
   end

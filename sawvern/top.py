@@ -34,6 +34,8 @@ class Stimulus:
 
     reset_release: float = 4.0
     free: bool = False
+    # FREE toggles at these times when given, in place of the rise at 1 ns that `free` gives
+    free_edges: tuple = ()
     starts: tuple = ()
     stops: tuple = ()
     clock: bool = True
@@ -58,7 +60,7 @@ def _pulses(times, vdd, width=2.0):
     return pwl_steps(edges, vdd)
 
 
-def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
+def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02, saved=None):
     vdd = context.vdd
     lines = [context.preamble(title)]
     lines.append(f"vsupply vdd 0 {vdd}")
@@ -68,7 +70,7 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
         "START": stimulus.start_pwl or _pulses(stimulus.starts, vdd),
         "STOP": _pulses(stimulus.stops, vdd),
         "RST_N": pwl_steps([stimulus.reset_release], vdd),
-        "FREE": pwl_steps([1.0] if stimulus.free else [], vdd),
+        "FREE": pwl_steps(stimulus.free_edges or ([1.0] if stimulus.free else []), vdd),
     }
     for bit in range(5):
         level = vdd if (code >> bit) & 1 else 0.0
@@ -94,8 +96,9 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02):
                      "sky130_fd_sc_hd__inv_1")
 
     # keep only what the benches read; all vectors of a run take about 2 GB
-    saved = [f"v({name.lower()})" for name in OUTPUTS] + RING_NODES + [
-        "v(xdut.fire)", "v(xdut.launch_s)", "i(vsupply)"]
+    if saved is None:
+        saved = [f"v({name.lower()})" for name in OUTPUTS] + RING_NODES + [
+            "v(xdut.fire)", "v(xdut.launch_s)", "i(vsupply)"]
     lines.append(".save " + " ".join(saved))
 
     lines += [".control", "set num_threads=1", f"tran {step}n {stop_time}n"] + controls + [".endc", ".end", ""]

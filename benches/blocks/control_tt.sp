@@ -25,35 +25,47 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 12.2n 0 12.3n {vdd} 262.2n {vdd} 262.3n 0 272.2n 0 272.3n {vdd})
 rrst rst_src rst_n 50
 
-* START events: normal, timeout, normal, none, reset during conversion
+* START events: normal, timeout, normal, none, reset during conversion, in FREE, after FREE
 vstart start_src 0 pwl(0 0 31.3n 0 31.4n {vdd} 32.3n {vdd} 32.4n 0
 + 101.3n 0 101.4n {vdd} 102.3n {vdd} 102.4n 0
 + 181.3n 0 181.4n {vdd} 182.3n {vdd} 182.4n 0
-+ 251.3n 0 251.4n {vdd} 252.3n {vdd} 252.4n 0)
++ 251.3n 0 251.4n {vdd} 252.3n {vdd} 252.4n 0
++ 411.3n 0 411.4n {vdd} 412.3n {vdd} 412.4n 0
++ 451.3n 0 451.4n {vdd} 452.3n {vdd} 452.4n 0)
 rstart start_src start 50
 
-* STOP events: normal, none, normal, fast ring alone
+* STOP events: normal, none, normal, fast ring alone, in FREE, after FREE
 vstop stop_src 0 pwl(0 0 32.0n 0 32.1n {vdd} 33.0n {vdd} 33.1n 0
 + 182.0n 0 182.1n {vdd} 183.0n {vdd} 183.1n 0
-+ 221.3n 0 221.4n {vdd} 222.3n {vdd} 222.4n 0)
++ 221.3n 0 221.4n {vdd} 222.3n {vdd} 222.4n 0
++ 412.0n 0 412.1n {vdd} 413.0n {vdd} 413.1n 0
++ 452.0n 0 452.1n {vdd} 453.0n {vdd} 453.1n 0)
 rstop stop_src stop 50
 
-* coincidence events for the two normal conversions and the fast ring alone
+* coincidence events for the two normal conversions, the fast ring alone, in FREE and after FREE
 vhit hit_src 0 pwl(0 0 40.7n 0 40.8n {vdd} 41.7n {vdd} 41.8n 0
 + 188.1n 0 188.2n {vdd} 189.1n {vdd} 189.2n 0
-+ 225.1n 0 225.2n {vdd} 226.1n {vdd} 226.2n 0)
++ 225.1n 0 225.2n {vdd} 226.1n {vdd} 226.2n 0
++ 418.1n 0 418.2n {vdd} 419.1n {vdd} 419.2n 0
++ 458.1n 0 458.2n {vdd} 459.1n {vdd} 459.2n 0)
 rhit hit_src hit 50
 
+* FREE from 401.2 ns to 438.2 ns, between CLK edges
+vfree free_src 0 pwl(0 0 401.15n 0 401.25n {vdd} 438.15n {vdd} 438.25n 0)
+rfree free_src free 50
+
 * stand-ins for the qualifier and detect
-* Each launch holds from its edge until FIRE or ARM drops QARM, and FIRE holds from the hit until
-* CLR_N falls, as the real blocks do.
+* Each launch holds from its edge until FIRE or ARM drops QARM, FREE raises both launches, and FIRE
+* holds from the hit until CLR_N falls, as the real blocks do.
 xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
 xqarm fire arm vss vss vdd vdd qarm sky130_fd_sc_hd__and2b_1
-xlaunch_s start tie_hi qarm vss vss vdd vdd launch_s sky130_fd_sc_hd__dfrtp_1
-xlaunch_f stop tie_hi qarm vss vss vdd vdd launch_f sky130_fd_sc_hd__dfrtp_1
+xlaunch_s start tie_hi qarm vss vss vdd vdd shot_s sky130_fd_sc_hd__dfrtp_1
+xlaunch_f stop tie_hi qarm vss vss vdd vdd shot_f sky130_fd_sc_hd__dfrtp_1
+xgate_s shot_s free vss vss vdd vdd launch_s sky130_fd_sc_hd__or2_2
+xgate_f shot_f free vss vss vdd vdd launch_f sky130_fd_sc_hd__or2_2
 xfire hit tie_hi clr_n vss vss vdd vdd fire sky130_fd_sc_hd__dfrtp_1
 
-xdut clk rst_n fire launch_s launch_f arm clr_n done ready valid vdd_dut vss control
+xdut clk rst_n free fire launch_s launch_f arm clr_n done ready valid vdd_dut vss control
 
 * loads: about 50 reset pins on CLR_N, detect and qualifier on ARM
 xlc0 clr_n vss vss vdd vdd lc0 sky130_fd_sc_hd__inv_4
@@ -76,9 +88,9 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-echo "control: running reset, conversion, timeout, conversion, fast ring alone, reset during conversion, idle"
-save clk rst_n fire launch_s launch_f arm clr_n done ready valid vdut#branch
-tran 10p 400n 0 20p
+echo "control: running reset, conversion, timeout, conversion, fast ring alone, reset during conversion, idle, FREE, conversion"
+save clk rst_n free fire launch_s launch_f arm clr_n done ready valid vdut#branch
+tran 10p 490n 0 20p
 let half = vsupply/2
 let errors = 0
 
@@ -143,7 +155,7 @@ let launch_to_done_edges = floor((done2 - first_edge)/clock_period) - launch_edg
 let launch_to_ready_edges = floor((ready2 - first_edge)/clock_period) - launch_edge + 1
 let launch_to_ready_low_edges = floor((ready2_fall - first_edge)/clock_period) - launch_edge + 1
 print launch_to_ready_low_edges launch_to_done_edges launch_to_ready_edges valid2
-if (valid2 gt half) | (done2 lt launch2) | (launch_to_done_edges lt 8) | (launch_to_done_edges gt 10)
+if (valid2 gt half) | (done2 lt launch2) | (launch_to_done_edges ne 14)
   let errors = errors + 1
   echo "control: FAIL timeout sequence"
 end
@@ -216,6 +228,46 @@ print idle_power busy_power
 if (busy_power gt 0.3m) | (idle_power gt 0.3m) | (idle_power le 0)
   let errors = errors + 1
   echo "control: FAIL CLK-driven power"
+end
+
+* FREE holds every output low, with launches and a hit inside it
+let f_done = 1
+let f_valid = 1
+let f_ready = 1
+let f_arm = 1
+let f_clr = 1
+let launch_in_free = 0
+meas tran f_done max v(done) from=402n to=438.2n
+meas tran f_valid max v(valid) from=402n to=438.2n
+meas tran f_ready max v(ready) from=402n to=438.2n
+meas tran f_arm max v(arm) from=402n to=438.2n
+meas tran f_clr max v(clr_n) from=402n to=438.2n
+meas tran launch_in_free min v(launch_s) from=402n to=438.2n
+print f_done f_valid f_ready f_arm f_clr launch_in_free
+if (f_done gt 0.2) | (f_valid gt 0.2) | (f_ready gt 0.2) | (f_arm gt 0.2) | (f_clr gt 0.2) | (launch_in_free lt half)
+  let errors = errors + 1
+  echo "control: FAIL FREE"
+end
+
+* re-arm on the first edge after FREE falls, then a conversion
+let free_fall = -1
+let ready5 = -1
+let fire6 = -1
+let done6_end = -1
+let valid6 = -1
+let ready6 = -1
+meas tran free_fall when v(free)=half fall=1
+meas tran ready5 when v(ready)=half rise=1 td=438.2n
+meas tran fire6 when v(fire)=half rise=1 td=440n
+meas tran done6_end when v(done)=half fall=1 td=440n
+meas tran ready6 when v(ready)=half rise=2 td=438.2n
+meas tran valid6 find v(valid) at=$&done6_end
+let free_to_ready_edges = floor((ready5 - first_edge)/clock_period) - ceil((free_fall - first_edge)/clock_period) + 1
+let fire6_to_ready_edges = floor((ready6 - first_edge)/clock_period) - ceil((fire6 - first_edge)/clock_period) + 1
+print free_to_ready_edges fire6_to_ready_edges valid6
+if (free_to_ready_edges ne 1) | (fire6_to_ready_edges gt 5) | (fire6 lt 0) | (valid6 lt half)
+  let errors = errors + 1
+  echo "control: FAIL re-arm or conversion after FREE"
 end
 
 if errors eq 0
