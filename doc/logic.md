@@ -93,22 +93,23 @@ The rows above are from the NOR-gated first build. With the clock-gating latches
 |---|---|---|
 | CLK | input | 200 MHz reference clock |
 | RST_N | input | asynchronous reset, active low |
+| FREE | input | both rings run free for calibration, holds the control as in reset |
 | FIRE | input | from the detect, asynchronous |
 | LAUNCH_S | input | slow-ring enable, asynchronous |
 | LAUNCH_F | input | fast-ring enable, asynchronous |
-| ARM | output | armed, low in reset and in the clear cycle |
-| CLR_N | output | clears detect, lap counters and its own synchronisers |
+| ARM | output | armed, low in reset, in FREE and in the clear cycle |
+| CLR_N | output | clears detect, lap counters and its own synchronisers, low in reset, in FREE and in the clear cycle |
 | DONE | output | result held, one CLK cycle |
 | READY | output | converter armed and idle |
-| VALID | output | the last DONE came from FIRE with both rings launched, held until the next DONE |
+| VALID | output | the last DONE came from FIRE with both rings launched, held until the next DONE, reset or FREE |
 | VDD, VSS | supply | |
 
 Each launch clocks its own catch flop (dfrtp_1 with D tied high), because FIRE drops both enables through QARM as little as 2 ns after STOP, which a CLK sample can miss. The two launch nets therefore carry the same load, one clock pin each, and the launch offset t_0 sees no imbalance from the control. Each caught launch and FIRE then pass two dfrtp_1 flops. While the synchronised slow launch is high a 4-bit counter runs, and a count of eleven is the timeout, where the counter stops. The count was six until the drawn core's slower rings stretched the longest catch-up to about 40 ns at ss_cold (doc/failures/control-timeout.md). At DONE, VALID is loaded with the AND of the synchronised FIRE and both synchronised launches, so a ring launched alone never gives a valid result. The sequence is as follows.
 
 | CLK edge | state |
 |---|---|
-| RST_N low | ARM, CLR_N, DONE, READY and VALID low |
-| first edge after RST_N rises | ARM, CLR_N and READY high |
+| RST_N low or FREE high | ARM, CLR_N, DONE, READY and VALID low |
+| first edge after RST_N rises or FREE falls | ARM, CLR_N and READY high |
 | second edge after LAUNCH_S | slow launch synchronised, timeout count starts |
 | third edge after LAUNCH_S | READY low |
 | second edge after FIRE | FIRE synchronised |
@@ -116,24 +117,57 @@ Each launch clocks its own catch flop (dfrtp_1 with D tied high), because FIRE d
 | next edge | DONE low, CLR_N and ARM low for one cycle, catch flops, synchronisers and count cleared |
 | next edge | ARM, CLR_N and READY high |
 
-VALID is reset by RST_N only, so it holds through the clear. Because READY is registered, it falls one cycle after the synchronised slow launch. A launch always comes at least 1 ns before the FIRE it causes, so both synchronised launches are high by the edge at which the synchronised FIRE rises. The clear drives ARM low and resets FIRE in the same cycle, and QARM cannot glitch high because FIRE falls through the C_k reset and two gates after ARM has already fallen. One flop drives both ARM and CLR_N, through a buf_2 and a buf_4.
+VALID is reset by RST_N and FREE only, so it holds through the clear. Because READY is registered, it falls one cycle after the synchronised slow launch. A launch always comes at least 1 ns before the FIRE it causes, so both synchronised launches are high by the edge at which the synchronised FIRE rises. The clear drives ARM low and resets FIRE in the same cycle, and QARM cannot glitch high because FIRE falls through the C_k reset and two gates after ARM has already fallen. One flop drives both ARM and CLR_N, through a buf_2 and a buf_4.
 
-Cells: clkbuf_2, conb_1, 14 dfrtp_1, dfrbp_1, 2 xor2_1, 2 and2_1, a31o_1, o21a_1, and3_1, mux2_1, nor3_1, buf_4, buf_2.
+Cells: clkbuf_2, conb_1, 15 dfrtp_1, dfrbp_1, 3 xor2_1, 2 and2_1, a21o_1, 2 and2b_1, 2 and3_1, o21a_1, mux2_1, nor3_1, buf_4, buf_2.
 
-The control bench (control_tt.sp) drives CLK through 50 Ω with 100 ps edges and uses kit flops as stand-ins for the qualifier and the detect. Each launch holds from its edge until FIRE or ARM drops QARM (and2b_1), and FIRE holds from a hit until CLR_N falls. It runs a conversion, a timeout, a second conversion, a FIRE with only the fast ring launched, a reset during a conversion and 100 ns of idle, with CLR_N loaded by twelve inv_4 inputs. The DUT has its own supply.
+The control bench (control_tt.sp) drives CLK, RST_N and FREE through 50 Ω with 100 ps edges and uses kit flops as stand-ins for the qualifier and the detect. Each launch holds from its edge until FIRE or ARM drops QARM (and2b_1), FREE raises both launches through an or2_2, and FIRE holds from a hit until CLR_N falls. It runs a conversion, a timeout, a second conversion, a FIRE with only the fast ring launched, a reset during a conversion, 100 ns of idle, 37 ns of FREE with a START, a STOP and a hit inside it, and a conversion after FREE, with CLR_N loaded by twelve inv_4 inputs. The DUT has its own supply.
+
+The figures below are from one run of the deck at tt (`ngspice -b control_tt.sp` in a run folder, schematic, commit 03b89ac). The deck and control of commit 557a3fa, before FREE reached the control, gave the same timing in the phases they share, and idle and busy power within 0.01 µW of these.
 
 | quantity (control_tt, tt) | result |
 |---|---|
-| FIRE to DONE | third CLK edge, 2.39 cycles for this FIRE phase |
+| FIRE to DONE | third CLK edge, 2.40 cycles for this FIRE phase |
 | FIRE to READY | fifth CLK edge, 4.39 cycles, and fifth edge again in the second conversion |
-| DONE, CLR_N and ARM low widths | 1.01, 1.02 and 1.00 cycles |
+| DONE, CLR_N and ARM low widths | 1.00, 1.02 and 1.00 cycles |
 | VALID at the end of DONE | high after FIRE with both launches, low after the timeout |
 | FIRE with only the fast ring launched | VALID low, READY back on the fifth edge after FIRE |
-| LAUNCH_S to DONE with no FIRE | ninth CLK edge, READY back on the eleventh |
+| LAUNCH_S to DONE with no FIRE | fourteenth CLK edge, READY back on the sixteenth |
 | outputs during reset | all under 2 mV, ARM and READY high after release |
-| average power at 200 MHz | 58.6 µW idle, 82.5 µW during the timeout conversion |
+| outputs during FREE, from 0.8 ns after it rose | ARM, CLR_N, DONE, READY and VALID all under 5 mV, LAUNCH_S high |
+| FREE fall to READY | first CLK edge |
+| conversion after FREE | VALID high, READY back on the fifth edge after FIRE |
+| average power at 200 MHz | 62.6 µW idle, 83.8 µW during the timeout conversion |
 
-The reference sequence is also written in rtl/control.sv with a self-checking Icarus bench (rtl/control_tb.sv) that checks reset, a conversion, a timeout, FIRE with only the fast ring and with only the slow ring launched, and a reset during a conversion, and fails on any unknown output after reset. Its stand-in launches drop with FIRE as the real ones do. Run it with `python3 -m pytest -q tests/test_control_rtl.py`. It reports FIRE to DONE in 3 cycles and FIRE to READY in 5, and checks that a START without STOP or FIRE raises DONE 14 cycles after the event. It has not been through the OpenROAD flow.
+Until this run the deck still expected the six-cycle timeout (DONE on the eighth to tenth edge), so it failed on the eleven-cycle count (failure note Timeout shorter than the catch-up). Its check now expects the fourteenth edge, as the Icarus bench does. The earlier idle and busy power of 58.6 and 82.5 µW were from the control before that count grew to four bits.
+
+The reference sequence is also written in rtl/control.sv with a self-checking Icarus bench (rtl/control_tb.sv) that checks reset, a conversion, a timeout, FIRE with only the fast ring and with only the slow ring launched, a reset during a conversion and FREE, and fails on any unknown output after reset. Its stand-in launches drop with FIRE as the real ones do and rise with FREE. FREE is held for 40 cycles after a valid conversion with a FIRE pulse in every cycle that bypasses the clear, and again from the cycle after a FIRE was caught until past the cycle its DONE was due. The bench fails if DONE, VALID, READY or ARM rises while FREE is high, if any of them or CLR_N is high in FREE, or if the first edge after FREE falls does not bring back ARM, CLR_N and READY, and it converts after each FREE. Run it with `python3 -m pytest -q tests/test_control_rtl.py`. It reports FIRE to DONE in 3 cycles and FIRE to READY in 5, and checks that a START without STOP or FIRE raises DONE 14 cycles after the event. It has not been through the OpenROAD flow.
+
+### FREE mode
+
+FREE is the start-up calibration mode. It raises both launch outputs of the qualifier whatever ARM is, so both rings run free and the calibration can count their node-0 taps against CLK. The control holds itself in reset while FREE is high. An and2b_1 forms RST_N and not FREE, and it resets the DONE, VALID, clear and READY registers, so ARM and CLR_N are low. CLR_N low holds every detect flop in its clear state, so FIRE and POS stay low, and it holds the lap counters at zero and the control's catch flops, synchronisers and timeout count clear. DONE, READY and VALID stay low, and a VALID left high by the last conversion is cleared. The lap counters therefore do not count in FREE, and the calibration must count the node-0 taps through its own prescaler. When FREE falls, the converter re-arms on the next CLK edge as after reset, and the rings are stopped because their launch outputs fall with FREE.
+
+Before this, FREE did not reach the control. With the detect armed, a coincidence of the free-running rings fired about once a relative lap, and the control raised DONE for each (failure note Conversions in FREE mode).
+
+FREE releases the reset asynchronously, so it must fall away from a CLK edge, as RST_N must. FREE should therefore come from a CLK flop in the calibration logic, which leaves the rest of the cycle for the release. The and2b_1 adds one gate input to the FREE net, which feeds the B1 input of both launch gates, so it adds no imbalance between LAUNCH_S and LAUNCH_F.
+
+The free bench (benches/free.py) runs the whole converter in FREE, with the core extracted and the other blocks from their schematics, at the TRIM code that the trim search finds. CLK runs from the start, RST_N is released at 4 ns, FREE is high from 10.3 to 170.3 ns, and a 0.1 ns conversion starts 10 ns after FREE falls. The bench counts the rises of DONE, VALID and FIRE while FREE is high and the node-0 rises of both rings, and it times the mean lap from the second rise to the last. It fails if DONE, VALID or FIRE rises in FREE, if READY is high from 1 ns after FREE rose, if READY is not back within two CLK cycles of FREE falling, if the conversion after FREE is not valid, or if a waveform is missing. Run it with `signoff sim signoff/sawvern.toml free --corner tt` (`make review` runs it at tt and ff_cold).
+
+The first two columns are from `signoff sim signoff/sawvern.toml free --corner tt` and `--corner ff_cold` on commit 03b89ac. The last column is the same bench on the control and top level of commit 557a3fa, before FREE reached the control. The conversion after FREE is decoded with the trim search's periods, not with the calibrated ones, so its error is only a check that the converter re-armed.
+
+| figure (free bench, extracted core) | tt | ff_cold | tt, before the fix |
+|---|---|---|---|
+| TRIM code | 6 | 15 | 6 |
+| DONE, VALID and FIRE rises in 160 ns of FREE | 0, 0, 0 | 0, 0, 0 | 4, 1, 4 |
+| FREE rise to READY fall (ns) | 0.27 | 0.21 | |
+| FREE fall to READY rise (ns) | 2.55, first CLK edge | 2.48, first CLK edge | |
+| slow node-0 rises, mean lap (ns) | 84, 1.89767 | 106, 1.50618 | 84, 1.89767 |
+| fast node-0 rises, mean lap (ns) | 91, 1.75700 | 117, 1.37130 | 91, 1.75700 |
+| LSB from those laps (ps) | 20.095 | 19.268 | 20.096 |
+| LAUNCH_F less LAUNCH_S at the FREE rise (ps) | −0.38 | −0.31 | −0.38 |
+| 0.1 ns conversion after FREE | valid, POS 4, +0.61 LSB | valid, POS 4, +0.42 LSB | valid, POS 4, +0.61 LSB |
+
+The lap periods in FREE do not depend on the fix, since the rings run from FREE either way. At tt they agree with the convert bench's calibration on the same commit, which times two relative laps of the qualifier, trim DAC and core alone (1.89795 and 1.75730 ns, 20.094 ps). The hot corners and ss_cold were not run.
 
 ## Running the benches
 
@@ -143,6 +177,7 @@ Run every deck from your own run folder, for example `ngspice -b benches/blocks/
 
 - No bench has estimated wire loads, and the blocks are not drawn.
 - The detect is run at tt, ss_cold and ff_cold only, and the lap counters at ss_cold, ss_hot and ff_cold only. The control is run at tt only.
+- FREE on the whole converter is run at tt and ff_cold only, for 160 ns, not for a calibration window of microseconds.
 - The detect is driven by ideal tap waveforms and kit-cell stand-in arbiters, not by the rings and arbiters of the core. An arbiter resolving late near metastability is not exercised.
 - The hold time of the coincidence flop is not characterised, so the hold column has no margin subtracted.
 - Power of the detect and the lap counters is not measured.

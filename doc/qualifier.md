@@ -4,7 +4,7 @@ The qualifier turns the START and STOP edges into the two ring launch enables. E
 
 Each one-shot output runs down a line of six buf_1 cells to its launch gate (a21o_2). The order flop (dfrbp_1) samples the START one-shot on the rising edge of the STOP one-shot. Its output drives the second input of the LAUNCH_F gate, so a STOP that came first is blocked. The order flop has the whole line to settle, so even a late decision near the threshold never moves the LAUNCH_F edge. A blocked STOP also clears its own one-shot when its edge reaches the end of the line (a21boi_0 on the reset), and the next STOP edge, one CLK period later in the application, is taken. The START path carries a twin of every load on the STOP path, so both edges see the same delay.
 
-ARM low clears both one-shots and the order flop and pulls both launch outputs low at any time, including while the rings run. FREE high forces both launch outputs high through the third gate input, which lets both rings run free for calibration.
+ARM low clears both one-shots and the order flop and pulls both launch outputs low at any time, including while the rings run. FREE high forces both launch outputs high through the third gate input, which lets both rings run free for calibration. In FREE the control holds ARM low, so both one-shots and the order flop stay clear and the launch outputs follow FREE alone (Logic blocks, FREE mode).
 
 A small NMOS gate load on LAUNCH_F delays the fast launch by about 4 ps at tt on purpose. It offsets the slow ring's launch stage, which must drain a precharged stack node through its starved footer before node 0 falls (see the failure note on the launch offset). The block testbench, with its lighter loads, therefore reads a t_0 of about +3 ps at tt, and the rings read close to zero.
 
