@@ -42,13 +42,15 @@ signoff: build
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
 
-# design-review runs that no locked row reads, one bench at one corner each
+# design-review runs that no locked row reads, one bench and one corner a run
 review: setup layout
 	signoff sim $(CONFIG) residues --corner ss_cold --out build/signoff/residues_ss_cold
 	signoff sim $(CONFIG) residues --corner ss_hot --out build/signoff/residues_ss_hot
 	signoff sim $(CONFIG) abnormal --corner ss_cold
 	signoff sim $(CONFIG) positions --corner tt
 	signoff sim $(CONFIG) lapsweep --corner ss_cold
+	signoff sim $(CONFIG) free --corner tt --out build/signoff/free_tt
+	signoff sim $(CONFIG) free --corner ff_cold --out build/signoff/free_ff_cold
 
 # error model at one corner, nominal and eight mismatch samples
 model: setup layout
