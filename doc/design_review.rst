@@ -364,7 +364,8 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
      - medium
      - In FREE mode both rings start together, a coincidence comes within one relative lap, and
        FIRE stops the lap counters, so the calibration window cannot count laps through them.
-     - Belongs to the calibration logic, not built yet.
+     - FREE holds the detect and lap counters clear (D3). The counting belongs to the calibration
+       logic, not built yet.
      - Listed under ``calibration_logic`` in ``signoff/pending``.
    * - W1
      - high
@@ -417,8 +418,16 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
      - FREE mode could not be counted: with both rings free the first coincidence fired within a
        relative lap, FIRE gated and cleared the lap counters, and DONE and VALID pulsed about 360
        times in 16 us at tt.
-     - RESULT_D3_FIX
-     - RESULT_D3
+     - FREE resets the control's DONE, VALID, clear and READY registers through an and2b_1 with
+       RST_N, so ARM and CLR_N hold the detect and lap counters clear, DONE, READY and VALID stay
+       low, and the converter re-arms on the first CLK edge after FREE falls
+       (``doc/failures/free-mode-converts.md``). The calibration logic will count the node-0 taps
+       through its own prescaler.
+     - ``free`` bench on the extracted core (commit 03b89ac): no DONE, VALID or FIRE rise in 160 ns
+       of FREE at tt and ff_cold, against 4 FIRE, 4 DONE and 1 VALID at tt on the circuits of
+       557a3fa; 84 slow and 91 fast node-0 laps at tt and 106 and 117 at ff_cold, counted from
+       the waveforms; READY back on the first CLK edge and a valid 0.1 ns conversion after FREE.
+       ``tests/test_control_rtl.py`` checks FREE in Icarus.
    * - D4
      - high
      - The DNL row was at risk. A Monte Carlo of the code widths passed in 72 % of trials with the

@@ -344,9 +344,10 @@ class CoreRuns:
         laps = np.ceil((start_at + 1.55 * slow_guess.period + fast_rise - slow_rise - start_lead)
                        / slow_guess.period)
         stop_at = slow_rise + laps * slow_guess.period + start_lead - fast_rise
-        # the fast ring slows while it loses, so the lead falls by less than an LSB a comparison
-        comparisons = 1.3 * (start_lead - SWEEP_TO) / lsb + 3
-        end = stop_at + 0.3 + comparisons * fast_period / NODES
+        # the lead falls by less than the LSB of the slow ring alone, by up to a fifth at ss_hot,
+        # because the slow ring runs faster beside the fast one and the fast ring slows while it loses
+        comparisons = 1.35 * (start_lead - SWEEP_TO) / lsb + 3
+        end = stop_at + run.launch_at(code) + comparisons * fast_period / NODES
 
         self.set_code(code)
         self.set_inputs(start=ENABLE_AT, stop=stop_at - EDGE / 2)

@@ -1,0 +1,7 @@
+# Lead sweep too short at ss_hot
+
+The first lead sweeps of the error model planned their length from the LSB of the slow ring alone and a 12 % margin. At ss_hot, code 0 (extracted core, `signoff sim signoff/sawvern.toml model --corner ss_hot --samples 0`), the run stopped at a slow lead of -0.06 ns instead of -0.30 ns, and the model bench failed.
+
+Cause: the lead falls by less than the LSB alone. At ss_hot the slow ring alone gave 22.9 ps, while the sweep's leads fell by 16 to 20 ps a comparison, because the slow ring runs faster beside the fast ring than alone and the fast ring slows while its arbiter inputs lose. A second try that took the slow ring's lap beside the fast ring from the code-9 run still planned 23 ps a comparison, since that lap was timed at far leads only.
+
+Fix: the sweep now plans 1.35 times the comparisons that the LSB alone needs, and counts the fast launch delay through the qualifier in its length. The analysis still fails a sweep whose leads do not reach -0.30 ns, so a short run can never pass unnoticed.
