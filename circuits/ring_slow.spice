@@ -6,7 +6,7 @@ xpa Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps
 xpb Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; same as the fast stage
 xna Y A mid VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the fast stage
 xnb mid B foot VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the fast stage
-xnf foot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 um, up from the 4 um of doc/tables/footer_delay.csv, so that the trim still reaches 20 ps at ss_hot with the drawn core's wiring (doc/layout.md)
+xnf foot VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 10 um so that code 0 gives about 14 ps at ss_hot on the drawn core, under the trim span's 16 ps (doc/failures/trim-floor-ss-hot.md)
 .ends ring_slow_stage
 
 .subckt ring_slow EN VBN N0 N1 N2 N3 N4 N5 N6 VDD VSS

@@ -15,7 +15,7 @@ xr7 u7 B VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 .subckt trim_dac T0 T1 T2 T3 T4 VBN VDD VSS
 
 * VDD down to tap 0, 20 units
-xtop0 VDD top0 VSS trim_dac_unit8 ; code 0 at VBN/VDD 0.94, LSB 13 ps at ss_hot (doc/tables/dac_taps.csv)
+xtop0 VDD top0 VSS trim_dac_unit8 ; code 0 at VBN/VDD 0.94, LSB 14 ps at ss_hot (doc/tables/dac_taps.csv)
 xtop1 top0 top1 VSS trim_dac_unit8 ; eight string units
 xru1 top1 top2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; unit, 1.41 x 1 um, string current about 11 uA at tt
 xru2 top2 top3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
@@ -23,7 +23,7 @@ xru3 top3 top4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 xru4 top4 tap0 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 
 * tap segments, one unit where the LSB moves fastest
-xru5 tap0 tap0_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 25 units to tap 1 (doc/tables/dac_taps.csv)
+xru5 tap0 tap0_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 35 units to tap 1 (doc/tables/dac_taps.csv)
 xru6 tap0_1 tap0_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 xru7 tap0_2 tap0_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 xru8 tap0_3 tap0_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
@@ -47,144 +47,158 @@ xru25 tap0_20 tap0_21 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 xru26 tap0_21 tap0_22 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 xru27 tap0_22 tap0_23 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
 xru28 tap0_23 tap0_24 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru29 tap0_24 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru30 tap1 tap1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 16 units to tap 2 (doc/tables/dac_taps.csv)
-xru31 tap1_1 tap1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru32 tap1_2 tap1_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru33 tap1_3 tap1_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru34 tap1_4 tap1_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru35 tap1_5 tap1_6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru36 tap1_6 tap1_7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru37 tap1_7 tap1_8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru38 tap1_8 tap1_9 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru39 tap1_9 tap1_10 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru40 tap1_10 tap1_11 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru41 tap1_11 tap1_12 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru42 tap1_12 tap1_13 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru43 tap1_13 tap1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru44 tap1_14 tap1_15 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru45 tap1_15 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru46 tap2 tap2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 12 units to tap 3 (doc/tables/dac_taps.csv)
-xru47 tap2_1 tap2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru48 tap2_2 tap2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru49 tap2_3 tap2_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru50 tap2_4 tap2_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru51 tap2_5 tap2_6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru52 tap2_6 tap2_7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru53 tap2_7 tap2_8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru54 tap2_8 tap2_9 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru55 tap2_9 tap2_10 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru56 tap2_10 tap2_11 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru57 tap2_11 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru58 tap3 tap3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 9 units to tap 4 (doc/tables/dac_taps.csv)
-xru59 tap3_1 tap3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru60 tap3_2 tap3_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru61 tap3_3 tap3_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru62 tap3_4 tap3_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru63 tap3_5 tap3_6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru64 tap3_6 tap3_7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru65 tap3_7 tap3_8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru66 tap3_8 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru67 tap4 tap4_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 7 units to tap 5 (doc/tables/dac_taps.csv)
-xru68 tap4_1 tap4_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru69 tap4_2 tap4_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru70 tap4_3 tap4_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru71 tap4_4 tap4_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru72 tap4_5 tap4_6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru73 tap4_6 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru74 tap5 tap5_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 6 units to tap 6 (doc/tables/dac_taps.csv)
-xru75 tap5_1 tap5_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru76 tap5_2 tap5_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru77 tap5_3 tap5_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru78 tap5_4 tap5_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru79 tap5_5 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru80 tap6 tap6_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 5 units to tap 7 (doc/tables/dac_taps.csv)
-xru81 tap6_1 tap6_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru82 tap6_2 tap6_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru83 tap6_3 tap6_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru84 tap6_4 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru85 tap7 tap7_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 4 units to tap 8 (doc/tables/dac_taps.csv)
-xru86 tap7_1 tap7_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru87 tap7_2 tap7_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru88 tap7_3 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru89 tap8 tap8_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 9 (doc/tables/dac_taps.csv)
-xru90 tap8_1 tap8_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru91 tap8_2 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru92 tap9 tap9_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 10 (doc/tables/dac_taps.csv)
-xru93 tap9_1 tap9_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru94 tap9_2 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru95 tap10 tap10_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 6 units to tap 11 (doc/tables/dac_taps.csv)
-xru96 tap10_1 tap10_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru97 tap10_2 tap10_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru98 tap10_3 tap10_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru99 tap10_4 tap10_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru100 tap10_5 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru101 tap11 tap11_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 5 units to tap 12 (doc/tables/dac_taps.csv)
-xru102 tap11_1 tap11_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru103 tap11_2 tap11_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru104 tap11_3 tap11_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru105 tap11_4 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru106 tap12 tap12_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 4 units to tap 13 (doc/tables/dac_taps.csv)
-xru107 tap12_1 tap12_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru108 tap12_2 tap12_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru109 tap12_3 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru110 tap13 tap13_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 14 (doc/tables/dac_taps.csv)
-xru111 tap13_1 tap13_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru112 tap13_2 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru113 tap14 tap14_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 15 (doc/tables/dac_taps.csv)
-xru114 tap14_1 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru115 tap15 tap15_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 16 (doc/tables/dac_taps.csv)
-xru116 tap15_1 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru117 tap16 tap16_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 4 units to tap 17 (doc/tables/dac_taps.csv)
-xru118 tap16_1 tap16_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru119 tap16_2 tap16_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru120 tap16_3 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru121 tap17 tap17_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 18 (doc/tables/dac_taps.csv)
-xru122 tap17_1 tap17_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru123 tap17_2 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru124 tap18 tap18_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 19 (doc/tables/dac_taps.csv)
-xru125 tap18_1 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru126 tap19 tap19_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 20 (doc/tables/dac_taps.csv)
-xru127 tap19_1 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru128 tap20 tap20_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 21 (doc/tables/dac_taps.csv)
-xru129 tap20_1 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru130 tap21 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 22 (doc/tables/dac_taps.csv)
-xru131 tap22 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 23 (doc/tables/dac_taps.csv)
-xru132 tap23 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 24 (doc/tables/dac_taps.csv)
-xru133 tap24 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 25 (doc/tables/dac_taps.csv)
-xru134 tap25 tap25_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 26 (doc/tables/dac_taps.csv)
-xru135 tap25_1 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru136 tap26 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 27 (doc/tables/dac_taps.csv)
-xru137 tap27 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 28 (doc/tables/dac_taps.csv)
-xru138 tap28 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 29 (doc/tables/dac_taps.csv)
-xru139 tap29 tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 30 (doc/tables/dac_taps.csv)
-xru140 tap30 tap31 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 units to tap 31 (doc/tables/dac_taps.csv)
+xru29 tap0_24 tap0_25 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru30 tap0_25 tap0_26 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru31 tap0_26 tap0_27 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru32 tap0_27 tap0_28 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru33 tap0_28 tap0_29 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru34 tap0_29 tap0_30 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru35 tap0_30 tap0_31 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru36 tap0_31 tap0_32 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru37 tap0_32 tap0_33 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru38 tap0_33 tap0_34 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru39 tap0_34 tap1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru40 tap1 tap1_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 20 units to tap 2 (doc/tables/dac_taps.csv)
+xru41 tap1_1 tap1_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru42 tap1_2 tap1_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru43 tap1_3 tap1_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru44 tap1_4 tap1_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru45 tap1_5 tap1_6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru46 tap1_6 tap1_7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru47 tap1_7 tap1_8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru48 tap1_8 tap1_9 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru49 tap1_9 tap1_10 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru50 tap1_10 tap1_11 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru51 tap1_11 tap1_12 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru52 tap1_12 tap1_13 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru53 tap1_13 tap1_14 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru54 tap1_14 tap1_15 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru55 tap1_15 tap1_16 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru56 tap1_16 tap1_17 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru57 tap1_17 tap1_18 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru58 tap1_18 tap1_19 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru59 tap1_19 tap2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru60 tap2 tap2_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 14 units to tap 3 (doc/tables/dac_taps.csv)
+xru61 tap2_1 tap2_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru62 tap2_2 tap2_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru63 tap2_3 tap2_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru64 tap2_4 tap2_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru65 tap2_5 tap2_6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru66 tap2_6 tap2_7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru67 tap2_7 tap2_8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru68 tap2_8 tap2_9 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru69 tap2_9 tap2_10 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru70 tap2_10 tap2_11 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru71 tap2_11 tap2_12 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru72 tap2_12 tap2_13 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru73 tap2_13 tap3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru74 tap3 tap3_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 9 units to tap 4 (doc/tables/dac_taps.csv)
+xru75 tap3_1 tap3_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru76 tap3_2 tap3_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru77 tap3_3 tap3_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru78 tap3_4 tap3_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru79 tap3_5 tap3_6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru80 tap3_6 tap3_7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru81 tap3_7 tap3_8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru82 tap3_8 tap4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru83 tap4 tap4_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 6 units to tap 5 (doc/tables/dac_taps.csv)
+xru84 tap4_1 tap4_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru85 tap4_2 tap4_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru86 tap4_3 tap4_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru87 tap4_4 tap4_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru88 tap4_5 tap5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru89 tap5 tap5_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 5 units to tap 6 (doc/tables/dac_taps.csv)
+xru90 tap5_1 tap5_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru91 tap5_2 tap5_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru92 tap5_3 tap5_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru93 tap5_4 tap6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru94 tap6 tap6_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 4 units to tap 7 (doc/tables/dac_taps.csv)
+xru95 tap6_1 tap6_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru96 tap6_2 tap6_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru97 tap6_3 tap7 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru98 tap7 tap7_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 8 (doc/tables/dac_taps.csv)
+xru99 tap7_1 tap7_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru100 tap7_2 tap8 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru101 tap8 tap8_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 9 (doc/tables/dac_taps.csv)
+xru102 tap8_1 tap8_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru103 tap8_2 tap9 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru104 tap9 tap9_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 10 (doc/tables/dac_taps.csv)
+xru105 tap9_1 tap10 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru106 tap10 tap10_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 6 units to tap 11 (doc/tables/dac_taps.csv)
+xru107 tap10_1 tap10_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru108 tap10_2 tap10_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru109 tap10_3 tap10_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru110 tap10_4 tap10_5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru111 tap10_5 tap11 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru112 tap11 tap11_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 5 units to tap 12 (doc/tables/dac_taps.csv)
+xru113 tap11_1 tap11_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru114 tap11_2 tap11_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru115 tap11_3 tap11_4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru116 tap11_4 tap12 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru117 tap12 tap12_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 4 units to tap 13 (doc/tables/dac_taps.csv)
+xru118 tap12_1 tap12_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru119 tap12_2 tap12_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru120 tap12_3 tap13 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru121 tap13 tap13_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 14 (doc/tables/dac_taps.csv)
+xru122 tap13_1 tap13_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru123 tap13_2 tap14 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru124 tap14 tap14_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 15 (doc/tables/dac_taps.csv)
+xru125 tap14_1 tap14_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru126 tap14_2 tap15 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru127 tap15 tap15_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 16 (doc/tables/dac_taps.csv)
+xru128 tap15_1 tap16 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru129 tap16 tap16_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 4 units to tap 17 (doc/tables/dac_taps.csv)
+xru130 tap16_1 tap16_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru131 tap16_2 tap16_3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru132 tap16_3 tap17 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru133 tap17 tap17_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 3 units to tap 18 (doc/tables/dac_taps.csv)
+xru134 tap17_1 tap17_2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru135 tap17_2 tap18 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru136 tap18 tap18_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 19 (doc/tables/dac_taps.csv)
+xru137 tap18_1 tap19 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru138 tap19 tap19_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 20 (doc/tables/dac_taps.csv)
+xru139 tap19_1 tap20 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru140 tap20 tap20_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 21 (doc/tables/dac_taps.csv)
+xru141 tap20_1 tap21 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru142 tap21 tap22 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 22 (doc/tables/dac_taps.csv)
+xru143 tap22 tap23 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 23 (doc/tables/dac_taps.csv)
+xru144 tap23 tap24 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 24 (doc/tables/dac_taps.csv)
+xru145 tap24 tap24_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 25 (doc/tables/dac_taps.csv)
+xru146 tap24_1 tap25 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru147 tap25 tap25_1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 2 units to tap 26 (doc/tables/dac_taps.csv)
+xru148 tap25_1 tap26 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru149 tap26 tap27 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 27 (doc/tables/dac_taps.csv)
+xru150 tap27 tap28 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 28 (doc/tables/dac_taps.csv)
+xru151 tap28 tap29 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 29 (doc/tables/dac_taps.csv)
+xru152 tap29 tap30 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 30 (doc/tables/dac_taps.csv)
+xru153 tap30 tap31 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; 1 unit to tap 31 (doc/tables/dac_taps.csv)
 
-* tap 31 down to VSS, 164 units
-xru141 tap31 bot0 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; sets the lowest VBN/VDD, 0.51 (doc/tables/dac_taps.csv)
-xru142 bot0 bot1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru143 bot1 bot2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xru144 bot2 bot3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
-xbot0 bot3 bot4 VSS trim_dac_unit8 ; eight string units
-xbot1 bot4 bot5 VSS trim_dac_unit8 ; eight string units
-xbot2 bot5 bot6 VSS trim_dac_unit8 ; eight string units
-xbot3 bot6 bot7 VSS trim_dac_unit8 ; eight string units
-xbot4 bot7 bot8 VSS trim_dac_unit8 ; eight string units
-xbot5 bot8 bot9 VSS trim_dac_unit8 ; eight string units
-xbot6 bot9 bot10 VSS trim_dac_unit8 ; eight string units
-xbot7 bot10 bot11 VSS trim_dac_unit8 ; eight string units
-xbot8 bot11 bot12 VSS trim_dac_unit8 ; eight string units
-xbot9 bot12 bot13 VSS trim_dac_unit8 ; eight string units
-xbot10 bot13 bot14 VSS trim_dac_unit8 ; eight string units
-xbot11 bot14 bot15 VSS trim_dac_unit8 ; eight string units
-xbot12 bot15 bot16 VSS trim_dac_unit8 ; eight string units
-xbot13 bot16 bot17 VSS trim_dac_unit8 ; eight string units
-xbot14 bot17 bot18 VSS trim_dac_unit8 ; eight string units
-xbot15 bot18 bot19 VSS trim_dac_unit8 ; eight string units
-xbot16 bot19 bot20 VSS trim_dac_unit8 ; eight string units
-xbot17 bot20 bot21 VSS trim_dac_unit8 ; eight string units
-xbot18 bot21 bot22 VSS trim_dac_unit8 ; eight string units
-xbot19 bot22 VSS VSS trim_dac_unit8 ; eight string units
+* tap 31 down to VSS, 151 units
+xru154 tap31 bot0 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; sets the lowest VBN/VDD, 0.47 (doc/tables/dac_taps.csv)
+xru155 bot0 bot1 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru156 bot1 bot2 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru157 bot2 bot3 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru158 bot3 bot4 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru159 bot4 bot5 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xru160 bot5 bot6 VSS sky130_fd_pr__res_high_po w=1.41 l=1 ; string unit
+xbot0 bot6 bot7 VSS trim_dac_unit8 ; eight string units
+xbot1 bot7 bot8 VSS trim_dac_unit8 ; eight string units
+xbot2 bot8 bot9 VSS trim_dac_unit8 ; eight string units
+xbot3 bot9 bot10 VSS trim_dac_unit8 ; eight string units
+xbot4 bot10 bot11 VSS trim_dac_unit8 ; eight string units
+xbot5 bot11 bot12 VSS trim_dac_unit8 ; eight string units
+xbot6 bot12 bot13 VSS trim_dac_unit8 ; eight string units
+xbot7 bot13 bot14 VSS trim_dac_unit8 ; eight string units
+xbot8 bot14 bot15 VSS trim_dac_unit8 ; eight string units
+xbot9 bot15 bot16 VSS trim_dac_unit8 ; eight string units
+xbot10 bot16 bot17 VSS trim_dac_unit8 ; eight string units
+xbot11 bot17 bot18 VSS trim_dac_unit8 ; eight string units
+xbot12 bot18 bot19 VSS trim_dac_unit8 ; eight string units
+xbot13 bot19 bot20 VSS trim_dac_unit8 ; eight string units
+xbot14 bot20 bot21 VSS trim_dac_unit8 ; eight string units
+xbot15 bot21 bot22 VSS trim_dac_unit8 ; eight string units
+xbot16 bot22 bot23 VSS trim_dac_unit8 ; eight string units
+xbot17 bot23 VSS VSS trim_dac_unit8 ; eight string units
 
 * invert the code bits
 xpi0 TB0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static select line, minimum drive is enough

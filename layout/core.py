@@ -2,6 +2,8 @@
 """Vernier core layout"""
 
 import argparse
+import functools
+import math
 import os
 import re
 import subprocess
@@ -43,10 +45,13 @@ TAP_START = -1.0            # tap strips start left of the core, where their con
 STAGE_AT = [0, 6, 1, 5, 2, 4, 3]
 SLOT = {stage: slot for slot, stage in enumerate(STAGE_AT)}
 STAGES = 7
+# columns of the slow ring's n row that the footer parts take, in order
+FOOTER_COLUMNS = [0, 5, 6, 7, 8, 9]
 
 
 # device sizes from the schematic
 
+@functools.cache
 def schematic_sizes():
     """W and L of every transistor of the core's sub-blocks, keyed by (subckt, instance)."""
     sizes = {}
@@ -65,10 +70,19 @@ def schematic_sizes():
                 kind = "nfet" if "nfet" in model else "pfet"
                 sizes[(subckt, words[0])] = (kind, w, length)
 
-    # the footer is drawn in three parts to keep its row as low as the fast ring's
+    # the footer is drawn in parts no wider than the stage NMOS, to keep its row as low as the fast ring's
     kind, w, length = sizes[("ring_slow_stage", "xnf")]
-    sizes[("ring_slow_stage", "xnf_part")] = (kind, round(w / 3, 3), length)
+    parts = footer_parts(sizes)
+    if parts > len(FOOTER_COLUMNS):
+        sys.exit(f"a footer of {w} um needs {parts} parts, and a slice has room for {len(FOOTER_COLUMNS)}")
+    sizes[("ring_slow_stage", "xnf_part")] = (kind, round(w / parts, 3), length)
     return sizes
+
+
+def footer_parts(sizes):
+    _, footer, _ = sizes[("ring_slow_stage", "xnf")]
+    _, stage, _ = sizes[("ring_slow_stage", "xna")]
+    return math.ceil(round(footer / stage, 6))
 
 
 # row templates: column, (subckt, device), gate net, left strip net, right strip net
@@ -107,15 +121,18 @@ def ring_p_row(k, ring):
 
 def slow_n_row(k):
     prev = (k - 1) % STAGES
-    return [
-        (0, ("ring_slow_stage", "xnf_part"), "VBN", "VSS", "xslow_foot"),
+    entries = [
         (1, ("tapbuf", "xn1"), f"S{k}", "VSS", "xtap_s_mid"),
         (2, ("ring_slow_stage", "xna"), f"S{prev}", "xslow_mid", DRAIN),
         (3, ("ring_slow_stage", "xnb"), enable(k, "S"), "xslow_mid", "xslow_foot"),
         (4, ("tapbuf", "xn2"), PAD, "AS", "VSS"),
-        (5, ("ring_slow_stage", "xnf_part"), "VBN", "xslow_foot", "VSS"),
-        (6, ("ring_slow_stage", "xnf_part"), "VBN", "VSS", "xslow_foot"),
     ]
+
+    # footer parts in the free columns, the foot strip on alternate sides
+    for number, column in enumerate(FOOTER_COLUMNS[:footer_parts(schematic_sizes())]):
+        strips = ("VSS", "xslow_foot") if number % 2 == 0 else ("xslow_foot", "VSS")
+        entries.append((column, ("ring_slow_stage", "xnf_part"), "VBN", *strips))
+    return sorted(entries)
 
 
 def fast_n_row(k):

@@ -37,11 +37,16 @@ LOADS = (("stage", False, 0.0), ("stage+tapbuf", True, 0.0),
 
 VBN_FRACTIONS = np.round(np.append(np.arange(0.50, 0.9001, 0.02), 1.0), 3)
 
-# trim string: total unit resistors, LSB at code 0, largest LSB step while in the 16 to 24 ps band
+# trim string: total unit resistors, LSB at code 0, largest LSB step while in the 16 to 24 ps band,
+# and the LSB that the top code must reach at every corner
 STRING_UNITS = 320
-TOP_LSB = 13.0
+TOP_LSB = 14.0
 STEP_LSB = 1.5
 BAND_TOP = 24.5
+SPAN_TOP = 24.0
+# The taps are placed on the drawn core's own curve (tools/footer_core.py), because its wiring moves
+# the LSB far from the schematic footer sweep below.
+CORE_SWEEP = ROOT / "doc" / "sweeps" / "footer_core.csv"
 
 
 def fet(name, drain, gate, source, bulk, kind, w, l):
@@ -200,12 +205,18 @@ def footer_rows(folder, corner):
     return rows
 
 
-def lsb_curves(rows):
+def core_curves(path):
+    """LSB against VBN/VDD of every corner, rising VBN, from the drawn core's sweep."""
     curves = {}
-    for row in rows:
-        corner, _, fraction, _, _, _, added = row.split(",")
-        curves.setdefault(corner, []).append((float(fraction), float(added)))
-    return {corner: np.array(points) for corner, points in curves.items()}
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0] != "corner,VBN_over_VDD,T_S_ps,T_F_ps,lsb_ps":
+        sys.exit(f"{path}: not a footer sweep of the core")
+    for line in lines[1:]:
+        corner, fraction, _, _, lsb = line.split(",")
+        curves.setdefault(corner, []).append((float(fraction), float(lsb)))
+    if sorted(curves) != sorted(CORNERS):
+        sys.exit(f"{path}: corners {', '.join(curves)}, not {', '.join(CORNERS)}")
+    return {corner: np.array(sorted(curves[corner])) for corner in CORNERS}
 
 
 def predicted_lsb(curves, fraction):
@@ -218,9 +229,8 @@ def predicted_lsb(curves, fraction):
     return np.array(values)
 
 
-def dac_taps(rows):
-    """Place the 32 taps on a string of equal unit resistors, from the footer sweep."""
-    curves = lsb_curves(rows)
+def dac_taps(curves):
+    """Place the 32 taps on a string of equal unit resistors, from the core's footer sweep."""
     total = STRING_UNITS
     lsb = lambda position: predicted_lsb(curves, position / total)
 
@@ -246,22 +256,33 @@ def dac_taps(rows):
             sys.exit("dac taps: no tap position keeps the step under the limit")
         taps.append(below)
 
+    # the top code must reach over the band everywhere
+    short = [corner for corner, value in zip(curves, lsb(taps[-1])) if value < SPAN_TOP]
+    if short:
+        sys.exit(f"dac taps: code 31 stays under {SPAN_TOP:g} ps at {', '.join(short)}")
+
     lines = ["code,units_from_VSS,units_to_next_tap,VBN_over_VDD," + ",".join(f"lsb_{c}_ps" for c in curves)]
     for code, position in enumerate(taps):
         step = position - taps[code + 1] if code < 31 else position
         predicted = ",".join(f"{value:.1f}" for value in lsb(position))
         lines.append(f"{code},{position},{step},{position / total:.4f},{predicted}")
-    return "\n".join(lines) + "\n" + f"# {total - taps[0]} units from VDD to tap 0, {total} in all\n"
+    return ("\n".join(lines) + "\n" + f"# {total - taps[0]} units from VDD to tap 0, {total} in all\n"
+            f"# LSB interpolated from {CORE_SWEEP.relative_to(ROOT)}, the extracted core\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write the gm/ID and NAND2 delay tables.")
     parser.add_argument("--out", default="doc/tables")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--taps-only", action="store_true", help="write dac_taps.csv alone, without simulating")
     options = parser.parse_args()
     out = Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
     start = time.time()
+    if options.taps_only:
+        (out / "dac_taps.csv").write_text(HEADER + dac_taps(core_curves(CORE_SWEEP)))
+        print(f"wrote {out / 'dac_taps.csv'}", flush=True)
+        return
 
     with tempfile.TemporaryDirectory(prefix="tables_") as folder, ThreadPoolExecutor(options.jobs) as pool:
         # start every simulation, two at a time
@@ -286,8 +307,8 @@ def main():
         (out / "footer_delay.csv").write_text(HEADER + title + "\n".join(rows) + "\n")
         print(f"wrote {out / 'footer_delay.csv'} after {time.time() - start:.0f} s", flush=True)
 
-    # place the trim taps from the footer sweep
-    (out / "dac_taps.csv").write_text(HEADER + dac_taps(rows))
+    # place the trim taps from the drawn core's sweep
+    (out / "dac_taps.csv").write_text(HEADER + dac_taps(core_curves(CORE_SWEEP)))
     print(f"wrote {out / 'dac_taps.csv'} after {time.time() - start:.0f} s", flush=True)
 
 
