@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables layout picture node-caps build signoff review mismatch positions crossed ring-mismatch arbiter arbiter-core detection clean
+.PHONY: setup convert test tables layout picture node-caps build signoff review mismatch positions crossed ring-mismatch arbiter arbiter-core detection footer-core trim-span floor-mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -76,6 +76,20 @@ arbiter:
 arbiter-core: node-caps
 	$(PYTHON) tools/arbiter_core.py margin --corners tt ss_cold ss_hot ff_cold ff_hot $(ARBITER_CODES)
 	$(PYTHON) tools/arbiter_core.py period --corners tt ss_cold $(ARBITER_CODES)
+
+# LSB against a forced footer bias on the extracted core, five corners, into doc/sweeps (about 40 min)
+footer-core: layout
+	$(PYTHON) tools/footer_core.py
+
+# codes 0 and 31 and every DAC step across the 16 to 24 ps band on the extracted core, one corner at a time
+trim-span: setup layout
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		signoff sim signoff/core.toml span --corner $$corner -j 1 --out build/signoff/span_$$corner || exit 1; \
+	done
+
+# both rings at code 0 with eight mismatch samples at ss_hot, extracted core
+floor-mismatch: setup layout
+	signoff sim signoff/core.toml floor --corner ss_hot --samples 8 -j 1 --out build/signoff/floor_ss_hot
 
 # node-to-decision offset and false-FIRE runs with mismatch, eight seeds
 detection:

@@ -13,7 +13,7 @@ The core is seven slices of 10.58 µm (23 kit-cell sites), one per ring stage, i
 | kit cells | inv_1 load of SF, buf_2 drivers of CS and TS, taps and fill |
 | slow ring, PMOS | tap-buffer input, stage pull-ups, tap-buffer output |
 | ring channel | the slow ring's node tracks, with VDD and VSS between nodes that follow each other |
-| slow ring, NMOS | footer (three parts), tap-buffer input, stage stack, tap-buffer output |
+| slow ring, NMOS | footer (five parts), tap-buffer input, stage stack, tap-buffer output |
 | arbiter, PMOS | both halves of the arbiter, the B half mirrored about the slice centre, the inputs under the ring-node drops |
 | arbiter gate channel | the slow ring node at the top, the latch and grant nets, and the fast ring node at the bottom |
 | arbiter, NMOS | as the PMOS row |
@@ -24,7 +24,7 @@ The fast half is the slow half turned about the centre of the slice and the midd
 
 ## Devices and wiring
 
-The transistors come from the kit's generators without guard rings, so a device is about 1 µm wide. Each row has one tap strip along its outer edge and one implant layer over all its devices, and each PMOS row sits in one n-well. The footer is drawn as three devices of W/3, so that the slow ring's NMOS row is no taller than the fast ring's, and the partner rows of the two halves are drawn equally high.
+The transistors come from the kit's generators without guard rings, so a device is about 1 µm wide. Each row has one tap strip along its outer edge and one implant layer over all its devices, and each PMOS row sits in one n-well. The footer is drawn in parts no wider than the stage NMOS, five of 2 µm for its 10 µm, so that the slow ring's NMOS row is no taller than the fast ring's, and the partner rows of the two halves are drawn equally high. The parts take the slice's free columns of that row from the left (0, 5, 6, 7 and 8), and the fast ring's row leaves the same columns empty.
 
 Gate pads of a PMOS and an NMOS that share a gate face each other across their channel and are joined by one met1 stub, which lands on the net's met2 track. Source and drain strips leave their rows on met1 stubs to tracks in the channel on the other side. A ring node's drains are joined by a met3 drop from the PMOS strip through the ring channel and the NMOS strip down to the arbiter's gate channel, landing on the node's ring track and on its arbiter input on the way. The tap buffer's output stage takes its gate on a met3 link through both of its gate pads, so that the ring channel carries nothing but ring tracks and supplies. Ring tracks are 0.14 µm wide with pads at their vias, and nodes whose tracks never overlap share a track. Nets that cross rows use met3 links at fixed places in the slice. The arbiter's latch and grant links sit in the middle of the slice, and a VSS shield link, which stops at the channels on either side of the arbiter rows, runs between each ring-node drop and them. Port labels sit on met1 over the kit cells' outputs (TS, TF, CS0, CF0) and on met2 tracks (EN_S, EN_F, VBN, FF, VDD, VSS).
 
@@ -34,15 +34,15 @@ Gate pads of a PMOS and an NMOS that share a gate face each other across their c
 
 ## Extracted capacitance
 
-The table is the output of `make node-caps` (tools/node_caps.py on build/extracted/core.spice, the extraction of commit 69ff21d). Each figure is the sum of every extracted capacitor on the net, to the supplies and to other nets, and leaves out the devices' own junction and gate capacitance. The schematic assumed 2 fF of wire on each ring node and 3 fF on each tap net.
+The table is the output of `make node-caps` (tools/node_caps.py on build/extracted/core.spice, the extraction of commit 5df0397, with the 10 µm footer). Each figure is the sum of every extracted capacitor on the net, to the supplies and to other nets, and leaves out the devices' own junction and gate capacitance. The schematic assumed 2 fF of wire on each ring node and 3 fF on each tap net.
 
 | slow net | C (fF) | fast net | C (fF) | slow - fast (fF) |
 |---|---|---|---|---|
-| S0 | 12.64 | F0 | 12.44 | +0.19 |
+| S0 | 12.64 | F0 | 12.44 | +0.20 |
 | S1 | 12.06 | F1 | 11.86 | +0.20 |
-| S2 | 12.66 | F2 | 12.46 | +0.20 |
-| S3 | 11.82 | F3 | 11.58 | +0.23 |
-| S4 | 11.37 | F4 | 11.14 | +0.23 |
+| S2 | 12.67 | F2 | 12.46 | +0.21 |
+| S3 | 11.82 | F3 | 11.58 | +0.24 |
+| S4 | 11.38 | F4 | 11.14 | +0.23 |
 | S5 | 12.37 | F5 | 12.16 | +0.21 |
 | S6 | 10.97 | F6 | 10.73 | +0.24 |
 | AS0 | 7.80 | AF0 | 7.47 | +0.32 |
@@ -53,17 +53,17 @@ The table is the output of `make node-caps` (tools/node_caps.py on build/extract
 | AS5 | 7.82 | AF5 | 7.48 | +0.33 |
 | AS6 | 7.82 | AF6 | 7.49 | +0.33 |
 
-Every slow and fast ring-node pair is within 0.30 fF (the worst is S6 and F6, +0.24 fF) and every tap-net pair within 0.34 fF. The ring nodes span 10.7 to 12.7 fF from node to node, because the tracks of different nodes have different neighbours. The arbiter's latch nets carry 10.1 fF (LA) and 10.3 fF (LB), its grant nets 7.2 and 7.3 fF, its grant-bar nets 6.1 fF and its source nodes MA and MB 2.2 fF.
+Every slow and fast ring-node pair is within 0.30 fF (the worst is S6 and F6, +0.24 fF) and every tap-net pair within 0.34 fF. The ring nodes span 10.7 to 12.7 fF from node to node, because the tracks of different nodes have different neighbours. The arbiter's latch nets carry 10.1 fF (LA) and 10.3 fF (LB), its grant nets 7.2 and 7.3 fF, its grant-bar nets 6.1 fF and its source nodes MA and MB 2.2 fF. Each stage's foot node carries 6.2 fF and VBN 21.2 fF, against 4.8 and 17.8 fF with the three footer parts of commit 557a3fa.
 
-In the extraction of commit af34aac, before the arbiter was rearranged, the ring nodes carried 11.6 to 13.6 fF with every fast node 0.25 to 0.30 fF above its slow partner, because the fast node's drop then ran on through the arbiter's gate channel to a track shared with the slow node. The latch nets carried 11.2 and 11.8 fF. The fast nodes lost more wiring than the slow ones, so the trim codes fell, as the table below gives (`signoff run signoff/core.toml` on commit 69ff21d). Note that ss_hot now trims at code 0, so the DAC has no code left below it there.
+In the extraction of commit af34aac, before the arbiter was rearranged, the ring nodes carried 11.6 to 13.6 fF with every fast node 0.25 to 0.30 fF above its slow partner, because the fast node's drop then ran on through the arbiter's gate channel to a track shared with the slow node. The latch nets carried 11.2 and 11.8 fF. The fast nodes lost more wiring than the slow ones, so the trim codes fell, as the table below gives (`signoff run signoff/core.toml` on commit 69ff21d), until ss_hot trimmed at code 0 with no code left below it. Commit 5df0397 widened the footer from 6 to 10 µm and placed the taps on the drawn core's own curve (doc/failures/trim-floor-ss-hot.md), which gives the last two columns.
 
-| corner | TRIM code, af34aac | LSB (ps), af34aac | TRIM code, 69ff21d | LSB (ps), 69ff21d |
-|---|---|---|---|---|
-| tt | 10 | 19.55 | 6 | 20.45 |
-| ss_cold | 5 | 20.23 | 2 | 20.40 |
-| ss_hot | 3 | 20.64 | 0 | 19.97 |
-| ff_cold | 18 | 20.31 | 15 | 19.68 |
-| ff_hot | 17 | 20.55 | 12 | 19.67 |
+| corner | TRIM code, af34aac | LSB (ps), af34aac | TRIM code, 69ff21d | LSB (ps), 69ff21d | TRIM code, 5df0397 | LSB (ps), 5df0397 |
+|---|---|---|---|---|---|---|
+| tt | 10 | 19.55 | 6 | 20.45 | 12 | 19.47 |
+| ss_cold | 5 | 20.23 | 2 | 20.40 | 6 | 20.41 |
+| ss_hot | 3 | 20.64 | 0 | 19.97 | 4 | 19.72 |
+| ff_cold | 18 | 20.31 | 15 | 19.68 | 20 | 20.47 |
+| ff_hot | 17 | 20.55 | 12 | 19.67 | 20 | 19.61 |
 
 The fast stage delay T_F/14 at tt fell from 131.1 to 125.3 ps.
 

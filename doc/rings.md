@@ -2,7 +2,7 @@
 
 Both rings have seven NAND2 stages of the same size. Stage k takes node k − 1 on its A input (node 6 for stage 0) and EN (stage 0) or VDD (the others) on its B input. With EN low the rings rest at 1, 0, 1, 0, 1, 0, 1 on nodes 0 to 6, and a rising EN makes node 0 fall first. Each slow stage has an NMOS footer at the bottom of its pull-down stack, with its gate on VBN, so only the falling edge is starved. The LSB is therefore the added fall delay of one slow stage, (T_S − T_F)/7. The trim DAC sets VBN from a 5-bit code. VBN falls as the code rises, so the LSB rises with the code.
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, and describes the rings before the core was drawn. Only the Mismatch section was simulated with mismatch. The drawn core's figures are in doc/layout.md and the README.
+Every figure below is from the schematic, with junction areas and estimated wire loads, and describes the rings before the core was drawn, except in the section Trim on the drawn core, which is from the extracted layout. The drawn core's other figures are in doc/layout.md and the README.
 
 ## Interfaces
 
@@ -23,7 +23,7 @@ All lengths and widths are in µm. The tables are written by `python3 tools/tabl
 |---|---|---|---|
 | stage PMOS (A and B) | 2.5 | 0.2 | L sets t_f in its window (doc/tables/nand_delay.csv), W above minimum for matching |
 | stage NMOS (A and B) | 2.0 | 0.2 | same stack in both rings |
-| footer NMOS | 6.0 | 0.15 | 4.0 in the tables (doc/tables/footer_delay.csv), widened so that the trim still reaches 20 ps at ss_hot with the drawn core's wiring (doc/failures/core-wiring-capacitance.md) |
+| footer NMOS | 10.0 | 0.15 | 4.0 in the schematic tables (doc/tables/footer_delay.csv); on the drawn core 10.0 keeps code 0 near 14 ps at ss_hot, under the 16 ps floor of the trim span, and is drawn as five parts of 2.0 (doc/failures/trim-floor-ss-hot.md) |
 | tapbuf input PMOS, NMOS | 0.84, 0.42 | 0.15 | small load on the ring node |
 | tapbuf output PMOS, NMOS | 2.0, 1.0 | 0.15 | fan-out of about 3, drives about 10 fF |
 | string unit, res_high_po | 1.41 | 1 | 320 equal units, about 510 Ω each at tt |
@@ -33,11 +33,46 @@ All lengths and widths are in µm. The tables are written by `python3 tools/tabl
 
 ## Trim string
 
-The 32 taps sit on a string of 320 equal units, so the tap ratios do not depend on the resistor corner or on temperature. Tap 0 is 20 units below VDD (VBN/VDD 0.9375) and tap 31 is 164 units above VSS (VBN/VDD 0.5125). The taps are spaced unevenly, from 25 units near the top to one unit near the bottom, because the LSB moves much faster with VBN at the fast corners (doc/tables/dac_taps.csv). A uniform string could not hold the step under 2 ps, as recorded in doc/failures/dac-uniform-string.md.
+The 32 taps sit on a string of 320 equal units, so the tap ratios do not depend on the resistor corner or on temperature. Tap 0 is 20 units below VDD (VBN/VDD 0.9375) and tap 31 is 151 units above VSS (VBN/VDD 0.4719). The taps are spaced unevenly, from 35 units near the top to one unit near the bottom, because the LSB moves much faster with VBN at the fast corners. A uniform string could not hold the step under 2 ps, as recorded in doc/failures/dac-uniform-string.md.
+
+tools/tables.py places the taps on the drawn core's own LSB curve, doc/sweeps/footer_core.csv (see Trim on the drawn core). Tap 0 is the lowest position where every corner gives 14 ps or less, and each following tap is placed as far down as a predicted step of 1.5 ps allows at every corner still under 24.5 ps. The table of positions is doc/tables/dac_taps.csv, and `python3 tools/trim_string.py` checks that the string in circuits/trim_dac.spice has exactly those taps.
 
 The string current, from benches/blocks/dac_vbn.sp, is 11.1 µA at tt, 9.2 µA at ss_hot and 13.6 µA at ff_cold (1.89 V, low resistor corner, −40 °C).
 
-The MIM capacitance is 2.53 pF at the nominal capacitor corner and 2.23 pF at the low one, from the kit's model parameters. That gives kT/C of 44 µV and 47 µV rms at 85 °C. The .noise run of benches/blocks/dac_noise.sp at code 16 shows a flat output density, as thermal noise of the string and switches gives (about 43 nV/√Hz at 85 °C, equal to 4kTR of about 90 kΩ). Its integrated output noise is 41.5 µV rms (ss models with nominal passives), 39.3 µV rms (ss_hot passives) and 45.0 µV rms (ff_hot passives).
+The MIM capacitance is 2.53 pF at the nominal capacitor corner and 2.23 pF at the low one, from the kit's model parameters. That gives kT/C of 44 µV and 47 µV rms at 85 °C. The .noise run of benches/blocks/dac_noise.sp at code 16 shows a flat output density, as thermal noise of the string and switches gives (about 43 nV/√Hz at 85 °C, equal to 4kTR of about 90 kΩ). Its integrated output noise is 41.5 µV rms (ss models with nominal passives), 39.3 µV rms (ss_hot passives) and 45.0 µV rms (ff_hot passives). The current and noise runs were made on the earlier string, whose tap 31 sat at VBN/VDD 0.5125. The string still has 320 units, and they were not run again.
+
+## Trim on the drawn core
+
+The taps are placed from a footer sweep of the extracted core. `make footer-core` runs benches/footer.py at each locked corner (`signoff sim signoff/core.toml footer`), which holds VBN at a fraction of VDD in place of the DAC, lets both rings run free from FREE and times four laps of node 0 after a settling lap. The sweep runs from VBN/VDD 0.94 down in steps of 0.02 to 0.60 and of 0.01 below, and stops once the LSB is over 40 ps. tools/footer_core.py collects the five corners into doc/sweeps/footer_core.csv. The forced bias is used for this sizing sweep only, and every other bench takes VBN from the DAC.
+
+The span bench (`make trim-span`, benches/rings.py with `--band`) then times the rings through the DAC itself at codes 0 and 31 and at every code across the band, and prints each step. A step counts when the lower code is under 24 ps and the upper one over 16 ps. The table is from those runs and from the lsb row of `signoff run signoff/core.toml`, on the extracted core of commit 5df0397 (10 µm footer).
+
+| corner | code 0 (ps) | code 31 (ps) | codes across the band | largest step (ps) | smallest step (ps) | trimmed code | LSB at the trimmed code (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.32 | 91.65 | 8 to 16 | 1.47 | 0.38 | 12 | 19.47 |
+| ss_cold | 12.46 | 635.9 | 2 to 9 | 1.44 | 1.12 | 6 | 20.41 |
+| ss_hot | 13.98 | 169.9 | 1 to 9 | 1.48 | 0.87 | 4 | 19.72 |
+| ff_cold | 7.46 | 48.30 | 16 to 24 | 1.53 | 0.91 | 20 | 20.47 |
+| ff_hot | 8.68 | 29.55 | 15 to 26 | 1.41 | 0.47 | 20 | 19.61 |
+
+Every corner reaches 16 ps or less at code 0 and 24 ps or more at code 31, every step across the band is positive and at most 1.53 ps, and ss_hot trims at code 4. The span bench times four laps and the trim search three, so the same code reads up to 0.2 ps apart in the two (19.65 and 19.47 ps at tt, code 12).
+
+`make floor-mismatch` runs the floor bench (benches/rings.py at code 0) with eight mismatch samples at ss_hot. T_S, T_F and the LSB in ps, extracted core of commit 5df0397:
+
+| sample | T_S | T_F | LSB |
+|---|---|---|---|
+| 1 | 2306.95 | 2224.71 | 11.75 |
+| 2 | 2297.89 | 2210.80 | 12.44 |
+| 3 | 2296.93 | 2215.66 | 11.61 |
+| 4 | 2310.74 | 2216.38 | 13.48 |
+| 5 | 2290.37 | 2190.36 | 14.29 |
+| 6 | 2303.10 | 2207.04 | 13.72 |
+| 7 | 2307.21 | 2207.52 | 14.24 |
+| 8 | 2297.31 | 2212.14 | 12.17 |
+
+The LSB at code 0 has a sigma of 1.10 ps over the eight samples, and its largest value is 14.29 ps. The samples sit under the nominal 13.98 ps on average (12.96 ps), so the kit's mismatch models shift the mean as well as spreading it.
+
+What has not been run on the drawn core: the trim sweep at the crossed corners (doc/crossed_corners.md is of the schematic and the earlier string), mismatch at other corners or codes, and the DAC with its own mismatch.
 
 ## Stage delays
 
@@ -56,6 +91,8 @@ At tt the fast stage rises in 78.5 ps and falls in 56.4 ps. At code 12 (LSB 20.0
 ## LSB against code
 
 You can run the sweep at one corner with `ngspice -b benches/blocks/ring_trim.sp` (tt) from benches/blocks, or at every corner with `python3 tools/ring_trim.py --run build/ring_trim`, which writes the corner's models (ss with high and ff with low resistor and capacitor corners), temperature and supply into a copy of the deck. Each code is one transient from the operating point, with EN raised through 50 Ω with a 100 ps edge. T is measured from the third to the fourth rising crossing of VDD/2 at node 0. The deck uses KLU because the default solver gave a false operating point once (doc/failures/ring-trim-false-op.md).
+
+The table is the schematic sweep of the earlier string, whose taps were placed for the 4 µm footer (tap 31 at VBN/VDD 0.5125), and was not run again with the present string and footer.
 
 LSB in ps, from ring_trim.sp at each corner, schematic.
 
@@ -108,7 +145,7 @@ The largest step counts every pair of adjacent codes with the lower LSB under 24
 
 ## Budgets
 
-At every corner the fast stage delay is inside its window, some code gives 16 ps or less and some code gives 24 ps or more, and the step inside the band is at most 1.48 ps. The string current is at most 13.6 µA, and the MIM capacitance is at least 2.23 pF.
+On the schematic of the earlier string, at every corner the fast stage delay is inside its window, some code gives 16 ps or less and some code gives 24 ps or more, and the step inside the band is at most 1.48 ps. The drawn core's span and steps are in Trim on the drawn core. The string current is at most 13.6 µA, and the MIM capacitance is at least 2.23 pF.
 
 What has not been run: mismatch of the footers, the tap buffers or the string units, jitter from .noise of the ring stages, and any extracted layout. The stage mismatch is in the Mismatch section below.
 

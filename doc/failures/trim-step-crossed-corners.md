@@ -20,3 +20,5 @@ The taps were placed on the string from the footer sweeps of the five locked cor
 ## Status
 
 Not fixed. A fix places the taps in tools/tables.py with the crossed corners included, which changes the string and every locked corner's table. Until then these two corners stand as listed misses in the crossed-corner record.
+
+The string has since been replaced by taps placed on the drawn core's curve at the five locked corners (doc/failures/trim-floor-ss-hot.md). The crossed corners have not been run on it, so the steps above are of the earlier string.
