@@ -70,7 +70,7 @@ Every corner reaches 16 ps or less at code 0 and 24 ps or more at code 31, every
 | 7 | 2307.21 | 2207.52 | 14.24 |
 | 8 | 2297.31 | 2212.14 | 12.17 |
 
-The LSB at code 0 has a sigma of 1.10 ps over the eight samples, and its largest value is 14.29 ps. The samples sit under the nominal 13.98 ps on average (12.96 ps), so the kit's mismatch models shift the mean as well as spreading it.
+The LSB at code 0 has a sigma of 1.10 ps over the eight samples, and its largest value is 14.29 ps. The samples average 12.96 ps, under the 13.98 ps of the nominal span run.
 
 What has not been run on the drawn core: the trim sweep at the crossed corners (doc/crossed_corners.md is of the schematic and the earlier string), mismatch at other corners or codes, and the DAC with its own mismatch.
 

@@ -21,3 +21,5 @@ Results on the extracted core of commit 5df0397, from the lsb row of `signoff ru
 With eight mismatch samples at ss_hot and code 0 (`make floor-mismatch`), the LSB read 11.61 to 14.29 ps (sigma 1.10 ps), under 18 ps in every sample.
 
 The fix cost the power row its pass. `signoff sim signoff/sawvern.toml power --corner tt` read 1.0506 mW on commit 5df0397 against 0.9873 mW on commit 557a3fa, over the 1 mW limit. The free-running rings draw the same current as before (1.965 mA against 1.971 mA from 6 to 16 ns, in copies of the two runs' trim decks at their trimmed codes with the supply current averaged), and READY comes back at the same 42.65 ns after STOP. The 4.9 ns conversion catches up for about 1 ns longer, because tt now trims to 19.47 ps (code 12) where it trimmed to 20.44 ps (code 6), so the 1.12 ns residue takes 57.5 comparisons instead of 54.1. A copy of the new power deck at code 13 (20.85 ps) read 0.9865 mW, with FIRE 1.24 ns earlier than at code 12. The row therefore follows the trimmed LSB, and interpolating between codes 12 and 13 puts an LSB of exactly 20 ps at about 1.03 mW, so the earlier pass rested on tt trimming 0.44 ps high. The power row is left failing, and is not mended by placing a tap to push tt's trim above 20 ps.
+
+The wider trim span also takes up the planted footer-length slip. With the footer length typed as 0.25 µm the faulted core trimmed to 19.4 to 21.0 ps at every corner (`signoff run signoff/sawvern.toml --only faults` on commit 766eb71, stopped once the faulted lsb row had run), so the lsb row no longer caught it. The slip is now 0.45 µm, which gives 27.6 ps at code 0 at ss_hot and fails the row there (`signoff sim signoff/core.toml lsb` in a patched copy of commit 766eb71). A length of 0.51 µm cannot be drawn in the slice's columns, and the layout script stops there. signoff/core.toml lists the fault too, and `signoff run signoff/core.toml` on commit 98cfa0d passed its faults check along with DRC, LVS, extraction and the lsb row, with the same trimmed codes as above.
