@@ -71,38 +71,18 @@ def schematic_sizes():
                 sizes[(subckt, words[0])] = (kind, w, length)
 
     # the footer is drawn in parts no wider than the stage NMOS, to keep its row as low as the fast ring's
-    for stage in {stage for (ring, _), stage in stage_subckts().items() if ring == "S"}:
-        kind, w, length = sizes[(stage, "xnf")]
-        parts = footer_parts(sizes, stage)
-        if parts > len(FOOTER_COLUMNS):
-            sys.exit(f"a footer of {w} um needs {parts} parts, and a slice has room for {len(FOOTER_COLUMNS)}")
-        sizes[(stage, "xnf_part")] = (kind, round(w / parts, 3), length)
+    kind, w, length = sizes[("ring_slow_stage", "xnf")]
+    parts = footer_parts(sizes)
+    if parts > len(FOOTER_COLUMNS):
+        sys.exit(f"a footer of {w} um needs {parts} parts, and a slice has room for {len(FOOTER_COLUMNS)}")
+    sizes[("ring_slow_stage", "xnf_part")] = (kind, round(w / parts, 3), length)
     return sizes
 
 
-def footer_parts(sizes, stage):
-    _, footer, _ = sizes[(stage, "xnf")]
-    _, nmos, _ = sizes[(stage, "xna")]
-    return math.ceil(round(footer / nmos, 6))
-
-
-@functools.cache
-def stage_subckts():
-    """Subckt of each stage instance of both rings, keyed by ring and stage, from the ring schematics."""
-    found = {}
-    for ring, name in (("S", "ring_slow"), ("F", "ring_fast")):
-        inside = False
-        for line in (ROOT / "circuits" / f"{name}.spice").read_text().splitlines():
-            words = line.split()
-            if words[:2] == [".subckt", name]:
-                inside = True
-            elif words[:1] == [".ends"]:
-                inside = False
-            elif inside and words and re.fullmatch(r"x\d", words[0]):
-                found[(ring, int(words[0][1:]))] = words[-1]
-    if len(found) != 2 * STAGES:
-        sys.exit(f"the ring schematics name {len(found)} stage instances, not {2 * STAGES}")
-    return found
+def footer_parts(sizes):
+    _, footer, _ = sizes[("ring_slow_stage", "xnf")]
+    _, stage, _ = sizes[("ring_slow_stage", "xna")]
+    return math.ceil(round(footer / stage, 6))
 
 
 # row templates: column, (subckt, device), gate net, left strip net, right strip net
@@ -129,7 +109,7 @@ def mirror_row(entries):
 
 def ring_p_row(k, ring):
     prev = (k - 1) % STAGES
-    stage, tap = stage_subckts()[(ring, k)], ring.lower()
+    stage, tap = ("ring_slow_stage", "s") if ring == "S" else ("ring_fast_stage", "f")
     entries = [
         (1, ("tapbuf", "xp1"), f"{ring}{k}", "VDD", f"xtap_{tap}_mid"),
         (2, (stage, "xpa"), f"{ring}{prev}", "VDD", DRAIN),
@@ -141,18 +121,17 @@ def ring_p_row(k, ring):
 
 def slow_n_row(k):
     prev = (k - 1) % STAGES
-    stage = stage_subckts()[("S", k)]
     entries = [
         (1, ("tapbuf", "xn1"), f"S{k}", "VSS", "xtap_s_mid"),
-        (2, (stage, "xna"), f"S{prev}", "xslow_mid", DRAIN),
-        (3, (stage, "xnb"), enable(k, "S"), "xslow_mid", "xslow_foot"),
+        (2, ("ring_slow_stage", "xna"), f"S{prev}", "xslow_mid", DRAIN),
+        (3, ("ring_slow_stage", "xnb"), enable(k, "S"), "xslow_mid", "xslow_foot"),
         (4, ("tapbuf", "xn2"), PAD, "AS", "VSS"),
     ]
 
     # footer parts in the free columns, the foot strip on alternate sides
-    for number, column in enumerate(FOOTER_COLUMNS[:footer_parts(schematic_sizes(), stage)]):
+    for number, column in enumerate(FOOTER_COLUMNS[:footer_parts(schematic_sizes())]):
         strips = ("VSS", "xslow_foot") if number % 2 == 0 else ("xslow_foot", "VSS")
-        entries.append((column, (stage, "xnf_part"), "VBN", *strips))
+        entries.append((column, ("ring_slow_stage", "xnf_part"), "VBN", *strips))
     return sorted(entries)
 
 
@@ -160,8 +139,8 @@ def fast_n_row(k):
     prev = (k - 1) % STAGES
     return mirror_row([
         (1, ("tapbuf", "xn1"), f"F{k}", "VSS", "xtap_f_mid"),
-        (2, (stage_subckts()[("F", k)], "xna"), f"F{prev}", "xfast_mid", DRAIN),
-        (3, (stage_subckts()[("F", k)], "xnb"), enable(k, "F"), "xfast_mid", "VSS"),
+        (2, ("ring_fast_stage", "xna"), f"F{prev}", "xfast_mid", DRAIN),
+        (3, ("ring_fast_stage", "xnb"), enable(k, "F"), "xfast_mid", "VSS"),
         (4, ("tapbuf", "xn2"), PAD, "AF", "VSS"),
     ])
 
