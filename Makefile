@@ -4,12 +4,12 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables layout picture node-caps build signoff review model isolated mismatch positions crossed ring-mismatch arbiter arbiter-core detection footer-core trim-span floor-mismatch clean
+.PHONY: setup convert test tables layout picture node-caps build signoff review model attempts mismatch positions crossed ring-mismatch arbiter arbiter-core detection footer-core trim-span floor-mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# main job: trim search and three conversions on the extracted core
+# main job: TRIM code from the model's search and three conversions on the extracted core
 convert: setup layout
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
@@ -56,11 +56,14 @@ review: setup layout
 model: setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
-# the model's prediction for arbiters whose inputs draw no state-dependent charge, nominal runs
-isolated: setup layout
-	signoff sim $(CONFIG) model_isolated --corner tt --samples 0 --out build/signoff/isolated_tt
-	signoff sim $(CONFIG) model_isolated --corner ss_cold --samples 0 --out build/signoff/isolated_ss_cold
-	signoff sim $(CONFIG) model_isolated --corner ss_hot --samples 0 --out build/signoff/isolated_ss_hot
+# the model's predictions for the attempts on the linearity rows, nominal and eight samples:
+# arbiters whose inputs draw no state-dependent charge, ring stages of four times the area, and both
+attempts: setup layout
+	for corner in ss_cold ss_hot; do \
+	  for bench in model_isolated model_larger_stages model_isolated_larger; do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/signoff/$${bench}_$$corner || exit 1; \
+	  done; \
+	done
 
 # whole converter with four mismatch samples at tt and ss_cold, one bench a corner
 mismatch: setup layout
