@@ -1,11 +1,8 @@
 """LSB against the footer bias on the drawn core, for placing the trim taps"""
 
-import argparse
-from dataclasses import replace
-
 import _path  # noqa: F401
 from rings import LAPS, LONGEST_SLOW, MEASURES, controls, figures
-from sawvern.spice import Context, bench_main, run
+from sawvern.spice import bench_arguments, bench_context, bench_main, run
 from sawvern.top import SOURCE_OHMS, pwl_steps
 
 # VBN/VDD from the top down, finer where the fast corners cross the band
@@ -37,11 +34,9 @@ def deck(context, fraction, stop):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--fixture", action="append", default=[],
-                        help="schematic of a block that drives the core in this bench, relative to the project")
+    parser = bench_arguments(__doc__)
     args = parser.parse_args()
-    context = replace(Context.from_environment(), fixtures=tuple(args.fixture))
+    context = bench_context(args)
 
     # sweep down until the LSB is well over the band
     stop = 1.0 + (LAPS + 3) * LONGEST_SLOW

@@ -1,21 +1,16 @@
 """LSB at the trimmed code"""
 
 
-import argparse
-from dataclasses import replace
-
 import _path  # noqa: F401
 from model.sample import trim
-from sawvern.spice import Context, SimulationError, bench_main
+from sawvern.spice import SimulationError, bench_arguments, bench_context, bench_main
 from sawvern.top import print_trim, ring_periods
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--fixture", action="append", default=[],
-                        help="schematic of a block that drives the core in this bench, relative to the project")
+    parser = bench_arguments(__doc__)
     args = parser.parse_args()
-    context = replace(Context.from_environment(), fixtures=tuple(args.fixture))
+    context = bench_context(args)
     code, _, _ = trim(context)
 
     # the free-running rings on transistors at that code

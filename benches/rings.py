@@ -1,10 +1,7 @@
 """Free-running ring periods at fixed TRIM codes, and the DAC steps across the trim band"""
 
-import argparse
-from dataclasses import replace
-
 import _path  # noqa: F401
-from sawvern.spice import Context, SimulationError, bench_main, run
+from sawvern.spice import SimulationError, bench_arguments, bench_context, bench_main, run
 from sawvern.top import periods_from_times, rings_deck
 
 CODES = 32
@@ -83,17 +80,15 @@ def band_steps(lsb, band=BAND):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = bench_arguments(__doc__)
     parser.add_argument("--code", type=int, action="append", default=[], choices=range(CODES), metavar="0..31",
                         help="code to time, repeatable")
     parser.add_argument("--band", action="store_true",
                         help="time code 0, the top code and every code across the trim band")
-    parser.add_argument("--fixture", action="append", default=[],
-                        help="schematic of a block that drives the core in this bench, relative to the project")
     args = parser.parse_args()
     if not args.code and not args.band:
         parser.error("give --code or --band")
-    context = replace(Context.from_environment(), fixtures=tuple(args.fixture))
+    context = bench_context(args)
 
     # time each code once
     measured = {}

@@ -1,11 +1,12 @@
 """ngspice runs for the converter benches"""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,6 +170,18 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def bench_arguments(description):
+    """Argument parser of a bench whose core may be driven by schematic fixtures."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--fixture", action="append", default=[],
+                        help="schematic of a block that drives the core in this bench, relative to the project")
+    return parser
+
+
+def bench_context(args):
+    return replace(Context.from_environment(), fixtures=tuple(args.fixture))
 
 
 def bench_main(main):
