@@ -12,7 +12,7 @@ from .timing import LAP, NODES, LeadShift, StageDelays, _leads, _pairs
 CODES = 32
 # codes at which the slow ring is timed alone in every sample; at the middle one the fast ring
 # follows at a far lead for its period, and the sweep adds the code it runs at
-PROBES = (2, 9, 16)
+PROBES = (4, 14, 24)
 # slow lead at which the fast ring's period is timed in the ring run, in ns
 FAR_LEAD = 0.75
 # the largest step that keeps the ring periods within 0.05 ps of a 10 ps step
@@ -146,7 +146,8 @@ def table_transitions(path, prefix, threshold):
 
 
 def pchip(x, y, at):
-    """Monotone cubic interpolation (Fritsch and Carlson) of y(x) at `at`, x ascending."""
+    """Monotone cubic interpolation (Fritsch and Carlson) of y(x) at `at`, x ascending, and straight
+    extrapolation along the end slopes."""
     x, y = np.asarray(x, float), np.asarray(y, float)
     if len(x) < 2 or np.any(np.diff(x) <= 0):
         raise BlockError("interpolation needs two or more ascending abscissae")
@@ -162,12 +163,15 @@ def pchip(x, y, at):
                 d[i] = (w1 + w2) / (w1 / slope[i - 1] + w2 / slope[i])
         d[0] = _end_slope(h[0], h[1], slope[0], slope[1])
         d[-1] = _end_slope(h[-1], h[-2], slope[-1], slope[-2])
-    at = np.clip(np.asarray(at, float), x[0], x[-1])
-    i = np.clip(np.searchsorted(x, at, side="right") - 1, 0, len(x) - 2)
-    t = (at - x[i]) / h[i]
+    at = np.asarray(at, float)
+    inside = np.clip(at, x[0], x[-1])
+    i = np.clip(np.searchsorted(x, inside, side="right") - 1, 0, len(x) - 2)
+    t = (inside - x[i]) / h[i]
     h00, h10 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t
     h01, h11 = -2 * t**3 + 3 * t**2, t**3 - t**2
-    return h00 * y[i] + h10 * h[i] * d[i] + h01 * y[i + 1] + h11 * h[i] * d[i + 1]
+    value = h00 * y[i] + h10 * h[i] * d[i] + h01 * y[i + 1] + h11 * h[i] * d[i + 1]
+    # straight on beyond the ends, along the end slopes
+    return value + np.where(at < x[0], (at - x[0]) * d[0], 0.0) + np.where(at > x[-1], (at - x[-1]) * d[-1], 0.0)
 
 
 def _end_slope(h0, h1, s0, s1):
@@ -300,7 +304,7 @@ class CoreRuns:
         stop_at = slow_rise + laps * lap + lead - fast_rise
         self.set_code(code)
         self.set_inputs(start=ENABLE_AT, stop=stop_at - EDGE / 2)
-        path = self.transient(stop_at + launch + 1.5 * lap, RING_NODES, f"fast_far_code{code:02d}")
+        path = self.transient(stop_at + launch + 1.5 * lap + 0.3, RING_NODES, f"fast_far_code{code:02d}")
         slow_times = table_transitions(path, "xcore.s", self.half)
         fast_times = table_transitions(path, "xcore.f", self.half)
         if slow_times[LAP + NODES] >= fast_times[0]:
@@ -321,9 +325,9 @@ class CoreRuns:
                 # each probe is slower than the last, by up to a fifth at the highest codes
                 slow[code], launch[code] = self.slow_alone(code, 1.2 * lap, start)
                 lap, start = slow[code].period, launch[code]
-        guess = slow[probes[0]] if middle != probes[0] else None
-        first, launch_guess = (guess, launch[probes[0]]) if guess else self.slow_alone(middle, 1.2 * lap)
-        slow[middle], launch[middle], fast = self.fast_far(middle, first, launch_guess)
+        # plan the middle run on the others, read against VBN
+        plan = RingRun(levels, slow, launch, {})
+        slow[middle], launch[middle], fast = self.fast_far(middle, plan.slow_at(middle), plan.launch_at(middle))
         return RingRun(levels, slow, launch, {"code": middle, "fast": fast})
 
     def sweep(self, code, run):

@@ -8,8 +8,8 @@ import numpy as np
 SWEEP_START = 0.0
 SWEEP_STOP = 5.0
 # coarse step of the sweep and the width to which each code edge is bisected, in ns
-COARSE = 0.006
-FINE = 0.0002
+COARSE = 0.008
+FINE = 0.0004
 PRECISION_INTERVAL = 4.9
 PRECISION_SHOTS = 1000
 

@@ -115,6 +115,8 @@ def test_pchip_is_exact_on_a_line_and_stays_monotone():
     assert pchip(x, [2 * v + 1 for v in x], [0.6, 1.3]) == pytest.approx([2.2, 3.6])
     steep = pchip(x, [10.0, 2.0, 1.0, 0.9], np.linspace(0.5, 1.6, 50))
     assert np.all(np.diff(steep) <= 1e-12)
+    # straight on beyond the ends
+    assert pchip([0.0, 1.0], [1.0, 3.0], [-0.5, 1.5]) == pytest.approx([0.0, 4.0])
     with pytest.raises(BlockError):
         pchip([1.0, 0.5], [1.0, 2.0], 0.7)
 
