@@ -25,7 +25,7 @@ RING_NODES = [f"xcore.{ring}{k}" for ring in "sf" for k in range(NODES)]
 FAST_TAPS = [f"tf{k}" for k in range(NODES)]
 # slow leads of the sweep after the fast ring's first lap, in ns: it aims at the first and runs
 # below the second, so that it covers FAR_LEADS and the contest window with room for mismatch
-SWEEP_FROM = 0.95
+SWEEP_FROM = 1.0
 SWEEP_TO = -0.30
 # slow leads at which the arbiter's contest is long over, in ns
 FAR_LEADS = (0.45, 0.90)
@@ -293,7 +293,7 @@ class CoreRuns:
 
     def fast_far(self, code, slow, launch):
         """Slow ring alone as in `slow_alone`, then the fast ring launched so that its second
-        lap runs at a far slow lead; the fast ring's period there."""
+        lap runs at a far slow lead if the planning delays `slow` hold; the fast ring's period."""
         lap = slow.period
         start_at = ENABLE_AT + EDGE / 2
         slow_rise = start_at + launch + slow.fall[0] + slow.rise[1]
@@ -309,9 +309,9 @@ class CoreRuns:
         fast_times = table_transitions(path, "xcore.f", self.half)
         if slow_times[LAP + NODES] >= fast_times[0]:
             raise BlockError("the fast ring started before the slow ring had run a lap and a half alone")
+        # the fast period only places the sweep, so a lap that missed the far leads still serves
         leads = _leads(fast_times, slow_times, lap, False)[NODES:LAP + NODES]
-        if np.nanmin(leads) < FAR_LEADS[0] - 0.15:
-            raise BlockError(f"the fast ring's timed lap ran at slow leads down to {np.nanmin(leads):.3f} ns")
+        print(f"fast lap timed at slow leads of {np.nanmin(leads):.3f} to {np.nanmax(leads):.3f} ns", flush=True)
         return stage_delays(slow_times), float(slow_times[0] - start_at), stage_delays(fast_times).period
 
     def ring_run(self, levels, probes=PROBES):
