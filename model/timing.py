@@ -8,7 +8,7 @@ NODES = 7
 LAP = 2 * NODES
 # a rise pairs with the other ring's rise at its node whose slow lead lies in
 # [-PAIR_BEFORE * T_S, (1 - PAIR_BEFORE) * T_S)
-PAIR_BEFORE = 0.4
+PAIR_BEFORE = 0.35
 # passes of the fixed-point loop between the two rings
 PASSES = 4
 
