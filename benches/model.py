@@ -106,7 +106,7 @@ def main():
     started = time.time()
     curve = transfer(lambda t: converter.reading(t))
     widths = dnl(curve, calibration.lsb)
-    print(f"transfer curve: {len(curve.codes())} codes in {time.time() - started:.0f} s", flush=True)
+    print(f"transfer curve: {len(curve.codes(calibration.lsb))} codes in {time.time() - started:.0f} s", flush=True)
     for interval, fall in non_monotonic(curve):
         print(f"the reading falls by {fall / calibration.lsb:.2f} LSB at {interval:.4f} ns", flush=True)
     print(f"dnl_lsb = {worst(widths):.3f}")

@@ -18,8 +18,9 @@ class LinearityError(ValueError):
     pass
 
 
-# readings closer than this are one code, in ns
+# readings closer than this are one step of the sweep, in ns, and closer than MERGE of an LSB one code
 SAME_CODE = 1e-7
+MERGE = 0.1
 
 
 @dataclass(frozen=True)
@@ -29,20 +30,28 @@ class Transfer:
     edges: tuple
     readings: tuple
 
-    def codes(self):
-        """Each distinct reading with the total width of the intervals that give it, the
-        middle of those intervals and whether the sweep's ends cut it, in reading order."""
+    def codes(self, lsb):
+        """Output codes in reading order: each reading with the total width of the intervals that
+        give it, the middle of those intervals and whether the sweep's ends cut it.
+
+        Readings closer than MERGE of an LSB are one code, because the output word rounds them
+        alike: near a whole slow lap a residue caught a relative lap late can read within a
+        fraction of a picosecond of the next residue's code.
+        """
         edges = np.array(self.edges)
-        found = {}
-        for index, reading in enumerate(self.readings):
-            key = round(reading / SAME_CODE)
+        found = []
+        order = np.argsort(self.readings, kind="stable")
+        for index in order:
+            reading = self.readings[index]
             width = edges[index + 1] - edges[index]
             middle = (edges[index + 1] + edges[index]) / 2
-            total, moment, cut = found.get(key, (0.0, 0.0, False))
-            found[key] = (total + width, moment + middle * width,
-                          cut or index in (0, len(self.readings) - 1))
-        return [(key * SAME_CODE, width, moment / width, cut)
-                for key, (width, moment, cut) in sorted(found.items()) if width > 0]
+            cut = index in (0, len(self.readings) - 1)
+            if found and reading - found[-1][0] < MERGE * lsb:
+                first, total, moment, was_cut = found[-1]
+                found[-1] = (first, total + width, moment + middle * width, was_cut or cut)
+            else:
+                found.append((reading, width, middle * width, cut))
+        return [(reading, width, moment / width, cut) for reading, width, moment, cut in found if width > 0]
 
 
 def transfer(read, start=SWEEP_START, stop=SWEEP_STOP, coarse=COARSE, fine=FINE):
@@ -85,7 +94,7 @@ def dnl(curve, lsb):
     A code's width is the total width of the intervals that read it, so a non-monotonic curve
     is judged by what each code occupies. Codes cut by the sweep's ends are left out.
     """
-    codes = curve.codes()
+    codes = curve.codes(lsb)
     whole = [(reading, width) for reading, width, _, cut in codes if not cut]
     if not whole:
         raise LinearityError("the sweep holds no whole code")
@@ -99,7 +108,7 @@ def dnl(curve, lsb):
 def inl(curve, lsb):
     """INL of every whole code, in LSB: its reading less the middle of the intervals that give
     it, with the mean offset taken out and the gain set by the calibrated LSB."""
-    whole = [(reading, middle) for reading, _, middle, cut in curve.codes() if not cut]
+    whole = [(reading, middle) for reading, _, middle, cut in curve.codes(lsb) if not cut]
     if not whole:
         raise LinearityError("the sweep holds no whole code")
     error = np.array([reading - middle for reading, middle in whole])

@@ -127,3 +127,12 @@ def test_pass_probability_falls_with_the_offset_sigma():
     wide = pass_probability(0.020, 0.985, 0.001, 0.010, 0.9, rng, draws=300)
     assert narrow == 1.0
     assert wide < 0.5
+
+
+def test_readings_a_fraction_of_an_lsb_apart_are_one_code():
+    # a residue caught a relative lap late reads 0.24 ps from the next residue's code
+    curve = Transfer(edges=(0.0, 0.02, 0.04, 0.0402, 0.06, 0.08),
+                     readings=(0.01, 0.03, 0.05, 0.05024, 0.07))
+    widths = dnl(curve, 0.02)
+    assert sorted(np.round(widths, 3)) == [0.0, 0.0]
+    assert non_monotonic(curve) == []

@@ -8,7 +8,7 @@ Each ring is a single edge running round seven stages, so its switching times fo
 
 | term | ring | from |
 |---|---|---|
-| delay alone, per stage, rise and fall | slow | the slow ring running with the fast ring at rest, at three TRIM codes and at the sweep's code |
+| delay alone, per stage, rise and fall | slow | the slow ring running with the fast ring at rest, at codes 4, 14 and 24 and at the sweep's code |
 | delay at far leads, per stage, rise and fall | fast | the lead sweep, leads of 0.45 to 0.90 ns |
 | step from alone to far leads, per stage | slow | the lead sweep |
 | shift against the lead, shared by the stages | both | the lead sweep, in 20 ps bins from -0.3 to about +1.0 ns |
@@ -17,9 +17,9 @@ Each ring is a single edge running round seven stages, so its switching times fo
 | tap delay, ring node to fast tap | fast | the lead sweep |
 | jitter of one edge, four kinds | both | .noise of a loaded stage (doc/jitter.md), an estimate |
 
-Before a comparison exists at a node (the fast ring not yet launched) the slow stage runs at its delay alone. Once both rings run, a stage takes its far delay plus the shift at its comparison's lead. A fall takes the lead of the rise before it at the same node. The two rings depend on each other through the leads, so the model settles them in four passes. Beyond the swept leads the shift is held at its end values.
+Before a comparison exists at a node (the fast ring not yet launched) the slow stage runs at its delay alone. Once both rings run, a stage takes its far delay plus the shift at its comparison's lead. A rise pairs with the other ring's rise at its node whose slow lead lies between -0.35 and +0.65 of a slow lap, and a fall takes the lead of the rise before it at the same node. The two rings depend on each other through the leads, so the model settles them in four passes. Beyond the swept leads the shift is held at its end values, which is the model's largest assumption: the free-running average of the calibration covers every lead of the lap, and the sweep covers about 1.3 ns of a 1.5 to 2.4 ns lap.
 
-The slow ring's delays at other codes come from the code runs, interpolated against VBN with a monotone cubic. VBN at every code comes from a DC run of the trim DAC with the sample's own mismatch.
+The slow ring's delays at other codes come from the code runs, interpolated against VBN with a monotone cubic and extended straight past the end codes. VBN at every code comes from a DC run of the trim DAC with the sample's own mismatch. The probe codes 4, 14 and 24 bracket the codes that every corner trims to.
 
 The detection is the event model of sawvern/events.py with the rule of the detect block (G_k and not B_k-2), the decoder is sawvern/decoder.py, and the output coding applies the seam rule (`coded_reading`). The counter gate is placed at the decoder's FIRE latency (9.8 fast comparisons after the coincidence edge), so the model always decodes its laps. The lap decoding on transistors is checked by the convert, positions and lap-sweep benches instead.
 
@@ -30,9 +30,9 @@ All core runs of a sample are one ngspice session on the extracted core in pipe 
 | run | what it does | result |
 |---|---|---|
 | DAC levels | DC at each of the 32 codes | VBN against the code |
-| slow ring alone | START only, at codes 2 and 16, a lap and a half | slow stage delays alone, START to the first edge |
-| fast ring at far leads | START, then STOP so that the fast ring's second lap runs at a slow lead of about 0.75 ns, at code 9 | slow delays alone at code 9, fast period |
-| lead sweep | at the code of a first search on the delays alone, START, a lap and a half of the slow ring alone, then STOP so that the fast ring's second lap starts at a slow lead of 0.92 ns plus seven LSB, until the lead falls below -0.3 ns | every term of the table above |
+| slow ring alone | START only, at codes 4 and 24, a lap and a half | slow stage delays alone, START to the first edge |
+| fast ring beside it | START, then STOP a lap and a half later, at code 14 | slow delays alone at code 14, and a fast period that places the sweep |
+| lead sweep | at the code of a first search on the delays alone, START, a lap and a half of the slow ring alone, then STOP so that the fast ring's leads after its first lap start near 1.0 ns, until the lead falls below -0.3 ns | every term of the table above |
 
 The fast ring can only run with the slow ring through the qualifier, so the fast ring's delays are taken at far leads, where the arbiters' contest is long over.
 
@@ -57,4 +57,6 @@ The sweep's code edges are found on a 6 ps grid and bisected to 0.2 fs. A code's
 
 ## Running it
 
-`signoff sim signoff/sawvern.toml model --corner tt` runs the bench at one corner, nominal and eight mismatch samples, and `--samples 0` the nominal run alone. One run takes about two minutes of one core. The convert bench runs the same block runs for its model readings and takes its TRIM code from the model's search, and so do the lsb, dead-time and power benches.
+`signoff sim signoff/sawvern.toml model --corner tt` (or `make model CORNER=tt`) runs the bench at one corner, nominal and eight mismatch samples, and `--samples 0` the nominal run alone. One run takes three to four minutes of one core with eight runs side by side, most of it in the lead sweep. A mismatch sample leaves out the jitter and the precision, which only the nominal run's row judges. The convert bench runs the same block runs for its model readings and takes its TRIM code from the model's search, and so do the lsb, dead-time and power benches.
+
+Each run keeps its block results in `sample.pickle` in its folder, for a look by hand. `python3 tools/model_attempts.py build/signoff/sawvern/spec` reads them and prints the model's predictions for the attempts on the linearity rows: arbiters whose inputs draw no state-dependent charge (`--arbiter-load 0` of the bench), ring stages with half the mismatch (`--stage-mismatch 0.5`), and both.
