@@ -229,10 +229,17 @@ def catch_up(calibration, interval):
     return (comparisons + 1) * calibration.fast_period / 7
 
 
-def conversion(context, code, calibration, interval, start=10.3, ready=False):
+# RST_N rises 1.45 ns before the first CLK rise, which arms the converter, and START follows that
+# edge by 2.85 ns. Every ns of the run costs about as much before START as after it, because the
+# 20 ps step limit sets the step count, so nothing idles longer than the arming needs.
+RESET_RELEASE = 1.0
+START = 5.3
+
+
+def conversion(context, code, calibration, interval, start=START, ready=False):
     """One conversion: output bits while DONE is high, and the event times."""
     stop = start + interval
-    stimulus = Stimulus(starts=(start,), stops=(stop,))
+    stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(start,), stops=(stop,))
     half = context.vdd / 2
     controls = [f"meas tran t_done when v(done)={half} rise=1 td={stop}n",
                 "let t_sample = t_done + 1e-9"]

@@ -5,3 +5,5 @@ The first lead sweeps of the error model planned their length from the LSB of th
 Cause: the lead falls by less than the LSB alone. At ss_hot the slow ring alone gave 22.9 ps, while the sweep's leads fell by 16 to 20 ps a comparison, because the slow ring runs faster beside the fast ring than alone and the fast ring slows while its arbiter inputs lose. A second try that took the slow ring's lap beside the fast ring from the code-9 run still planned 23 ps a comparison, since that lap was timed at far leads only.
 
 Fix: the sweep now plans 1.35 times the comparisons that the LSB alone needs, and counts the fast launch delay through the qualifier in its length. The analysis still fails a sweep whose leads do not reach -0.30 ns, so a short run can never pass unnoticed.
+
+Follow-up: once the footer was widened to 10 µm (finding D5 of the review of the drawn core), no corner trims at code 0 any more, and over the 45 model runs of the sign-off run on commit 19c6137 (extracted core, nominal and eight samples at five corners) the 1.35 margin took every sweep down to slow leads of -0.64 to -0.81 ns. The leads fell by 0.92 of the LSB alone on average in the worst of them (ff_hot, sample 2). The margin is now 1.2, which reaches about -0.45 ns at that rate and shortens each sweep by about 3 ns; the analysis still fails a sweep that stops short.
