@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/sawvern.toml
 CORNER ?= tt
 
-.PHONY: setup convert test tables layout picture node-caps build signoff review model attempts mismatch positions crossed ring-mismatch arbiter arbiter-core detection footer-core trim-span floor-mismatch clean
+.PHONY: setup convert test tables check-tables layout picture node-caps build signoff review model attempts mismatch positions crossed ring-mismatch arbiter arbiter-core detection footer-core trim-span floor-mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,10 +33,13 @@ node-caps: layout
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/node_caps.py build/extracted/core.spice
 
-# rebuild generated files into build/ and compare them with the committed copies, then draw the core
-build: layout
+# rebuild generated files into build/ and compare them with the committed copies
+check-tables: setup
 	$(PYTHON) tools/tables.py --out build/tables
 	$(PYTHON) tools/compare_tables.py doc/tables build/tables
+
+# draw the core and check the generated tables
+build: layout check-tables
 
 signoff: build
 	signoff run $(CONFIG)

@@ -439,5 +439,11 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
      - medium
      - ss_hot trimmed at code 0 (19.94 ps on the extraction), under the trim-span budget of 16 ps
        or less at code 0, and about 9 % of parts would lie over 22 ps there.
-     - RESULT_D5_FIX
-     - RESULT_D5
+     - The slow-stage footer is 10 um, drawn as five parts of 2 um, and the trim taps are placed
+       on a footer sweep of the extracted core at five corners (tap 0 stays at VBN/VDD 0.9375,
+       tap 31 moves to 0.4719). The power row follows the trimmed LSB and is traced in
+       ``doc/failures/trim-floor-ss-hot.md``.
+     - lsb row of ``signoff run signoff/core.toml`` and ``make trim-span`` on the extracted core
+       (commit 5df0397): ss_hot trims to code 4 (19.72 ps), code 0 gives 10.32 to 13.98 ps at the
+       five corners and code 31 29.55 to 635.9 ps; ``make floor-mismatch`` at ss_hot, code 0,
+       eight samples: 11.61 to 14.29 ps, under 18 ps in each.

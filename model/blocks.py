@@ -349,9 +349,10 @@ class CoreRuns:
                        / slow_guess.period)
         stop_at = slow_rise + laps * slow_guess.period + start_lead - fast_rise
         # the lead falls by less than the LSB of the slow ring alone, because the slow ring runs faster
-        # beside the fast one and the fast ring slows while it loses: by 0.92 of it on average at worst
-        # (ff_hot) over the 45 model runs of a sign-off run with the 10 um footer, which 1.2 covers
-        comparisons = 1.2 * (start_lead - SWEEP_TO) / lsb + 3
+        # beside the fast one and the fast ring slows while it loses; the margin also carries the
+        # sweep well below SWEEP_TO, which the free-running average of the calibration reads
+        # (doc/failures/model-sweep-length.md)
+        comparisons = 1.35 * (start_lead - SWEEP_TO) / lsb + 3
         end = stop_at + run.launch_at(code) + comparisons * fast_period / NODES
 
         self.set_code(code)

@@ -53,7 +53,7 @@ The bench prints the largest error of frac(T_S/LSB) over 100 window phases (`fra
 | `precision_ps` | rms of 1,000 single readings at 4.9 ns, each interval drawn evenly over one LSB, with the jitter estimated from .noise |
 | `dnl_mismatch_pass_probability` | share of 1,000 draws of stage and offset mismatch, at this sample's own spread of comparison gains and offsets, whose first-order code widths stay within ±0.9 LSB |
 
-The sweep's code edges are found on a 6 ps grid and bisected to 0.2 fs. A code's width is the total width of the intervals that read it, so a curve that is not monotonic is judged by what each code occupies, and a reading that falls as the interval grows is printed.
+The sweep's code edges are found on an 8 ps grid and bisected to 0.4 ps. A code's width is the total width of the intervals that read it, so a curve that is not monotonic is judged by what each code occupies, and a reading that falls as the interval grows is printed. Readings within a tenth of an LSB of each other count as one code, because the output word rounds them alike: near a whole slow lap a residue caught a relative lap late can read within a fraction of a picosecond of the next residue's code.
 
 ## Running it
 
