@@ -403,7 +403,14 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
        gives each ring's delay shift against the slow lead, the slow ring's delays alone and each
        stage's step to far leads (``model/blocks.py``), and the model applies them edge by edge.
      - The ``model`` bench at every corner and sample (lead sweep of -0.3 to about +1.0 ns, one
-       run a sample). RESULT_D1
+       run a sample), summed up by ``python3 tools/model_shifts.py`` on the nominal runs of
+       the sign-off run on commit cefb3e3 (extracted core): the contest delays a fast rise by up
+       to 2.34 ps a comparison at a slow lead of 197 ps at tt, 3.18 ps at ss_cold, 2.72 ps at
+       ss_hot, 2.11 ps at ff_cold and 1.93 ps at ff_hot, and a fast fall by 0.62 to 1.11 ps; the
+       slow rises are delayed by 1.90 to 3.05 ps where the fast edge leads by 146 to 232 ps. The
+       slow ring alone laps 0.4 to 2.6 ps slower than beside the fast ring at far leads (1.89853
+       against 1.89592 ns at tt). The convert bench runs the same blocks, and the model reads
+       its conversions within 0.96 LSB at every corner (``model_diff_lsb``).
    * - D2
      - high
      - The locked intervals have residues of only 100 to 225 ps at ss_cold and ss_hot, so they
@@ -412,7 +419,12 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
      - None in the circuit. The model sweeps 0 to 5 ns at every corner, and ``make review``
        converts a slow lap plus 0.6 ns and three LSB under two slow laps on transistors at
        ss_cold and ss_hot, with the model's reading beside each.
-     - ``inl`` row (``model`` bench) and the ``residues`` bench. RESULT_D2
+     - ``inl`` row (``model`` bench) and the ``residues`` bench (``make review``), both on the
+       extracted core of commit cefb3e3. The model reads INL of -2.0 to -2.8 LSB at ss_cold and
+       ss_hot over 0 to 5 ns and -1.0 to -1.8 LSB at the other corners. On transistors a slow
+       lap plus 0.6 ns (2.945 ns) reads +2.59 LSB at ss_cold and +2.65 LSB at ss_hot (model
+       +3.05 and +2.59), and two slow laps less three LSB (4.631 ns) read +0.15 and +0.69 LSB
+       (model +1.47 and +0.56), against -0.14 to +1.28 LSB at the three locked intervals there.
    * - D3
      - high
      - FREE mode could not be counted: with both rings free the first coincidence fired within a
@@ -433,8 +445,17 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
      - The DNL row was at risk. A Monte Carlo of the code widths passed in 72 % of trials with the
        schematic sigmas and in 0.2 % with both scaled by 1.67 for the extracted edges, and neither
        sigma had been measured on the extraction.
-     - RESULT_D4_FIX
-     - RESULT_D4
+     - Not fixed in the circuit. Each model run measures its own stage mismatch: the comparison
+       gains come from the lead sweep of its sample, so each of the 40 mismatch samples carries
+       the drawn edges' spread, and the bench prints the pass probability of 1,000 draws at
+       that sample's spread beside its fixed-seed DNL. The decision-offset sigma was not measured
+       on the extraction: the searches cost several times the model's budget
+       (``doc/failures/arbiter-offset-cost.md``), so the offsets are zero in these figures.
+     - ``dnl`` row (``model`` bench, nominal and eight samples at five corners, sign-off run on
+       commit cefb3e3): DNL from -0.99 to +1.15 LSB, 13 of 45 runs outside ±0.9 LSB (4 at tt,
+       4 at ss_cold, 5 at ss_hot, none at the fast corners). The first-order pass probability
+       is 0.83 to 1.00 a sample; it is first order and leaves out the seam codes
+       (``doc/failures/model-rows.md``).
    * - D5
      - medium
      - ss_hot trimmed at code 0 (19.94 ps on the extraction), under the trim-span budget of 16 ps

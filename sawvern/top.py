@@ -60,7 +60,7 @@ def _pulses(times, vdd, width=2.0):
     return pwl_steps(edges, vdd)
 
 
-def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02, saved=None):
+def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02, saved=None, pauses=()):
     vdd = context.vdd
     lines = [context.preamble(title)]
     lines.append(f"vsupply vdd 0 {vdd}")
@@ -101,7 +101,8 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02, sav
             "v(xdut.fire)", "v(xdut.launch_s)", "i(vsupply)"]
     lines.append(".save " + " ".join(saved))
 
-    lines += [".control", "set num_threads=1", f"tran {step}n {stop_time}n"] + controls + [".endc", ".end", ""]
+    lines += [".control", "set num_threads=1"] + list(pauses) + [f"tran {step}n {stop_time}n"] + controls
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -241,8 +242,16 @@ def conversion(context, code, calibration, interval, start=START, ready=False):
     stop = start + interval
     stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(start,), stops=(stop,))
     half = context.vdd / 2
+    # The run pauses when DONE rises and ends just past the sample of the outputs (or when READY
+    # is back); the end below only caps a run whose DONE never comes. A DONE before STOP would
+    # pause the run early and fail the measure of t_done. Nothing pauses before FIRE, since a
+    # resumed run takes its time steps afresh and moves the ring edges by a fraction of a ps.
+    pauses = [f"stop when v(done) > {half}"]
     controls = [f"meas tran t_done when v(done)={half} rise=1 td={stop}n",
-                "let t_sample = t_done + 1e-9"]
+                "let t_sample = t_done + 1e-9", "let t_end = t_done + 1.2e-9", "delete all",
+                "stop when time > $&t_end", "resume", "delete all"]
+    if ready:
+        controls += [f"stop when v(ready) > {half}", "resume", "delete all"]
     names = ["t_done"]
     if ready:
         controls.append(f"meas tran t_ready when v(ready)={half} rise=1 td={stop}n")
@@ -263,7 +272,8 @@ def conversion(context, code, calibration, interval, start=START, ready=False):
     latency = (FIRE_LATENCY + 4) * calibration.fast_period / 7
     end = (stop + catch_up(calibration, interval) + latency + 4 * CLOCK_PERIOD
            + (3 * CLOCK_PERIOD if ready else 0))
-    deck = top_deck(context, f"conversion of {interval} ns, code {code}", code, stimulus, end, controls)
+    deck = top_deck(context, f"conversion of {interval} ns, code {code}", code, stimulus, end, controls,
+                    pauses=pauses)
     name = f"convert_{interval:.4f}ns".replace(".", "p")
     values = run(context, name, deck, names)
     bits = {name: values[f"b_{name.lower()}"] > half for name in OUTPUTS if name not in ("DONE", "READY")}

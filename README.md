@@ -49,24 +49,29 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-The core is drawn (doc/layout.md) and every conversion row simulates its extraction beside the schematic of the other blocks. The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn, with estimated wire loads. The extracted columns are from `signoff sim signoff/sawvern.toml convert` at each corner on commit 72e7cca (runs cv4), and the dead time and power from `signoff sim ... deadtime` and `... power` on the same circuits (runs f5). The convert bench picks the TRIM code with the trim search and then calibrates the periods over two relative laps, as the start-up calibration will.
+Every figure below names its run. Run S1 is `signoff run signoff/sawvern.toml` on commit cefb3e3 (2026-12-21): the core drawn and extracted, the qualifier, trim DAC, detect, lap counters and control from their schematics, each bench at its corners, and the error model's bench at five corners with eight mismatch samples each. Runs R1 are `signoff sim signoff/sawvern.toml residues --corner ss_cold` and `--corner ss_hot` on the same commit (`make review`). The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn. Every bench takes its TRIM code from the error model's search (the model counts the free-running rings as the start-up calibration will); the convert bench then calibrates the periods on transistors over two relative laps.
 
-| figure | schematic, tt | extracted, tt | extracted, ss_cold | extracted, ss_hot | extracted, ff_cold | extracted, ff_hot | limit |
-|---|---|---|---|---|---|---|---|
-| conversion error at 0.1, 2.5, 4.9 ns (LSB) | +0.34, +0.15, −0.04 | +0.52, +1.54, +1.55 | +0.44, +0.75, +1.05 | +0.27, +0.13, +0.99 | +0.30, +0.85, +1.66 | +0.31, +2.00, +1.03 | ±1.5 |
-| launch offset t_0 at 0.1 ns (ps) | +3.1 | +3.67 | +4.85 | +3.19 | +3.15 | +2.45 | 6 (budget) |
-| LSB at the trimmed code, trim search (ps) | 19.37 | 20.44 | 20.36 | 19.94 | 19.67 | 19.66 | 18 to 22 |
-| LSB calibrated over two relative laps (ps) | | 20.09 | 19.78 | 19.11 | 19.24 | 19.25 | |
-| TRIM code found | 10 | 6 | 2 | 0 | 15 | 12 | |
-| fast stage delay t_f = T_F/14 (ps) | 76.6 | 125.3 | 157.5 | 157.4 | 97.7 | 104.7 | |
-| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | | | 63.05, 32.78 | 63.05, 32.78 | | | 80 |
-| average power at 10 MS/s, 4.9 ns intervals (mW) | 0.302 | 0.987 (run f6) | | | | | 1 |
+| figure | source | schematic, tt | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|---|---|
+| TRIM code | model search, S1 | 10 | 13 | 6 | 5 | 20 | 21 | |
+| LSB at that code (ps) | extracted, lsb bench, S1 | 19.37 | 20.85 | 20.41 | 20.70 | 20.47 | 20.55 | 18 to 22 |
+| LSB calibrated over two relative laps (ps) | extracted, convert bench, S1 | | 20.52 | 19.97 | 20.08 | 20.05 | 20.12 | |
+| LSB of the model's counted calibration (ps) | model, convert bench, S1 | | 20.54 | 19.70 | 20.06 | 20.11 | 20.16 | |
+| conversion error at 0.1, 2.5, 4.9 ns (LSB) | extracted, convert bench, S1 | +0.34, +0.15, −0.04 | −0.37, +1.31, +1.99 | +0.49, +0.89, +1.28 | +0.52, −0.14, +1.21 | +0.51, +1.20, +1.30 | +0.53, +1.30, +0.12 | ±1.5 |
+| model reading less transistors' at 0.1, 2.5, 4.9 ns (LSB) | model against extracted, convert bench, S1 | | −0.00, −0.03, −0.06 | +0.07, +0.25, −0.57 | +0.01, −0.96, +0.08 | −0.02, −0.19, −0.13 | −0.01, −0.09, −0.02 | ±1 |
+| launch offset t_0 at 0.1 ns (ps) | extracted, convert bench, S1 | +3.1 | +3.90 | +4.39 | +3.20 | +1.95 | +1.81 | 6 (budget) |
+| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | extracted, deadtime bench, S1 | | | 63.05, 32.78 | 63.04, 32.78 | | | 80 |
+| average power at 10 MS/s, 4.9 ns intervals (mW) | extracted, power bench, S1 | 0.302 | 0.9865 | | | | | 1 |
+| DNL, worst of nominal and eight samples (LSB) | model, S1 | | +1.05 | +1.13 | +1.15 | +0.88 | −0.86 | ±0.9 |
+| INL, worst of nominal and eight samples (LSB) | model, S1 | | −1.80 | −2.83 | −2.36 | −1.27 | −1.26 | ±2 |
+| single-shot precision at 4.9 ns, nominal (ps rms) | model with .noise jitter estimate, S1 | | 6.42 | 6.00 | 5.93 | 5.78 | 5.88 | 20 |
+| frac(T_S/LSB) error with 64 µs windows, worst run (LSB) | model, S1 | | 0.065 | 0.095 | 0.111 | 0.027 | 0.036 | 0.05 (plan) |
 
-The schematic figures at the other corners are in the history of this file (commit e4727d9). On the extracted core every conversion decodes the laps that the ring nodes show, the coincidence registers at its own comparison except for near ties, and the readings hold at ss_cold and ss_hot. At tt, ff_cold and ff_hot they miss by up to 0.5 LSB, because the ring periods move with the arbiter states: a conversion runs with every fast input losing, and the fast ring then laps up to 15 ps slower than with its inputs winning (doc/failures/extracted-conversions.md, doc/failures/arbiter-losing-input-period.md). The t_0 fits at 2.5 and 4.9 ns are left out, because those laps run at periods that move with the arbiter state. The dead time grew from 39.75 ns on the schematic, because the drawn rings take about 40 ns for a relative lap at the slow corners (doc/failures/control-timeout.md). The power is 1.3 % under its limit. It was 0.850 mW on the first drawn core, and since then the 4.9 ns conversion at tt catches up for about 14 ns at code 6, the rings run up to half a lap longer after FIRE and the arbiter's latch devices are wider; the share of each was not traced.
+The conversion at tt reads +1.99 LSB at 4.9 ns and fails its row; the error model reads the same conversions within 0.06 LSB there and within 0.96 LSB at every corner (at ss_hot the transistors registered the 2.5 ns conversion one comparison early, at position 1 where the ring nodes show the slow edge about 4 ps ahead, close to where the drawn arbiter's decision flips; the model has no decision offsets). The cause that the model names is the arbiters' state-dependent load on the ring nodes (finding D1 of the review of the drawn core): a conversion catches up with its slow edges leading, where the losing fast input slows its stage, while the calibration averages every lead (doc/model.md, doc/failures/model-rows.md). The same cause gives the INL of −2.0 to −2.8 LSB at the slow corners, where the three test intervals leave only 100 to 225 ps of residue: in runs R1, a slow lap plus 0.6 ns (2.945 ns) read +2.59 LSB at ss_cold and +2.65 LSB at ss_hot on transistors (model +3.05 and +2.59), and two slow laps less three LSB (4.631 ns) read +0.15 and +0.69 LSB (model +1.47 and +0.56). The DNL misses come from the ring-stage mismatch of the drawn edges and from seam codes; the model's figures leave out the decision offsets of the drawn arbiters, which were not measured on the extraction (doc/failures/arbiter-offset-cost.md). The jitter of one ring edge, estimated from .noise of a loaded stage at its operating point, is 0.04 to 0.14 ps (doc/jitter.md, S1). With 64 µs calibration windows frac(T_S/LSB) is known within 0.05 LSB only at the fast corners; with 256 µs windows it is within 0.032 LSB in every run of S1.
 
-The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d).
+The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d). Its own sign-off (`signoff run signoff/core.toml`) holds DRC, LVS, extraction and the lsb row. FREE mode on the whole converter gives no DONE, VALID or FIRE in 160 ns at tt and ff_cold (doc/logic.md, `free` bench, commit 03b89ac).
 
-The whole converter with kit mismatch was run at tt on the schematic before the core was drawn, and at ss_cold on the extracted core before the arbiter was rearranged (commit 18ab166, `make mismatch`, second half). At ss_cold the nominal run and samples 2 to 4 read +0.31 to +0.65 LSB at 0.1 ns, +1.04 to +2.42 LSB at 2.5 ns and +1.50 to +2.52 LSB at 4.9 ns, and sample 1 gave no reading because its run ended before the outputs were sampled, which the bench no longer does. The block-level runs (doc/rings.md, doc/arbiter.md, doc/detection.md, doc/qualifier.md, doc/logic.md and doc/crossed_corners.md) are from the schematic core unless they say otherwise. Every miss is on the list in `signoff/pending`.
+The whole converter with kit mismatch was run at tt on the schematic before the core was drawn, and at ss_cold on the extracted core before the arbiter was rearranged (commit 18ab166, `make mismatch`, second half). The block-level runs (doc/rings.md, doc/arbiter.md, doc/detection.md, doc/qualifier.md, doc/logic.md and doc/crossed_corners.md) are from the schematic core unless they say otherwise. Every miss is on the list in `signoff/pending`.
 
 ## Layout of the project
 

@@ -57,6 +57,23 @@ The sweep's code edges are found on an 8 ps grid and bisected to 0.4 ps. A code'
 
 ## Running it
 
-`signoff sim signoff/sawvern.toml model --corner tt` (or `make model CORNER=tt`) runs the bench at one corner, nominal and eight mismatch samples, and `--samples 0` the nominal run alone. One run takes three to four minutes of one core with eight runs side by side, most of it in the lead sweep. A mismatch sample leaves out the jitter and the precision, which only the nominal run's row judges. The convert bench runs the same block runs for its model readings and takes its TRIM code from the model's search, and so do the lsb, dead-time and power benches.
+`signoff sim signoff/sawvern.toml model --corner tt` (or `make model CORNER=tt`) runs the bench at one corner, nominal and eight mismatch samples, and `--samples 0` the nominal run alone. One run took 1.5 to 3 minutes of one core with eight runs side by side in the sign-off run on commit cefb3e3, most of it in the lead sweep. A mismatch sample leaves out the jitter and the precision, which only the nominal run's row judges. The convert bench runs the same block runs for its model readings and takes its TRIM code from the model's search, and so do the lsb, dead-time and power benches.
 
 Each run keeps its block results in `sample.pickle` in its folder, for a look by hand. `python3 tools/model_attempts.py build/signoff/sawvern/spec` reads them and prints the model's predictions for the attempts on the linearity rows: arbiters whose inputs draw no state-dependent charge (`--arbiter-load 0` of the bench), ring stages with half the mismatch (`--stage-mismatch 0.5`), and both.
+
+## Results
+
+From the sign-off run on commit cefb3e3 (`signoff run signoff/sawvern.toml`, run S1 of the README) and the residues runs R1 on the same commit (`signoff sim signoff/sawvern.toml residues --corner ss_cold` and `--corner ss_hot`), all on the extracted core. Transistor readings are the convert bench's, after its calibration over two relative laps on transistors; the model's readings beside them use the same calibration.
+
+| corner | interval (ns) | transistors (LSB) | model (LSB) | transistors less model (LSB) |
+|---|---|---|---|---|
+| tt | 0.1, 2.5, 4.9 | -0.37, +1.31, +1.99 | -0.37, +1.34, +2.05 | -0.00, -0.03, -0.06 |
+| ss_cold | 0.1, 2.5, 4.9 | +0.49, +0.89, +1.28 | +0.42, +0.65, +1.87 | +0.07, +0.25, -0.57 |
+| ss_hot | 0.1, 2.5, 4.9 | +0.52, -0.14, +1.21 | +0.52, +0.82, +1.13 | +0.01, -0.96, +0.08 |
+| ff_cold | 0.1, 2.5, 4.9 | +0.51, +1.20, +1.30 | +0.53, +1.38, +1.42 | -0.02, -0.19, -0.13 |
+| ff_hot | 0.1, 2.5, 4.9 | +0.53, +1.30, +0.12 | +0.54, +1.38, +0.14 | -0.01, -0.09, -0.02 |
+| ss_cold, R1 | T_S + 0.6 = 2.945, 2 T_S - 3 LSB = 4.631 | +2.59, +0.15 | +3.05, +1.47 | -0.42, -1.29 |
+| ss_hot, R1 | 2.946, 4.632 | +2.65, +0.69 | +2.59, +0.56 | +0.06, +0.13 |
+
+The model reads every locked interval within 0.96 LSB of the transistors, which holds the model_agreement row. The worst, at ss_hot and 2.5 ns, is a comparison that the transistors registered one position early, where the ring nodes show the slow edge about 4 ps ahead, close to where the drawn arbiter's decision flips; the model has no decision offsets. At ss_cold the model reads the 17-lap residue of 4.631 ns 1.29 LSB high, over the ±1 LSB that the row asks at the locked intervals, and its counted calibration gives an LSB of 19.70 ps where the transistors' two relative laps give 19.97 ps (T_S 2.34526 against 2.34793 ns); the cause of that difference was not traced. The linearity, precision and calibration figures are in the README's results table and in doc/failures/model-rows.md.
+
