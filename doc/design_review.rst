@@ -453,12 +453,12 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
        (``doc/failures/arbiter-offset-cost.md``), so the offsets are zero in these figures.
      - ``dnl`` row (``model`` bench, nominal and eight samples at five corners, sign-off run on
        commit cefb3e3): DNL from -0.99 to +1.15 LSB, 13 of 45 runs outside ±0.9 LSB (4 at tt,
-       4 at ss_cold, 5 at ss_hot, none at the fast corners). The first-order pass probability
-       is 0.83 to 1.00 a sample; it is first order and leaves out the seam codes
+       4 at ss_cold, 5 at ss_hot, none at the fast corners). The pass probability is 0.83 to
+       1.00 a sample; it is first order and leaves out the seam codes
        (``doc/failures/model-rows.md``).
    * - D5
      - medium
-     - ss_hot trimmed at code 0 (19.94 ps on the extraction), under the trim-span budget of 16 ps
+     - ss_hot trimmed at code 0 (19.94 ps on the extraction), against the trim-span budget of 16 ps
        or less at code 0, and about 9 % of parts would lie over 22 ps there.
      - The slow-stage footer is 10 um, drawn as five parts of 2 um, and the trim taps are placed
        on a footer sweep of the extracted core at five corners (tap 0 stays at VBN/VDD 0.9375,
@@ -467,4 +467,5 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
      - lsb row of ``signoff run signoff/core.toml`` and ``make trim-span`` on the extracted core
        (commit 5df0397): ss_hot trims to code 4 (19.72 ps), code 0 gives 10.32 to 13.98 ps at the
        five corners and code 31 29.55 to 635.9 ps; ``make floor-mismatch`` at ss_hot, code 0,
-       eight samples: 11.61 to 14.29 ps, under 18 ps in each.
+       eight samples: 11.61 to 14.29 ps, under 18 ps in each. In the sign-off run on commit
+       cefb3e3 the model's search trims ss_hot to code 5 (20.70 ps on transistors).

@@ -7,6 +7,7 @@ import numpy as np
 from sawvern.spice import Session, run
 from sawvern.waveforms import WaveformError, edges, read_table
 
+from .calibration import TARGET_LSB
 from .timing import LAP, NODES, LeadShift, StageDelays, _leads, _pairs
 
 CODES = 32
@@ -27,6 +28,8 @@ FAST_TAPS = [f"tf{k}" for k in range(NODES)]
 # below the second, so that it covers FAR_LEADS and the contest window with room for mismatch
 SWEEP_FROM = 1.0
 SWEEP_TO = -0.30
+# an LSB alone over this share of the target is off the trim range, and the sweep plans on the target
+OFF_RANGE = 1.2
 # slow leads at which the arbiter's contest is long over, in ns
 FAR_LEADS = (0.45, 0.90)
 SHIFT_BIN = 0.02
@@ -37,6 +40,15 @@ LAUNCH_GUESS = 1.2
 
 class BlockError(ValueError):
     pass
+
+
+class ShortSweep(BlockError):
+    """A lead sweep that stopped before SWEEP_TO."""
+
+    def __init__(self, reached, start):
+        super().__init__(f"the sweep reached slow leads of {reached:.3f} to {start:.3f} ns only")
+        self.reached = reached
+        self.start = start
 
 
 def code_bits(code):
@@ -332,13 +344,34 @@ class CoreRuns:
 
     def sweep(self, code, run):
         """Slow ring alone for a lap and a half, then the fast ring launched so that its leads after
-        its first lap run from above SWEEP_FROM to below SWEEP_TO."""
+        its first lap run from above SWEEP_FROM to below SWEEP_TO.
+
+        A sweep that stops short of SWEEP_TO is made once more, as much longer as its leads fell
+        short, and fails if it is short again.
+        """
         slow_guess = run.slow_at(code)
         fast_period = run.together["fast"]
         lsb = (slow_guess.period - fast_period) / NODES
         if lsb <= 0:
             raise BlockError(f"code {code}: the slow ring is not slower than the fast ring")
+        # Beside the fast ring the lead falls by less than the LSB alone, because the slow ring runs
+        # faster there and the fast ring slows while it loses; the 1.35 margin also carries the sweep
+        # well below SWEEP_TO, which the free-running average of the calibration reads
+        # (doc/failures/model-sweep-length.md). A code whose LSB alone lies over a fifth above the
+        # target is off the trim range, where the lead fell by as little as 0.6 of it, so the plan
+        # takes the target there.
+        plan = lsb if lsb <= OFF_RANGE * TARGET_LSB else TARGET_LSB
+        scale = 1.35
+        for attempt in range(2):
+            try:
+                return self._sweep(code, run, slow_guess, fast_period, plan, scale)
+            except ShortSweep as short:
+                if attempt:
+                    raise
+                scale *= 1.1 * (short.start - SWEEP_TO) / (short.start - short.reached)
+                print(f"{short}; the sweep is made again with {scale:.2f} times the comparisons", flush=True)
 
+    def _sweep(self, code, run, slow_guess, fast_period, lsb, scale):
         # node 1 rises two stages after each launch
         start_at = ENABLE_AT + EDGE / 2
         slow_rise = start_at + run.launch_at(code) + slow_guess.fall[0] + slow_guess.rise[1]
@@ -348,19 +381,13 @@ class CoreRuns:
         laps = np.ceil((start_at + 1.55 * slow_guess.period + fast_rise - slow_rise - start_lead)
                        / slow_guess.period)
         stop_at = slow_rise + laps * slow_guess.period + start_lead - fast_rise
-        # the lead falls by less than the LSB of the slow ring alone, because the slow ring runs faster
-        # beside the fast one and the fast ring slows while it loses; the margin also carries the
-        # sweep well below SWEEP_TO, which the free-running average of the calibration reads
-        # (doc/failures/model-sweep-length.md)
-        comparisons = 1.35 * (start_lead - SWEEP_TO) / lsb + 3
+        comparisons = scale * (start_lead - SWEEP_TO) / lsb + 3
         end = stop_at + run.launch_at(code) + comparisons * fast_period / NODES
 
         self.set_code(code)
         self.set_inputs(start=ENABLE_AT, stop=stop_at - EDGE / 2)
         path = self.transient(end, RING_NODES + FAST_TAPS, f"sweep_code{code:02d}")
         return analyse_sweep(path, code, self.half, start_at, stop_at)
-
-
 
 
 def _first_lap(times, steady):
@@ -396,7 +423,9 @@ def analyse_sweep(path, code, threshold, start_at, stop_at):
             if np.isfinite(leads[m]) and fast_rise >= LAP and own[m] <= fast[-1]:
                 raw.append((ring, m % NODES, m % 2 == 1, float(leads[m]), float(own[m] - own[m - 1])))
     span = (min(p[3] for p in raw), max(p[3] for p in raw))
-    if span[0] > SWEEP_TO + 0.01 or span[1] < FAR_LEADS[1]:
+    if span[0] > SWEEP_TO + 0.01:
+        raise ShortSweep(span[0], span[1])
+    if span[1] < FAR_LEADS[1]:
         raise BlockError(f"the sweep reached slow leads of {span[0]:.3f} to {span[1]:.3f} ns only")
 
     def far_mean(ring, node, rising, values):

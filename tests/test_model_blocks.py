@@ -125,3 +125,56 @@ def test_code_bits_put_bit_zero_first():
     assert code_bits(6) == [0, 1, 1, 0, 0]
     with pytest.raises(BlockError):
         code_bits(32)
+
+
+class _Run:
+    """Planning delays for a sweep: the slow ring alone at `lsb` above a 1.75 ns fast ring."""
+
+    def __init__(self, lsb):
+        self.lsb = lsb
+        self.together = {"fast": 1.75}
+
+    def slow_at(self, code):
+        stage = (1.75 + NODES * self.lsb) / (2 * NODES)
+        return StageDelays((stage,) * NODES, (stage,) * NODES)
+
+    def launch_at(self, code):
+        return 0.8
+
+
+def _planned(lsb, outcomes):
+    """Plans that CoreRuns.sweep passes on, each attempt giving the next outcome."""
+    from model.blocks import CoreRuns
+    runs = CoreRuns.__new__(CoreRuns)
+    plans = []
+
+    def attempt(code, run, slow_guess, fast_period, plan, scale):
+        plans.append((plan, scale))
+        outcome = outcomes[len(plans) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    runs._sweep = attempt
+    return runs.sweep(9, _Run(lsb)), plans
+
+
+def test_sweep_plans_on_the_lsb_alone_within_the_trim_range():
+    result, plans = _planned(0.0204, ["swept"])
+    assert result == "swept"
+    assert plans[0][0] == pytest.approx(0.0204) and plans[0][1] == pytest.approx(1.35)
+
+
+def test_sweep_plans_on_the_target_off_the_trim_range():
+    _, plans = _planned(0.0293, ["swept"])
+    assert plans[0][0] == pytest.approx(0.020)
+
+
+def test_short_sweep_is_made_once_more_longer_then_fails():
+    from model.blocks import ShortSweep
+    # leads fell from 1.15 to 0.20 ns where -0.30 was asked: 1.1 * 1.45 / 0.95 times longer
+    result, plans = _planned(0.0204, [ShortSweep(0.20, 1.15), "swept"])
+    assert result == "swept"
+    assert plans[1][1] == pytest.approx(1.35 * 1.1 * 1.45 / 0.95)
+    with pytest.raises(ShortSweep):
+        _planned(0.0204, [ShortSweep(0.20, 1.15), ShortSweep(-0.10, 1.15)])
