@@ -49,7 +49,7 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-Every figure below names its run. Run S1 is `signoff run signoff/sawvern.toml` on commit cefb3e3 (2026-12-21): the core drawn and extracted, the qualifier, trim DAC, detect, lap counters and control from their schematics, each bench at its corners, and the error model's bench at five corners with eight mismatch samples each. Runs R1 are `signoff sim signoff/sawvern.toml residues --corner ss_cold` and `--corner ss_hot` on the same commit (`make review`). The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn. Every bench takes its TRIM code from the error model's search (the model counts the free-running rings as the start-up calibration will); the convert bench then calibrates the periods on transistors over two relative laps.
+Every figure below names its run. Run S1 is `signoff run signoff/sawvern.toml` on commit cefb3e3 (2026-12-21): the core drawn and extracted, the qualifier, trim DAC, detect, lap counters and control from their schematics, each bench at its corners, and the error model's bench at five corners with eight mismatch samples each. Runs R1 are `signoff sim signoff/sawvern.toml residues --corner ss_cold` and `--corner ss_hot` on the same commit (`make review`). The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn. The clean-clone run of `.ci/run` on commit a976221 printed the same figures for every bench of S1 (its converter sign-off is OPEN on the rows of `signoff/pending`, and the core's own sign-off passes with the same trimmed codes and LSBs). Every bench takes its TRIM code from the error model's search (the model counts the free-running rings as the start-up calibration will); the convert bench then calibrates the periods on transistors over two relative laps.
 
 | figure | source | schematic, tt | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|
