@@ -358,7 +358,7 @@ class CoreRuns:
         # faster there and the fast ring slows while it loses; the 1.35 margin also carries the sweep
         # well below SWEEP_TO, which the free-running average of the calibration reads
         # (doc/failures/model-sweep-length.md). A code whose LSB alone lies over a fifth above the
-        # target is off the trim range, where the lead fell by as little as 0.6 of it, so the plan
+        # target is off the trim range, where the lead fell by only about half of it, so the plan
         # takes the target there.
         plan = lsb if lsb <= OFF_RANGE * TARGET_LSB else TARGET_LSB
         scale = 1.35

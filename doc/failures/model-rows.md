@@ -6,7 +6,7 @@ The error model on the extracted core misses both linearity rows of the specific
 
 ## Cause
 
-The INL comes from the arbiters' state-dependent load on the ring nodes (finding D1 of the design review). While a conversion catches up, the slow edge leads at every comparison, and in the contest window the losing fast input slows its stage: the lead sweeps of the sign-off run delay a fast rise by up to 2.34 ps at tt and 3.18 ps at ss_cold, at slow leads of about 200 ps (`python3 tools/model_shifts.py build/signoff/sawvern/spec`). The calibration counts the free-running rings, which pass through every lead of the lap, so it measures the average period, and a conversion whose residue runs through the window reads late by the excess over the average. The error grows with the residue and with the laps, which the test intervals only sample (finding D2), and the INL over the whole range reaches -2.0 to -2.8 LSB at the slow corners.
+The INL comes from the arbiters' state-dependent load on the ring nodes (finding D1 of the review of the drawn core, doc/design_review.rst). While a conversion catches up, the slow edge leads at every comparison, and in the contest window the losing fast input slows its stage: the lead sweeps of the sign-off run delay a fast rise by up to 2.34 ps at tt and 3.18 ps at ss_cold, at slow leads of about 200 ps (`python3 tools/model_shifts.py build/signoff/sawvern/spec`). The calibration counts the free-running rings, which pass through every lead of the lap, so it measures the average period, and a conversion whose residue runs through the window reads late by the excess over the average. The error grows with the residue and with the laps, which the test intervals only sample (finding D2), and the INL over the whole range reaches -2.0 to -2.8 LSB at the slow corners.
 
 The DNL comes from three sources: the mismatch of the ring stages, whose rise and fall delays of 130 to 200 ps on the drawn nodes spread the gain of a comparison by several picoseconds; the seam codes, which the state-dependent drift moves further than the seam rule allows for; and the decision offsets, which these figures leave out (see below).
 
