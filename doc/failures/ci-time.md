@@ -14,6 +14,8 @@ Each sign-off configuration now starts in the background as soon as the core is 
 
 The clean-clone CI on commit 71b1997 took 2319 s. On that run the planted footer-length fault ended early because its lsb bench failed (see the note on the sweep length); its fix makes that fault's sweeps longer. The clean-clone CI on commit a976221 passed (the core signed off, the converter open on its pending rows, the fault caught) in 2679 s, still over the 40 minutes: the converter's benches took 18,742 s of one core there against 16,370 s in the sign-off run on commit cefb3e3, for the same figures to the last digit (the model's block runs averaged 162 s against 128 s), so this machine ran about 15 % slower in that run than in the sign-off run.
 
+The clean-clone CI on commit b9ae304, which differs from a976221 in its documents only, passed in 2322 s with the same figures again.
+
 ## Status
 
-Not fixed: the two clean-clone runs here took 2319 s (with the fault's lsb runs ending early) and 2679 s. What is left is the work itself. The 40 mismatch samples each run the whole lead sweep (about 60 % of a sample's block runs), because benches share no results; a sweep that only the nominal run makes, or a per-sample run of the far-lead delays alone, would take most of that out, and neither is built. Dropping one of the three probe codes in the samples, or calibrating the convert bench over one relative lap instead of two, would each take out 2 to 3 % and change the figures.
+Not settled: the three clean-clone runs here took 2319 s (with the fault's lsb runs ending early), 2679 s and 2322 s, so the 40 minutes hold only when the machine runs at its faster speed. What is left is the work itself. The 40 mismatch samples each run the whole lead sweep (about 60 % of a sample's block runs), because benches share no results; a sweep that only the nominal run makes, or a per-sample run of the far-lead delays alone, would take most of that out, and neither is built. Dropping one of the three probe codes in the samples, or calibrating the convert bench over one relative lap instead of two, would each take out 2 to 3 % and change the figures.
