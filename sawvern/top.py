@@ -250,11 +250,10 @@ def conversion(context, code, calibration, interval, start=START, ready=False):
     controls = [f"meas tran t_done when v(done)={half} rise=1 td={stop}n",
                 "let t_sample = t_done + 1e-9", "let t_end = t_done + 1.2e-9", "delete all",
                 "stop when time > $&t_end", "resume", "delete all"]
-    if ready:
-        controls += [f"stop when v(ready) > {half}", "resume", "delete all"]
     names = ["t_done"]
     if ready:
-        controls.append(f"meas tran t_ready when v(ready)={half} rise=1 td={stop}n")
+        controls += [f"stop when v(ready) > {half}", "resume", "delete all",
+                     f"meas tran t_ready when v(ready)={half} rise=1 td={stop}n"]
         names.append("t_ready")
     for name in OUTPUTS:
         if name in ("DONE", "READY"):

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from corners import LOCKED  # noqa: E402
 from model.linearity import dnl, inl, transfer, worst  # noqa: E402
 
 INTERVALS = (0.1, 2.5, 4.9)
@@ -59,7 +60,7 @@ def main():
     print("\n| variant | corner | runs | DNL (LSB) | INL (LSB) | error at 0.1, 2.5, 4.9 ns, nominal (LSB) |")
     print("|---|---|---|---|---|---|")
     for variant, rows in results.items():
-        for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        for corner in LOCKED:
             mine = [row for row in rows if row[0] == corner or row[0].startswith(corner + "_sample")]
             if not mine:
                 continue

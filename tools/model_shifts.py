@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from corners import LOCKED  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 EDGES = ("slow_rise", "slow_fall", "fast_rise", "fast_fall")
 
 
@@ -56,7 +56,7 @@ def main():
           "| T_S alone (ns) | T_S far (ns) | T_F far (ns) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     missing = []
-    for corner in CORNERS:
+    for corner in LOCKED:
         path = Path(args.run, "model", corner, "sample.pickle")
         if not path.is_file():
             missing.append(corner)
