@@ -50,6 +50,7 @@ review: setup layout
 	signoff sim $(CONFIG) residues --corner ss_cold --out build/signoff/residues_ss_cold
 	signoff sim $(CONFIG) residues --corner ss_hot --out build/signoff/residues_ss_hot
 	signoff sim $(CONFIG) abnormal --corner ss_cold
+	signoff sim $(CONFIG) order_convert --corner ss_cold --out build/signoff/order_convert_ss_cold
 	signoff sim $(CONFIG) positions --corner tt
 	signoff sim $(CONFIG) lapsweep --corner ss_cold
 	signoff sim $(CONFIG) free --corner tt --out build/signoff/free_tt

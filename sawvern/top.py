@@ -40,6 +40,8 @@ class Stimulus:
     stops: tuple = ()
     clock: bool = True
     start_pwl: str = ""
+    # STOP is the running 200 MHz clock with CLK's edges, in place of `stops`
+    stop_clock: bool = False
 
 
 def pwl_steps(times, vdd, initial=0.0):
@@ -60,6 +62,12 @@ def _pulses(times, vdd, width=2.0):
     return pwl_steps(edges, vdd)
 
 
+def clock_pwl(stop_time, vdd):
+    """A level with CLK's edges until past `stop_time`: rising at 2.5 ns and every 5 ns after."""
+    toggles = math.ceil(2 * stop_time / CLOCK_PERIOD)
+    return pwl_steps([k * CLOCK_PERIOD / 2 for k in range(1, toggles + 1)], vdd)
+
+
 def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02, saved=None, pauses=()):
     vdd = context.vdd
     lines = [context.preamble(title)]
@@ -68,7 +76,7 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02, sav
     # logic inputs through 50 ohm with 100 ps edges
     drives = {
         "START": stimulus.start_pwl or _pulses(stimulus.starts, vdd),
-        "STOP": _pulses(stimulus.stops, vdd),
+        "STOP": clock_pwl(stop_time, vdd) if stimulus.stop_clock else _pulses(stimulus.stops, vdd),
         "RST_N": pwl_steps([stimulus.reset_release], vdd),
         "FREE": pwl_steps(stimulus.free_edges or ([1.0] if stimulus.free else []), vdd),
     }
@@ -98,7 +106,7 @@ def top_deck(context, title, code, stimulus, stop_time, controls, step=0.02, sav
     # keep only what the benches read; all vectors of a run take about 2 GB
     if saved is None:
         saved = [f"v({name.lower()})" for name in OUTPUTS] + RING_NODES + [
-            "v(xdut.fire)", "v(xdut.launch_s)", "i(vsupply)"]
+            "v(xdut.fire)", "v(xdut.launch_s)", "v(xdut.launch_f)", "i(vsupply)"]
     lines.append(".save " + " ".join(saved))
 
     lines += [".control", "set num_threads=1"] + list(pauses) + [f"tran {step}n {stop_time}n"] + controls
@@ -237,10 +245,17 @@ RESET_RELEASE = 1.0
 START = 5.3
 
 
-def conversion(context, code, calibration, interval, start=START, ready=False):
-    """One conversion: output bits while DONE is high, and the event times."""
+def conversion(context, code, calibration, interval, start=START, ready=False, stop_clock=False):
+    """One conversion: output bits while DONE is high, the event times and the launches of each ring.
+
+    With `stop_clock` STOP is the running clock, and the STOP edge `interval` after START must be
+    one of its rising edges.
+    """
     stop = start + interval
-    stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(start,), stops=(stop,))
+    stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(start,), stops=(stop,), stop_clock=stop_clock)
+    phase = (stop - CLOCK_PERIOD / 2) % CLOCK_PERIOD
+    if stop_clock and min(phase, CLOCK_PERIOD - phase) > 1e-6:
+        raise ValueError(f"STOP at {stop} ns is not a rising edge of the STOP clock")
     half = context.vdd / 2
     # The run pauses when DONE rises and ends just past the sample of the outputs (or when READY
     # is back); the end below only caps a run whose DONE never comes. A DONE before STOP would
@@ -263,7 +278,8 @@ def conversion(context, code, calibration, interval, start=START, ready=False):
 
     # keep the ring nodes, to read the coincidence from their edges
     nodes = " ".join(RING_NODES)
-    controls += ["set wr_singlescale", "set wr_vecnames", f"wrdata nodes.txt {nodes} v(xdut.fire)"]
+    controls += ["set wr_singlescale", "set wr_vecnames",
+                 f"wrdata nodes.txt {nodes} v(xdut.fire) v(xdut.launch_s) v(xdut.launch_f)"]
 
     # end a little after DONE: FIRE latency, the synchroniser and DONE cycles and one spare
     # On the drawn core the FIRE latency alone is about 4 ns at ss_cold, and four cycles of room
@@ -282,8 +298,12 @@ def conversion(context, code, calibration, interval, start=START, ready=False):
 
     counts = Counts(slow_rise=word("NS_R", 6), slow_fall=word("NS_F", 6), fast_rise=word("NF_R", 6),
                     fast_fall=word("NF_F", 6), position=word("POS", 3))
+    path = context.folder / name / "nodes.txt"
+    table = read_table(path)
+    launches = {ring: sum(1 for _, level in edges(table["time"], table[f"v(xdut.launch_{ring[0]})"], half)
+                          if level == 1) for ring in ("slow", "fast")}
     result = {"counts": counts, "valid": bits["VALID"], "done_ns": values["t_done"] * 1e9 - stop,
-              "nodes": node_coincidence(context.folder / name / "nodes.txt", half, interval)}
+              "nodes": node_coincidence(path, half, interval), "launches": launches}
     if ready:
         result["stop_to_ready_ns"] = values["t_ready"] * 1e9 - stop
     return result
