@@ -5,7 +5,7 @@ import sys
 import _path  # noqa: F401
 from sawvern.launches import read_launches, stop_rises
 from sawvern.spice import ROOT, Context, Session, SimulationError, bench_main
-from sawvern.waveforms import read_table
+from sawvern.waveforms import edges, read_table
 
 START = 1.0
 PERIOD = 5.0
@@ -20,7 +20,8 @@ STEPS_PS = (0.01, 0.03, 0.1, 0.3, 1.0, 2.0)
 LSB_PS = 20.0
 # room after a STOP edge for its launch and any late one
 TAIL = 2.5
-SAVED = ("v(stop_pin)", "v(launch_f)")
+# the order mutex's START grant and the STOP line end, for the margin between them
+SAVED = ("v(stop_pin)", "v(launch_f)", "v(xqualifier.start_first)", "v(xqualifier.stop_d)")
 
 
 def netlist(context):
@@ -56,6 +57,20 @@ def netlist(context):
         lines.append(f"cwire_{ring} launch_{ring} 0 10f")
     lines.append(f".save {' '.join(SAVED)}")
     return "\n".join(lines + [".end", ""])
+
+
+def grant_margin(times, table, vdd, launches, on_time):
+    """START grant to the rise of the STOP line end that the first launch followed, in ps.
+
+    Negative when the grant came after the line end; None without a launch or a grant.
+    """
+    grants = [t for t, level in edges(times, table["v(xqualifier.start_first)"], vdd / 2) if level == 1]
+    if not grants or not launches.rises:
+        return None
+    stop, late = launches.rises[0]
+    launch = stop + on_time + late
+    line = [t for t, level in edges(times, table["v(xqualifier.stop_d)"], vdd / 2) if level == 1 and t < launch + 1]
+    return line[-1] - grants[0] if line else None
 
 
 class Bench:
@@ -98,6 +113,7 @@ class Bench:
         times = table["time"] * 1e12
         vdd = self.context.vdd
         launches = read_launches(times, table["v(launch_f)"], table["v(stop_pin)"], vdd, self.on_time)
+        self.margin = grant_margin(times, table, vdd, launches, self.on_time)
         return launches, stop_rises(times, table["v(stop_pin)"], vdd)
 
     def close(self):
@@ -133,12 +149,13 @@ def main():
         print(f"order_threshold_ps = {threshold:.4f}")
 
         # step STOP past it
-        print(f"{'past threshold ps':>17} {'edges':>5}  launches (STOP edge, late ps)")
+        print(f"{'past threshold ps':>17} {'edges':>5} {'grant margin ps':>15}  launches (STOP edge, late ps)")
         for step in STEPS_PS:
             launches, stops = bench.run(threshold + step)
             described = ", ".join(f"{'first' if stop == stops[0] else 'next'} {late:+.2f}"
                                   for stop, late in launches.rises)
-            print(f"{step:17.2f} {launches.edges:5d}  {described or 'none'}", flush=True)
+            margin = "none" if bench.margin is None else f"{bench.margin:.1f}"
+            print(f"{step:17.2f} {launches.edges:5d} {margin:>15}  {described or 'none'}", flush=True)
             print(f"launch_edges = {launches.edges}")
             for _, late in launches.rises:
                 print(f"launch_late_ps = {late:.3f}")

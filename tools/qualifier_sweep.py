@@ -137,7 +137,7 @@ def judge(points, threshold, runts, supply):
                          f"(spread {max(t0) - min(t0):.2f} ps)", max(t0) - min(t0) <= 2 * T0_BAND_PS))
     if long_range:
         margin = min(p["settle_margin_ps"] for p in long_range)
-        findings.append((f"order flop settled {margin:.1f} ps or more before the STOP edge left the line, "
+        findings.append((f"START granted {margin:.1f} ps or more before the STOP edge left the line, "
                          "0.1 to 4.9 ns", margin > 0))
     low, high = THRESHOLD_PS
     findings.append((f"order threshold {threshold:.2f} ps between {low:.0f} and {high:.0f} ps",

@@ -38,7 +38,7 @@ cwire_f launch_f 0 10f
 
 .control
 set num_threads=1
-save start stop arm launch_s launch_f xqual.accept xqual.stop_d xqual.shot_s xqual.shot_f
+save start stop arm launch_s launch_f xqual.start_first xqual.stop_d xqual.shot_s xqual.shot_f
 let vh = 0.5*@vdd[dc]
 compose sweep values (-1000e-12) (-20e-12) (-10e-12) 0 20e-12 40e-12 60e-12 80e-12 100e-12 120e-12 150e-12 200e-12 400e-12 1000e-12 2500e-12 4900e-12
 let npoints = length(sweep)
@@ -80,7 +80,7 @@ while k < npoints
   meas tran tp2 when v(stop)=vh rise=2
   meas tran tls when v(launch_s)=vh rise=1
   meas tran tlf when v(launch_f)=vh rise=1
-  meas tran tacc when v(xqual.accept)=vh rise=1
+  meas tran tacc when v(xqual.start_first)=vh rise=1
   meas tran tsd1 when v(xqual.stop_d)=vh rise=1
   meas tran tsd2 when v(xqual.stop_d)=vh rise=2
   let hold_from = tlf + 0.3e-9
