@@ -19,12 +19,19 @@ cls LS VSS 1f $ wire estimate
 * STOP side, LF low grants STOP
 xnf_x LF LS mf VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xns_x
 xnf_a mf FA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low VT turns on earlier in the edge, so a tie goes to STOP
-xnf_b mf FB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnf_a
+xnf_b mf FB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xns_b, the same load on both line ends
 xpf_a pf_mid FA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xps_a
 xpf_b LF FB pf_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xps_b
 xpf_x LF LS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xps_x
 xpf_y LF LS VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ mirror of xps_y
 clf LF VSS 1f $ wire estimate
+
+* balance the line ends
+* The series PMOS on each line end takes a charge that follows its own side's latch node, which
+* differs between the sides once the mutex has decided. Each line end also carries a PMOS gate
+* on the other side's node, so both see the same load in every state.
+xbs LF SB LF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of xpf_b
+xbf LS FB LS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of xps_b
 
 * filters, both grants low while LS and LF sit together
 xfs_p S_FIRST LS LF VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low VT lets the grant rise sooner after the latch splits, drives one gate input
