@@ -1,6 +1,7 @@
 """Whole-converter conversion just past the order threshold"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import _path  # noqa: F401
 from model.sample import trim
@@ -17,6 +18,30 @@ PAST_PS = 0.01
 FURTHER_PS = 2.0
 # room after STOP for a launch, however late, before the next STOP edge
 TAIL = 2.6
+# Near the threshold the converter benches' 20 ps step limit made each qualifier delay line 12 to
+# 26 ps slower than a 2 ps limit, by amounts that differed between the lines, so these runs take 2 ps.
+STEP = 0.002
+# A time step that lands within rounding of a source breakpoint stalls ngspice at a few START
+# times; such a run is made again with this step limit.
+RETRY_STEP = 0.0019
+# points of the bracket tried side by side in each round of the bisection
+PARALLEL = 3
+
+
+def stalled(error):
+    """True when a failed run stopped on a time step that ngspice could not shorten."""
+    return error.log is not None and "Timestep too small" in error.log.read_text()
+
+
+def retrying(simulate, what):
+    """Run `simulate(step)` at STEP, and once more at RETRY_STEP if the time step stalled."""
+    try:
+        return simulate(STEP)
+    except SimulationError as error:
+        if not stalled(error):
+            raise
+    print(f"{what}: time step stalled, repeated with a {RETRY_STEP * 1e3:.1f} ps step limit", flush=True)
+    return simulate(RETRY_STEP)
 
 
 def first_edge_taken(context, code, interval_ps):
@@ -24,10 +49,33 @@ def first_edge_taken(context, code, interval_ps):
     stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(STOP - interval_ps * 1e-3,), stop_clock=True)
     end = STOP + TAIL
     controls = [f"meas tran launched max v(xdut.launch_f) from={STOP}n to={end}n"]
-    deck = top_deck(context, f"order threshold, STOP {interval_ps:.4f} ps after START", code, stimulus, end,
-                    controls, saved=["v(xdut.launch_f)"])
-    name = f"order_{interval_ps:08.4f}ps".replace(".", "p")
-    return run(context, name, deck, ["launched"])["launched"] > context.vdd / 2
+
+    def simulate(step):
+        deck = top_deck(context, f"order threshold, STOP {interval_ps:.4f} ps after START", code, stimulus, end,
+                        controls, step=step, saved=["v(xdut.launch_f)"])
+        name = f"order_{interval_ps:08.4f}ps_{step * 1e4:.0f}".replace(".", "p")
+        return run(context, name, deck, ["launched"])["launched"]
+
+    return retrying(simulate, f"STOP {interval_ps:.4f} ps after START") > context.vdd / 2
+
+
+def threshold(context, code):
+    """Bisect the whole converter's order threshold, PARALLEL points a round."""
+    low, high = BRACKET_PS
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        ends = list(pool.map(lambda interval: first_edge_taken(context, code, interval), (low, high)))
+        if ends != [False, True]:
+            raise SimulationError(f"the order threshold is not between {low} and {high} ps")
+        while high - low > RESOLUTION_PS:
+            points = [low + (high - low) * k / (PARALLEL + 1) for k in range(1, PARALLEL + 1)]
+            taken = list(pool.map(lambda interval: first_edge_taken(context, code, interval), points))
+            for point, launched in zip(points, taken):
+                if launched:
+                    high = point
+                    break
+                low = point
+            print(f"threshold between {low:.4f} and {high:.4f} ps", flush=True)
+    return 0.5 * (low + high)
 
 
 def main():
@@ -35,34 +83,27 @@ def main():
     code, trimmed, _ = trim(context)
     print_trim(code, trimmed)
     calibration = calibrate(context, code, trimmed)
-
-    # bisect the whole converter's order threshold
-    low, high = BRACKET_PS
-    for interval, taken in ((low, False), (high, True)):
-        if first_edge_taken(context, code, interval) != taken:
-            raise SimulationError(f"the order threshold is not between {low} and {high} ps")
-    while high - low > RESOLUTION_PS:
-        middle = 0.5 * (low + high)
-        if first_edge_taken(context, code, middle):
-            high = middle
-        else:
-            low = middle
-        print(f"threshold between {low:.4f} and {high:.4f} ps", flush=True)
-    threshold = 0.5 * (low + high)
-    print(f"order_threshold_ps = {threshold:.4f}")
+    found = threshold(context, code)
+    print(f"order_threshold_ps = {found:.4f}")
 
     # convert just past it and 2 ps further, with STOP running
+    def convert(past):
+        interval = (found + past) * 1e-3
+        return retrying(lambda step: conversion(context, code, calibration, interval, start=STOP - interval,
+                                                stop_clock=True, step=step), f"conversion {past} ps past")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip((PAST_PS, FURTHER_PS), pool.map(convert, (PAST_PS, FURTHER_PS))))
     readings = {}
-    for step in (PAST_PS, FURTHER_PS):
-        interval = (threshold + step) * 1e-3
-        result = conversion(context, code, calibration, interval, start=STOP - interval, stop_clock=True)
+    for step, result in results.items():
+        interval = (found + step) * 1e-3
         launches = result["launches"]
         try:
             reading = decode(result["counts"], calibration, FIRE_LATENCY)
         except DecodeError as error:
             reading = None
             print(f"{step} ps past: {error}", flush=True)
-        readings[step] = (reading, result["valid"], launches)
+        readings[step] = reading
         described = "no reading" if reading is None else (
             f"reading {reading * 1e3:.2f} ps, {(reading - interval) / calibration.lsb:+.2f} LSB from this STOP edge")
         print(f"{step} ps past the threshold: {result['counts']}, VALID {int(result['valid'])}, "
@@ -70,16 +111,16 @@ def main():
               flush=True)
 
     # just past the threshold: each ring launched once and the reading within one LSB, or VALID low
-    reading, valid, launches = readings[PAST_PS]
-    further = readings[FURTHER_PS][0]
-    if not valid:
+    if not results[PAST_PS]["valid"]:
         print("just past the threshold VALID is low")
         return 0
-    if further is None or reading is None:
+    reading, further = readings[PAST_PS], readings[FURTHER_PS]
+    if reading is None or further is None:
         print("a conversion with VALID high gave no reading", file=sys.stderr)
         return 1
     difference = (reading - further) / calibration.lsb
     print(f"order_reading_diff_lsb = {difference:.3f}")
+    launches = results[PAST_PS]["launches"]
     if launches != {"slow": 1, "fast": 1} or abs(difference) > 1:
         print(f"just past the threshold: launches {launches}, reading {difference:+.2f} LSB from the one "
               f"{FURTHER_PS - PAST_PS:.2f} ps further, with VALID high", file=sys.stderr)

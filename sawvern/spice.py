@@ -20,7 +20,10 @@ FAILED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=?\s*failed", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, log=None):
+        super().__init__(message)
+        # the ngspice log of the run that failed, where there is one
+        self.log = log
 
 
 @dataclass
@@ -87,7 +90,8 @@ def run(context, name, deck, measures, optional=()):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}",
+                              log=folder / "run.log")
     for line in log.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and not any(
                 measure in line.lower() for measure in optional):

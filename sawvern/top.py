@@ -245,17 +245,18 @@ RESET_RELEASE = 1.0
 START = 5.3
 
 
-def conversion(context, code, calibration, interval, start=START, ready=False, stop_clock=False):
+def conversion(context, code, calibration, interval, start=START, ready=False, stop_clock=False, step=0.02):
     """One conversion: output bits while DONE is high, the event times and the launches of each ring.
 
     With `stop_clock` STOP is the running clock, and the STOP edge `interval` after START must be
     one of its rising edges.
     """
     stop = start + interval
+    if stop_clock:
+        phase = (stop - CLOCK_PERIOD / 2) % CLOCK_PERIOD
+        if min(phase, CLOCK_PERIOD - phase) > 1e-6:
+            raise ValueError(f"STOP at {stop} ns is not a rising edge of the STOP clock")
     stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(start,), stops=(stop,), stop_clock=stop_clock)
-    phase = (stop - CLOCK_PERIOD / 2) % CLOCK_PERIOD
-    if stop_clock and min(phase, CLOCK_PERIOD - phase) > 1e-6:
-        raise ValueError(f"STOP at {stop} ns is not a rising edge of the STOP clock")
     half = context.vdd / 2
     # The run pauses when DONE rises and ends just past the sample of the outputs (or when READY
     # is back); the end below only caps a run whose DONE never comes. A DONE before STOP would
@@ -288,7 +289,7 @@ def conversion(context, code, calibration, interval, start=START, ready=False, s
     end = (stop + catch_up(calibration, interval) + latency + 4 * CLOCK_PERIOD
            + (3 * CLOCK_PERIOD if ready else 0))
     deck = top_deck(context, f"conversion of {interval} ns, code {code}", code, stimulus, end, controls,
-                    pauses=pauses)
+                    step=step, pauses=pauses)
     name = f"convert_{interval:.4f}ns".replace(".", "p")
     values = run(context, name, deck, names)
     bits = {name: values[f"b_{name.lower()}"] > half for name in OUTPUTS if name not in ("DONE", "READY")}
@@ -298,12 +299,11 @@ def conversion(context, code, calibration, interval, start=START, ready=False, s
 
     counts = Counts(slow_rise=word("NS_R", 6), slow_fall=word("NS_F", 6), fast_rise=word("NF_R", 6),
                     fast_fall=word("NF_F", 6), position=word("POS", 3))
-    path = context.folder / name / "nodes.txt"
-    table = read_table(path)
+    table = read_table(context.folder / name / "nodes.txt")
     launches = {ring: sum(1 for _, level in edges(table["time"], table[f"v(xdut.launch_{ring[0]})"], half)
                           if level == 1) for ring in ("slow", "fast")}
     result = {"counts": counts, "valid": bits["VALID"], "done_ns": values["t_done"] * 1e9 - stop,
-              "nodes": node_coincidence(path, half, interval), "launches": launches}
+              "nodes": table_coincidence(table, half, interval), "launches": launches}
     if ready:
         result["stop_to_ready_ns"] = values["t_ready"] * 1e9 - stop
     return result
@@ -318,7 +318,11 @@ def node_coincidence(path, threshold, interval):
     offset t_0 is the fast launch less the slow launch less the interval, each launch
     fitted to the ring's edges before FIRE.
     """
-    table = read_table(path)
+    return table_coincidence(read_table(path), threshold, interval)
+
+
+def table_coincidence(table, threshold, interval):
+    """The coincidence of `node_coincidence` from a table already read."""
     times = table["time"] * 1e9
     slow = [edges(times, table[f"v(xdut.xcore.s{k})"], threshold) for k in range(7)]
     fast = [edges(times, table[f"v(xdut.xcore.f{k})"], threshold) for k in range(7)]
