@@ -82,26 +82,15 @@ xdelay_f7 stop_d6 VSS VSS VDD VDD stop_d sky130_fd_sc_hd__buf_1 $ as xdelay_f2
 xskew shot_s claim_s VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ about 8 kohm into the mutex input, for a threshold of 20 to 35 ps
 xorder claim_s start_d shot_f stop_d start_first stop_first VDD VSS qualifier_mutex
 
-* load twins of the mutex inputs and grant
-* Each one-shot sees one mutex input directly and one through the RC, and the START launch gate
-* takes its second input from a weak pull-up like the grant, so both launch paths match.
-xtwin_fa_n VSS shot_s VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xnf_a
-xtwin_fa_p VDD shot_s VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of xpf_a
-xtwin_skew shot_f claim_twin VSS sky130_fd_pr__res_high_po w=0.35 l=8 $ twin of xskew
-xtwin_sa_n VSS claim_twin VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xns_a
-xtwin_sa_p VDD claim_twin VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of xps_a
-xtwin_grant_p grant_twin VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ twin of xfs_p while START holds the mutex
-xtwin_grant_n grant_twin VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twin of xfs_n, off
-
 * re-arm the STOP one-shot after a rejected edge
 * A STOP that lost clears its own one-shot once the edge is at the end of the line, so the next STOP
 * edge is taken.
-xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ fixed input of the START re-arm twin
+xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ fixed inputs of the START twins
 xrearm_f stop_d stop_first ARM VSS VSS VDD VDD arm_f sky130_fd_sc_hd__a21boi_0 $ ARM and not (end of line and lost), one reset pin
 xrearm_s start_d tie_lo ARM VSS VSS VDD VDD arm_s sky130_fd_sc_hd__a21boi_0 $ load twin of xrearm_f, gives ARM
 
 * launch gates
-xlaunch_s start_d grant_twin ARM FREE VSS VSS VDD VDD LAUNCH_S sky130_fd_sc_hd__a31o_2 $ drive 2 for the ring enable, the control clock pin and their wire
+xlaunch_s start_d tie_hi ARM FREE VSS VSS VDD VDD LAUNCH_S sky130_fd_sc_hd__a31o_2 $ drive 2 for the ring enable, the control clock pin and their wire
 xlaunch_f stop_d start_first ARM FREE VSS VSS VDD VDD LAUNCH_F sky130_fd_sc_hd__a31o_2 $ same cell as xlaunch_s, blocks a STOP that lost
 
 .ends qualifier
