@@ -22,6 +22,10 @@ LSB_PS = 20.0
 TAIL = 2.5
 # the order mutex's START grant and the STOP line end, for the margin between them
 SAVED = ("v(stop_pin)", "v(launch_f)", "v(xqualifier.start_first)", "v(xqualifier.stop_d)")
+# A time step that lands within rounding of a source breakpoint stalls ngspice at a few intervals.
+# Such a run is made again with a slightly shorter step limit, and then with STOP moved by a
+# ten-thousandth of a picosecond, far below what the bisection resolves: (step in ps, shift in ps).
+ATTEMPTS = ((2, 0.0), (1.9, 0.0), (2, 1e-4))
 
 
 def netlist(context):
@@ -93,21 +97,18 @@ class Bench:
         self.runs += 1
         end = START + interval_ps * 1e-3 + (edges - 1) * PERIOD + TAIL
         name = f"run{self.runs:02d}.txt"
-        self.session.command(f"alterparam interval = {interval_ps * 1e-12:.9e}")
-        self.session.command("reset")
-        try:
-            self.session.command(f"tran 2p {end:.4f}n")
-        except SimulationError as error:
-            # A time step that lands within rounding of a source breakpoint stalls ngspice at a few
-            # intervals; the same interval then runs with a slightly shorter largest step.
-            if "Timestep too small" not in str(error):
-                raise
-            print(f"interval {interval_ps:.4f} ps: time step stalled, repeated with a 1.9 ps largest step",
+        for attempt, (step, shift) in enumerate(ATTEMPTS):
+            self.session.command(f"alterparam interval = {(interval_ps + shift) * 1e-12:.9e}")
+            self.session.command("reset")
+            try:
+                self.session.command(f"tran 2p {end:.4f}n" + ("" if step == 2 else f" 0 {step}p"))
+                break
+            except SimulationError as error:
+                if "Timestep too small" not in str(error) or attempt == len(ATTEMPTS) - 1:
+                    raise
+            print(f"interval {interval_ps:.4f} ps: time step stalled at a {step} ps step limit, repeated",
                   flush=True)
             self.open()
-            self.session.command(f"alterparam interval = {interval_ps * 1e-12:.9e}")
-            self.session.command("reset")
-            self.session.command(f"tran 2p {end:.4f}n 0 1.9p")
         self.session.command(f"wrdata {name} {' '.join(SAVED)}")
         table = read_table(self.session.folder / name)
         times = table["time"] * 1e12

@@ -22,8 +22,9 @@ TAIL = 2.6
 # 26 ps slower than a 2 ps limit, by amounts that differed between the lines, so these runs take 2 ps.
 STEP = 0.002
 # A time step that lands within rounding of a source breakpoint stalls ngspice at a few START
-# times; such a run is made again with this step limit.
-RETRY_STEP = 0.0019
+# times. Such a run is made again with a slightly shorter step limit, and then with START moved
+# by a ten-thousandth of a picosecond, far below what the bisection resolves: (step, shift in ps).
+ATTEMPTS = ((STEP, 0.0), (0.0019, 0.0), (STEP, 1e-4))
 # points of the bracket tried side by side in each round of the bisection
 PARALLEL = 3
 
@@ -34,26 +35,27 @@ def stalled(error):
 
 
 def retrying(simulate, what):
-    """Run `simulate(step)` at STEP, and once more at RETRY_STEP if the time step stalled."""
-    try:
-        return simulate(STEP)
-    except SimulationError as error:
-        if not stalled(error):
-            raise
-    print(f"{what}: time step stalled, repeated with a {RETRY_STEP * 1e3:.1f} ps step limit", flush=True)
-    return simulate(RETRY_STEP)
+    """Run `simulate(step, shift)` as ATTEMPTS say, on to the next while the time step stalls."""
+    for attempt, (step, shift) in enumerate(ATTEMPTS):
+        try:
+            return simulate(step, shift)
+        except SimulationError as error:
+            if not stalled(error) or attempt == len(ATTEMPTS) - 1:
+                raise
+        print(f"{what}: time step stalled at a {step * 1e3:.1f} ps step limit, repeated", flush=True)
 
 
 def first_edge_taken(context, code, interval_ps):
     """True when the STOP edge `interval_ps` after START launched the fast ring."""
-    stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(STOP - interval_ps * 1e-3,), stop_clock=True)
     end = STOP + TAIL
     controls = [f"meas tran launched max v(xdut.launch_f) from={STOP}n to={end}n"]
 
-    def simulate(step):
+    def simulate(step, shift):
+        stimulus = Stimulus(reset_release=RESET_RELEASE, starts=(STOP - (interval_ps + shift) * 1e-3,),
+                            stop_clock=True)
         deck = top_deck(context, f"order threshold, STOP {interval_ps:.4f} ps after START", code, stimulus, end,
                         controls, step=step, saved=["v(xdut.launch_f)"])
-        name = f"order_{interval_ps:08.4f}ps_{step * 1e4:.0f}".replace(".", "p")
+        name = f"order_{interval_ps + shift:09.5f}ps_{step * 1e4:.0f}".replace(".", "p")
         return run(context, name, deck, ["launched"])["launched"]
 
     return retrying(simulate, f"STOP {interval_ps:.4f} ps after START") > context.vdd / 2
@@ -88,9 +90,11 @@ def main():
 
     # convert just past it and 2 ps further, with STOP running
     def convert(past):
-        interval = (found + past) * 1e-3
-        return retrying(lambda step: conversion(context, code, calibration, interval, start=STOP - interval,
-                                                stop_clock=True, step=step), f"conversion {past} ps past")
+        def simulate(step, shift):
+            interval = (found + past + shift) * 1e-3
+            return conversion(context, code, calibration, interval, start=STOP - interval, stop_clock=True, step=step)
+
+        return retrying(simulate, f"conversion {past} ps past")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip((PAST_PS, FURTHER_PS), pool.map(convert, (PAST_PS, FURTHER_PS))))

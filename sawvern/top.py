@@ -52,7 +52,8 @@ def pwl_steps(times, vdd, initial=0.0):
         points.append((time - EDGE / 2, level))
         level = vdd - level
         points.append((time + EDGE / 2, level))
-    return " ".join(f"{t:.4f}n {v:.4f}" for t, v in points)
+    # times to 0.1 fs, so that edges a hundredth of a picosecond apart give different decks
+    return " ".join(f"{t:.7f}n {v:.4f}" for t, v in points)
 
 
 def _pulses(times, vdd, width=2.0):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sawvern.top import CLOCK_PERIOD, clock_pwl
+from sawvern.top import CLOCK_PERIOD, clock_pwl, pwl_steps
 from sawvern.waveforms import edges
 
 
@@ -24,3 +24,12 @@ def test_starts_low_at_the_supply_given():
     times, levels = points(clock_pwl(6.0, 1.71))
     assert levels[0] == 0.0
     assert levels.max() == pytest.approx(1.71)
+
+
+def test_edges_a_hundredth_of_a_picosecond_apart_stay_apart():
+    # the order_convert bench bisects START to 0.01 ps; a coarser time format made such decks equal
+    early, late = (points(pwl_steps([7.4], 1.8)), points(pwl_steps([7.4 + 1e-5], 1.8)))
+    found_early = edges(*early, 0.9)[0][0]
+    found_late = edges(*late, 0.9)[0][0]
+    assert found_late - found_early == pytest.approx(1e-5, abs=1e-7)
+    assert found_early == pytest.approx(7.4, abs=1e-7)
