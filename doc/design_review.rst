@@ -210,7 +210,7 @@ Their findings are V1 to V5 (first reading) and W1 to W4 (second reading).
      - medium
      - A runt START caught by the mark flop but not by the launch path let the next STOP launch
        the fast ring alone, and VALID rose with N_S = 0.
-     - One regenerating one-shot per input feeds both the mark and the launch. The order flop
+     - One regenerating one-shot per input feeds both the mark and the launch. The order mutex
        only gates LAUNCH_F and re-arms a rejected STOP. VALID needs both launches.
      - The ``abnormal`` bench at tt and ss_cold (``doc/qualifier.md``): a runt START, alone or
        followed by STOP, launched nothing and left VALID low, and STOP, START, STOP read START to
@@ -469,3 +469,9 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
        five corners and code 31 29.55 to 635.9 ps; ``make floor-mismatch`` at ss_hot, code 0,
        eight samples: 11.61 to 14.29 ps, under 18 ps in each. In the sign-off run on commit
        cefb3e3 the model's search trims ss_hot to code 5 (20.70 ps on transistors).
+   * - D6
+     - high
+     - STOP just past the order threshold: the order flop resolved after the line end, so the
+       launch came late, was cut and repeated, with VALID high.
+     - Low-VT order mutex; the line end times the launch.
+     - ``order`` bench, five corners; ``order_convert`` at ss_cold.

@@ -20,7 +20,7 @@ RUN_DIR = ROOT / "build" / "qualifier_sweep"
 CORNERS = table(LOCKED + ROOM)
 # t_0 must stay within this band from 0.1 ns to 5 ns
 T0_BAND_PS = 2.0
-# 30 ps below the shortest interval, for mismatch and the order flop's settling
+# 30 ps below the shortest interval, for mismatch and the order mutex's settling
 THRESHOLD_PS = (0.0, 70.0)
 
 

@@ -7,7 +7,7 @@ make convert
 make test
 ```
 
-The first command installs the Python packages, draws the core, runs the error model's block runs on its extraction at the typical corner and takes the TRIM code from the model's search, calibrates the ring periods over two relative laps and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the model's reading beside it, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder and its seam rule, the event-level model, the error model's ring timing, block-run readers, calibration and linearity, the ring-stage jitter estimate, the waveform reader, the launch-offset fit, the coincidence helper, the node-capacitance reader of the extraction, the crossed-corner and ring-mismatch readers, the arbiter-core readers, the gain calibration and the control reference in Icarus.
+The first command installs the Python packages, draws the core, runs the error model's block runs on its extraction at the typical corner and takes the TRIM code from the model's search, calibrates the ring periods over two relative laps and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the model's reading beside it, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder and its seam rule, the event-level model, the error model's ring timing, block-run readers, calibration and linearity, the ring-stage jitter estimate, the waveform reader, the launch-edge reader of the order bench, the STOP clock drive, the launch-offset fit, the coincidence helper, the node-capacitance reader of the extraction, the crossed-corner and ring-mismatch readers, the arbiter-core readers, the gain calibration and the control reference in Icarus.
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice with the SKY130 PDK under `$PDK_ROOT`, and Magic, whose device generators the layout script runs (gdstk comes from PyPI). `make signoff` draws the core (`make layout`) and runs `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and its `lsb` row). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
@@ -17,7 +17,7 @@ The project needs `signoff`, the sign-off command installed on this machine, ngs
  START ─► ┌────────────┐ LAUNCH_S ┌──────────────────── core ─────────────────────────┐
           │ qualifier  │ ───────► │ slow ring: 7 starved NAND2 ─ S0..S6 ─┬─► 7 arbiters ─► FF0..FF6
  STOP  ─► │ one-shots, │ LAUNCH_F │ fast ring: 7 plain NAND2  ─ F0..F6 ─┘   on the nodes    │
-          │ order flop │ ───────► │ tap buffers ─► tap drivers TS0..TS6, TF0..TF6, CS0, CF0  │
+          │ order mutex│ ───────► │ tap buffers ─► tap drivers TS0..TS6, TF0..TF6, CS0, CF0  │
           └────▲───────┘          └────────────────────────────────────────────────────┘    ▼
                │ QARM                   │ TF taps clock the stores and compares     detect: B_k, G_k,
  TRIM[4:0] ─► trim DAC ─► VBN           │ TS taps are sampled with the grants       FIRE, POS
@@ -49,27 +49,30 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-Every figure below names its run. Run S1 is `signoff run signoff/sawvern.toml` on commit cefb3e3 (2026-12-21): the core drawn and extracted, the qualifier, trim DAC, detect, lap counters and control from their schematics, each bench at its corners, and the error model's bench at five corners with eight mismatch samples each. Runs R1 are `signoff sim signoff/sawvern.toml residues --corner ss_cold` and `--corner ss_hot` on the same commit (`make review`). The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn. The clean-clone run of `.ci/run` on commit a976221 printed the same figures for every bench of S1 (its converter sign-off is OPEN on the rows of `signoff/pending`, and the core's own sign-off passes with the same trimmed codes and LSBs). Every bench takes its TRIM code from the error model's search (the model counts the free-running rings as the start-up calibration will); the convert bench then calibrates the periods on transistors over two relative laps.
+Every figure below names its run. Runs S2 are `signoff sim signoff/sawvern.toml BENCH --corner CORNER` on the circuits of commit 8771af6 (the qualifier with its order mutex), run on that commit and on commit 6c64d4b, which has the same circuits: the core drawn and extracted, the qualifier, trim DAC, detect, lap counters and control from their schematics, each bench at the corners of its rows, and the error model's bench at five corners with eight mismatch samples each. Runs R2 are the `residues` bench at ss_cold and ss_hot on the same circuits (`make review`). The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn. Every bench takes its TRIM code from the error model's search (the model counts the free-running rings as the start-up calibration will); the convert bench then calibrates the periods on transistors over two relative laps.
 
 | figure | source | schematic, tt | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|
-| TRIM code | model search, S1 | 10 | 13 | 6 | 5 | 20 | 21 | |
-| LSB at that code (ps) | extracted, lsb bench, S1 | 19.37 | 20.85 | 20.41 | 20.70 | 20.47 | 20.55 | 18 to 22 |
-| LSB calibrated over two relative laps (ps) | extracted, convert bench, S1 | | 20.52 | 19.97 | 20.08 | 20.05 | 20.12 | |
-| LSB of the model's counted calibration (ps) | model, convert bench, S1 | | 20.54 | 19.70 | 20.06 | 20.11 | 20.16 | |
-| conversion error at 0.1, 2.5, 4.9 ns (LSB) | extracted, convert bench, S1 | +0.34, +0.15, −0.04 | −0.37, +1.31, +1.99 | +0.49, +0.89, +1.28 | +0.52, −0.14, +1.21 | +0.51, +1.20, +1.30 | +0.53, +1.30, +0.12 | ±1.5 |
-| model reading less transistors' at 0.1, 2.5, 4.9 ns (LSB) | model against extracted, convert bench, S1 | | −0.00, −0.03, −0.06 | +0.07, +0.25, −0.57 | +0.01, −0.96, +0.08 | −0.02, −0.19, −0.13 | −0.01, −0.09, −0.02 | ±1 |
-| launch offset t_0 at 0.1 ns (ps) | extracted, convert bench, S1 | +3.1 | +3.90 | +4.39 | +3.20 | +1.95 | +1.81 | 6 (budget) |
-| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | extracted, deadtime bench, S1 | | | 63.05, 32.78 | 63.04, 32.78 | | | 80 |
-| average power at 10 MS/s, 4.9 ns intervals (mW) | extracted, power bench, S1 | 0.302 | 0.9865 | | | | | 1 |
-| DNL, worst of nominal and eight samples (LSB) | model, S1 | | +1.05 | +1.13 | +1.15 | +0.88 | −0.86 | ±0.9 |
-| INL, worst of nominal and eight samples (LSB) | model, S1 | | −1.80 | −2.83 | −2.36 | −1.27 | −1.26 | ±2 |
-| single-shot precision at 4.9 ns, nominal (ps rms) | model with .noise jitter estimate, S1 | | 6.42 | 6.00 | 5.93 | 5.78 | 5.88 | 20 |
-| frac(T_S/LSB) error with 64 µs windows, worst run (LSB) | model, S1 | | 0.065 | 0.095 | 0.111 | 0.027 | 0.036 | 0.05 (plan) |
+| TRIM code | model search, S2 | 10 | 13 | 6 | 5 | 20 | 21 | |
+| LSB at that code (ps) | extracted, lsb bench, S2 | 19.37 | 20.83 | 20.40 | 20.69 | 20.47 | 20.56 | 18 to 22 |
+| LSB calibrated over two relative laps (ps) | extracted, convert bench, S2 | | 20.51 | 19.93 | 20.08 | 20.05 | 20.12 | |
+| LSB of the model's counted calibration (ps) | model, convert bench, S2 | | 20.54 | 19.74 | 19.82 | 20.11 | 20.14 | |
+| conversion error at 0.1, 2.5, 4.9 ns (LSB) | extracted, convert bench, S2 | +0.34, +0.15, −0.04 | −0.38, +1.29, +1.96 | +0.48, −0.14, +1.23 | +0.52, +0.86, +1.21 | +0.51, +1.20, +1.30 | +0.53, +1.30, +0.13 | ±1.5 |
+| model reading less transistors' at 0.1, 2.5, 4.9 ns (LSB) | model against extracted, convert bench, S2 | | −0.01, −0.05, −0.09 | +0.05, −0.81, −0.66 | +0.07, +0.22, +0.36 | −0.02, −0.19, −0.13 | −0.01, −0.05, −0.01 | ±1 |
+| launch offset t_0 at 0.1 ns (ps) | extracted, convert bench, S2 | +3.1 | +4.52 | +3.65 | +4.02 | +9.33 | +4.54 | 6 (budget) |
+| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | extracted, deadtime bench, S2 | | | 63.05, 32.78 | 63.05, 32.78 | | | 80 |
+| average power at 10 MS/s, 4.9 ns intervals, one STOP edge a conversion (mW) | extracted, power bench, S2 | 0.302 | 0.9866 | | | | | 1 |
+| order threshold, and LAUNCH_F 0.01 to 2 ps past it | qualifier schematic, order bench, S2 | | 27.51 ps, one launch each within 1.1 ps | 32.82 ps, within 0.8 ps | 35.07 ps, within 3.8 ps | 21.88 ps, within 0.5 ps | 24.29 ps, within 2.9 ps | one launch within 20 ps |
+| DNL, worst of nominal and eight samples (LSB) | model, S2 | | +1.23 | +1.24 | +1.45 | −0.81 | −0.85 | ±0.9 |
+| INL, worst of nominal and eight samples (LSB) | model, S2 | | −1.72 | −2.75 | −2.21 | −1.31 | −1.27 | ±2 |
+| single-shot precision at 4.9 ns, nominal (ps rms) | model with .noise jitter estimate, S2 | | 6.32 | 5.85 | 6.27 | 5.71 | 5.80 | 20 |
+| frac(T_S/LSB) error with 64 µs windows, worst run (LSB) | model, S2 | | 0.064 | 0.105 | 0.091 | 0.028 | 0.032 | 0.05 (plan) |
 
-The conversion at tt reads +1.99 LSB at 4.9 ns and fails its row; the error model reads the same conversions within 0.06 LSB there and within 0.96 LSB at every corner (at ss_hot the transistors registered the 2.5 ns conversion one comparison early, at position 1 where the ring nodes show the slow edge about 4 ps ahead, close to where the drawn arbiter's decision flips; the model has no decision offsets). The cause that the model names is the arbiters' state-dependent load on the ring nodes (finding D1 of the review of the drawn core): a conversion catches up with its slow edges leading, where the losing fast input slows its stage, while the calibration averages every lead (doc/model.md, doc/failures/model-rows.md). The same cause gives the INL of −2.0 to −2.8 LSB at the slow corners, where the three test intervals leave only 100 to 225 ps of residue: in runs R1, a slow lap plus 0.6 ns (2.945 ns) read +2.59 LSB at ss_cold and +2.65 LSB at ss_hot on transistors (model +3.05 and +2.59), and two slow laps less three LSB (4.631 ns) read +0.15 and +0.69 LSB (model +1.47 and +0.56). The DNL misses come from the ring-stage mismatch of the drawn edges and from seam codes; the model's figures leave out the decision offsets of the drawn arbiters, which were not measured on the extraction (doc/failures/arbiter-offset-cost.md). The jitter of one ring edge, estimated from .noise of a loaded stage at its operating point, is 0.04 to 0.14 ps (doc/jitter.md, S1). With 64 µs calibration windows frac(T_S/LSB) is known within 0.05 LSB only at the fast corners; with 256 µs windows it is within 0.032 LSB in every run of S1.
+The conversion at tt reads +1.96 LSB at 4.9 ns and fails its row; the error model reads the same conversions within 0.09 LSB there and within 0.81 LSB at every corner (at ss_cold the transistors registered the 2.5 ns conversion one comparison early, at position 1 where the ring nodes show the slow edge about 1.5 ps ahead, close to where the drawn arbiter's decision flips; the model has no decision offsets). The cause that the model names is the arbiters' state-dependent load on the ring nodes (finding D1 of the review of the drawn core): a conversion catches up with its slow edges leading, where the losing fast input slows its stage, while the calibration averages every lead (doc/model.md, doc/failures/model-rows.md). The same cause gives the INL of −1.91 to −2.75 LSB at the slow corners, where the three test intervals leave only 100 to 225 ps of residue: in runs R2, a slow lap plus 0.6 ns (2.945 ns) read +2.50 LSB at ss_cold and +2.72 LSB at ss_hot on transistors (model +3.10 and +2.23), and two slow laps less three LSB (4.63 ns) read +0.87 and +0.79 LSB (model +1.67 and +0.21). The DNL misses come from the ring-stage mismatch of the drawn edges and from seam codes; the model's figures leave out the decision offsets of the drawn arbiters, which were not measured on the extraction (doc/failures/arbiter-offset-cost.md). The jitter of one ring edge, estimated from .noise of a loaded stage at its operating point, is 0.04 to 0.14 ps (doc/jitter.md, S2). With 64 µs calibration windows frac(T_S/LSB) is known within 0.05 LSB only at the fast corners; with 256 µs windows it is within 0.030 LSB in every run of S2. The mismatch samples of the model draw other mismatch for the core than in the earlier sign-off run on commit cefb3e3, because the qualifier's new devices come before the core in the model's deck; the nominal runs draw none, and the DNL of the nominal run at tt is −0.148 LSB in both.
 
-The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d). Its own sign-off (`signoff run signoff/core.toml`) holds DRC, LVS, extraction and the lsb row. FREE mode on the whole converter gives no DONE, VALID or FIRE in 160 ns at tt and ff_cold (doc/logic.md, `free` bench, commit 03b89ac).
+The launch offset at ff_cold, +9.33 ps, is over its 6 ps budget; the qualifier sweep puts the qualifier's own share there at 3.5 to 4.6 ps (doc/qualifier.md). On the whole converter at ss_cold (extracted core, STOP clock running, `order_convert` bench on the same circuits), STOP 0.01 ps and 2 ps past the converter's own order threshold of 32.773 ps each launched both rings once and read 29.89 ps with VALID high. The power bench drives STOP with one edge a conversion, so it leaves out the STOP edges that meet the armed, idle converter when STOP runs as the 200 MHz clock (doc/failures/qualifier-late-order-decision.md, Cost).
+
+The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d). Its own sign-off (`signoff run signoff/core.toml`) holds DRC, LVS, extraction and the lsb row. FREE mode on the whole converter gives no DONE, VALID or FIRE in 160 ns at tt and ff_cold (`free` bench, S2; doc/logic.md describes it).
 
 The whole converter with kit mismatch was run at tt on the schematic before the core was drawn, and at ss_cold on the extracted core before the arbiter was rearranged (commit 18ab166, `make mismatch`, second half). The block-level runs (doc/rings.md, doc/arbiter.md, doc/detection.md, doc/qualifier.md, doc/logic.md and doc/crossed_corners.md) are from the schematic core unless they say otherwise. Every miss is on the list in `signoff/pending`.
 
@@ -79,7 +82,7 @@ The whole converter with kit mismatch was run at tt on the schematic before the 
 |---|---|
 | circuits/ | one SPICE subcircuit a block; core.spice and sawvern.spice are the levels above the leaf blocks |
 | layout/ | the core's layout script (gdstk and Magic's device generators) and its picture script |
-| benches/ | command benches that signoff runs (convert, lsb, deadtime, power, model, abnormal), and block decks in benches/blocks/ |
+| benches/ | command benches that signoff runs (convert, lsb, deadtime, power, order, model, abnormal, order_convert), and block decks in benches/blocks/ |
 | sawvern/ | decoder, event-level model and the ngspice runner used by the benches |
 | model/ | error model of the converter (doc/model.md), its block runs of the extracted core and the ring-stage jitter estimate from .noise (doc/jitter.md) |
 | tools/ | sizing-table generator, block sweep drivers, crossed-corner and mismatch runners |
