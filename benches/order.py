@@ -4,7 +4,7 @@ import sys
 
 import _path  # noqa: F401
 from sawvern.launches import read_launches, stop_rises
-from sawvern.spice import ROOT, Context, Session, SimulationError, bench_main
+from sawvern.spice import ROOT, Context, Session, SimulationError, bench_main, retrying
 from sawvern.waveforms import edges, read_table
 
 START = 1.0
@@ -22,10 +22,6 @@ LSB_PS = 20.0
 TAIL = 2.5
 # the order mutex's START grant and the STOP line end, for the margin between them
 SAVED = ("v(stop_pin)", "v(launch_f)", "v(xqualifier.start_first)", "v(xqualifier.stop_d)")
-# A time step that lands within rounding of a source breakpoint stalls ngspice at a few intervals.
-# Such a run is made again with a slightly shorter step limit, and then with STOP moved by a
-# ten-thousandth of a picosecond, far below what the bisection resolves: (step in ps, shift in ps).
-ATTEMPTS = ((2, 0.0), (1.9, 0.0), (2, 1e-4))
 
 
 def netlist(context):
@@ -97,18 +93,18 @@ class Bench:
         self.runs += 1
         end = START + interval_ps * 1e-3 + (edges - 1) * PERIOD + TAIL
         name = f"run{self.runs:02d}.txt"
-        for attempt, (step, shift) in enumerate(ATTEMPTS):
+
+        def simulate(step, shift):
             self.session.command(f"alterparam interval = {(interval_ps + shift) * 1e-12:.9e}")
             self.session.command("reset")
             try:
-                self.session.command(f"tran 2p {end:.4f}n" + ("" if step == 2 else f" 0 {step}p"))
-                break
-            except SimulationError as error:
-                if "Timestep too small" not in str(error) or attempt == len(ATTEMPTS) - 1:
-                    raise
-            print(f"interval {interval_ps:.4f} ps: time step stalled at a {step} ps step limit, repeated",
-                  flush=True)
-            self.open()
+                self.session.command(f"tran 2p {end:.4f}n" + ("" if step == 2 else f" 0 {step:g}p"))
+            except SimulationError:
+                # a session whose analysis failed takes no further one
+                self.open()
+                raise
+
+        retrying(simulate, 2, f"interval {interval_ps:.4f} ps")
         self.session.command(f"wrdata {name} {' '.join(SAVED)}")
         table = read_table(self.session.folder / name)
         times = table["time"] * 1e12

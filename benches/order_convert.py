@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import _path  # noqa: F401
 from model.sample import trim
 from sawvern.decoder import FIRE_LATENCY, DecodeError, decode
-from sawvern.spice import Context, SimulationError, bench_main, run
+from sawvern.spice import Context, SimulationError, bench_main, retrying, run
 from sawvern.top import RESET_RELEASE, Stimulus, calibrate, conversion, print_trim, top_deck
 
 # the first rising edge of the STOP clock after the converter is armed
@@ -21,28 +21,8 @@ TAIL = 2.6
 # Near the threshold the converter benches' 20 ps step limit made each qualifier delay line 12 to
 # 26 ps slower than a 2 ps limit, by amounts that differed between the lines, so these runs take 2 ps.
 STEP = 0.002
-# A time step that lands within rounding of a source breakpoint stalls ngspice at a few START
-# times. Such a run is made again with a slightly shorter step limit, and then with START moved
-# by a ten-thousandth of a picosecond, far below what the bisection resolves: (step, shift in ps).
-ATTEMPTS = ((STEP, 0.0), (0.0019, 0.0), (STEP, 1e-4))
 # points of the bracket tried side by side in each round of the bisection
 PARALLEL = 3
-
-
-def stalled(error):
-    """True when a failed run stopped on a time step that ngspice could not shorten."""
-    return error.log is not None and "Timestep too small" in error.log.read_text()
-
-
-def retrying(simulate, what):
-    """Run `simulate(step, shift)` as ATTEMPTS say, on to the next while the time step stalls."""
-    for attempt, (step, shift) in enumerate(ATTEMPTS):
-        try:
-            return simulate(step, shift)
-        except SimulationError as error:
-            if not stalled(error) or attempt == len(ATTEMPTS) - 1:
-                raise
-        print(f"{what}: time step stalled at a {step * 1e3:.1f} ps step limit, repeated", flush=True)
 
 
 def first_edge_taken(context, code, interval_ps):
@@ -58,7 +38,7 @@ def first_edge_taken(context, code, interval_ps):
         name = f"order_{interval_ps + shift:09.5f}ps_{step * 1e4:.0f}".replace(".", "p")
         return run(context, name, deck, ["launched"])["launched"]
 
-    return retrying(simulate, f"STOP {interval_ps:.4f} ps after START") > context.vdd / 2
+    return retrying(simulate, STEP, f"STOP {interval_ps:.4f} ps after START") > context.vdd / 2
 
 
 def threshold(context, code):
@@ -94,7 +74,7 @@ def main():
             interval = (found + past + shift) * 1e-3
             return conversion(context, code, calibration, interval, start=STOP - interval, stop_clock=True, step=step)
 
-        return retrying(simulate, f"conversion {past} ps past")
+        return retrying(simulate, STEP, f"conversion {past} ps past")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip((PAST_PS, FURTHER_PS), pool.map(convert, (PAST_PS, FURTHER_PS))))

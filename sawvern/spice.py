@@ -78,6 +78,31 @@ def parse_measures(text, names, optional=()):
     return values
 
 
+# A time step that lands within rounding of a source breakpoint stalls ngspice at a few source
+# times. Such a run is made again with a 5 % shorter step limit, and then at its own step limit
+# with the stimulus moved by a ten-thousandth of a picosecond, far below what the bisections
+# resolve: (factor on the step limit, shift in ps).
+STALL_ATTEMPTS = ((1.0, 0.0), (0.95, 0.0), (1.0, 1e-4))
+
+
+def stalled(error):
+    """True when a failed run stopped on a time step too small, by its message or its log."""
+    if "Timestep too small" in str(error):
+        return True
+    return error.log is not None and "Timestep too small" in error.log.read_text()
+
+
+def retrying(simulate, step, what):
+    """Run `simulate(step limit, shift in ps)` as STALL_ATTEMPTS say, on to the next while it stalls."""
+    for attempt, (factor, shift) in enumerate(STALL_ATTEMPTS):
+        try:
+            return simulate(step * factor, shift)
+        except SimulationError as error:
+            if not stalled(error) or attempt == len(STALL_ATTEMPTS) - 1:
+                raise
+        print(f"{what}: time step stalled at a step limit of {step * factor:g}, repeated", flush=True)
+
+
 def run(context, name, deck, measures, optional=()):
     """Run one deck in its own folder and return its measures."""
     folder = context.folder / name
