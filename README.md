@@ -7,7 +7,7 @@ make convert
 make test
 ```
 
-The first command installs the Python packages, draws the core, runs the error model's block runs on its extraction at the typical corner and takes the TRIM code from the model's search, calibrates the ring periods over two relative laps and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the model's reading beside it, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder and its seam rule, the event-level model, the error model's ring timing, block-run readers, calibration and linearity, the ring-stage jitter estimate, the waveform reader, the launch-edge reader of the order bench, the STOP clock drive, the launch-offset fit, the coincidence helper, the node-capacitance reader of the extraction, the crossed-corner and ring-mismatch readers, the arbiter-core readers, the gain calibration and the control reference in Icarus.
+The first command installs the Python packages, draws the core, runs the error model's block runs on its extraction at the typical corner and takes the TRIM code from the model's search, calibrates the ring periods over two relative laps and converts 0.1, 2.5 and 4.9 ns, printing each reading, its error, the model's reading beside it, the launch offset t_0 and the FIRE-latency margin. The second runs the tests: the decoder and its seam rule, the event-level model, the error model's ring timing, block-run readers, calibration and linearity, the ring-stage jitter estimate, the waveform reader, the launch-edge reader of the order bench, the STOP clock drive, the repeat of a run whose time step stalls, the launch-offset fit, the coincidence helper, the node-capacitance reader of the extraction, the crossed-corner and ring-mismatch readers, the arbiter-core readers, the gain calibration and the control reference in Icarus.
 
 The project needs `signoff`, the sign-off command installed on this machine, ngspice with the SKY130 PDK under `$PDK_ROOT`, and Magic, whose device generators the layout script runs (gdstk comes from PyPI). `make signoff` draws the core (`make layout`) and runs `signoff run signoff/sawvern.toml` and `signoff run signoff/core.toml` (the drawn core alone: DRC, LVS, extraction and its `lsb` row). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
