@@ -7,9 +7,11 @@ from sawvern.spice import Context, SimulationError, bench_main, run
 from sawvern.top import CLOCK_PERIOD, Stimulus, top_deck
 
 PERIOD = 100.0
-IDLE_FROM = 10.0
-START = 20.3
 INTERVAL = 4.9
+# STOP is the local 200 MHz clock of the application, running throughout, and START comes 4.9 ns
+# before its rising edge at 27.5 ns
+START = 27.5 - INTERVAL
+IDLE_FROM = START - 0.3 - 2 * CLOCK_PERIOD
 # conversion, DONE, clear and re-arm fit in fourteen CLK cycles from START
 # On the drawn core a 4.9 ns interval at tt can catch up for about 14 ns, and READY then came back
 # 47.6 ns after START, past a ten-cycle window.
@@ -20,12 +22,13 @@ def main():
     context = Context.from_environment()
     code, _, _ = trim(context)
 
-    # idle after reset, then one 4.9 ns conversion with CLK running
+    # idle after reset, then one 4.9 ns conversion with CLK and STOP running
     # Only the conversion window is simulated. The rest of the 100 ns cycle is idle and
-    # periodic in CLK, so its energy is the idle power measured over two CLK cycles before START.
+    # periodic in CLK and STOP, so its energy is the idle power measured over two CLK cycles before
+    # START, with the STOP edges that the armed converter rejects.
     window_from = START - 0.3
     window_to = window_from + WINDOW
-    stimulus = Stimulus(starts=(START,), stops=(START + INTERVAL,))
+    stimulus = Stimulus(starts=(START,), stop_clock=True)
     half = context.vdd / 2
     controls = [
         f"meas tran idle_a avg i(vsupply) from={IDLE_FROM}n to={window_from}n",

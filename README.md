@@ -61,7 +61,7 @@ Every figure below names its run. Runs S2 are `signoff sim signoff/sawvern.toml 
 | model reading less transistors' at 0.1, 2.5, 4.9 ns (LSB) | model against extracted, convert bench, S2 | | −0.01, −0.05, −0.09 | +0.05, −0.81, −0.66 | +0.07, +0.22, +0.36 | −0.02, −0.19, −0.13 | −0.01, −0.05, −0.01 | ±1 |
 | launch offset t_0 at 0.1 ns (ps) | extracted, convert bench, S2 | +3.1 | +4.52 | +3.65 | +4.02 | +9.33 | +4.54 | 6 (budget) |
 | STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | extracted, deadtime bench, S2 | | | 63.05, 32.78 | 63.05, 32.78 | | | 80 |
-| average power at 10 MS/s, 4.9 ns intervals, one STOP edge a conversion (mW) | extracted, power bench, S2 | 0.302 | 0.9866 | | | | | 1 |
+| average power at 10 MS/s, 4.9 ns intervals, STOP the running 200 MHz clock, one inv_1 on each output (mW) | extracted, power bench with STOP running, on the circuits of S2 | | 1.0202 | | | | | 1 |
 | order threshold, and LAUNCH_F 0.01 to 2 ps past it | qualifier schematic, order bench, S2 | | 27.51 ps, one launch each within 1.1 ps | 32.82 ps, within 0.8 ps | 35.07 ps, within 3.8 ps | 21.88 ps, within 0.5 ps | 24.29 ps, within 2.9 ps | one launch within 20 ps |
 | DNL, worst of nominal and eight samples (LSB) | model, S2 | | +1.23 | +1.24 | +1.45 | −0.81 | −0.85 | ±0.9 |
 | INL, worst of nominal and eight samples (LSB) | model, S2 | | −1.72 | −2.75 | −2.21 | −1.31 | −1.27 | ±2 |
@@ -70,7 +70,7 @@ Every figure below names its run. Runs S2 are `signoff sim signoff/sawvern.toml 
 
 The conversion at tt reads +1.96 LSB at 4.9 ns and fails its row; the error model reads the same conversions within 0.09 LSB there and within 0.81 LSB at every corner (at ss_cold the transistors registered the 2.5 ns conversion one comparison early, at position 1 where the ring nodes show the slow edge about 1.5 ps ahead, close to where the drawn arbiter's decision flips; the model has no decision offsets). The cause that the model names is the arbiters' state-dependent load on the ring nodes (finding D1 of the review of the drawn core): a conversion catches up with its slow edges leading, where the losing fast input slows its stage, while the calibration averages every lead (doc/model.md, doc/failures/model-rows.md). The same cause gives the INL of −1.91 to −2.75 LSB at the slow corners, where the three test intervals leave only 100 to 225 ps of residue: in runs R2, a slow lap plus 0.6 ns (2.945 ns) read +2.50 LSB at ss_cold and +2.72 LSB at ss_hot on transistors (model +3.10 and +2.23), and two slow laps less three LSB (4.63 ns) read +0.87 and +0.79 LSB (model +1.67 and +0.21). The DNL misses come from the ring-stage mismatch of the drawn edges and from seam codes; the model's figures leave out the decision offsets of the drawn arbiters, which were not measured on the extraction (doc/failures/arbiter-offset-cost.md). The jitter of one ring edge, estimated from .noise of a loaded stage at its operating point, is 0.04 to 0.14 ps (doc/jitter.md, S2). With 64 µs calibration windows frac(T_S/LSB) is known within 0.05 LSB only at the fast corners; with 256 µs windows it is within 0.030 LSB in every run of S2. The mismatch samples of the model draw other mismatch for the core than in the earlier sign-off run on commit cefb3e3, because the qualifier's new devices come before the core in the model's deck; the nominal runs draw none, and the DNL of the nominal run at tt is −0.148 LSB in both.
 
-The launch offset at ff_cold, +9.33 ps, is over its 6 ps budget; the qualifier sweep puts the qualifier's own share there at 3.5 to 4.6 ps (doc/qualifier.md). On the whole converter at ss_cold (extracted core, STOP clock running, `order_convert` bench on the same circuits), STOP 0.01 ps and 2 ps past the converter's own order threshold of 32.773 ps each launched both rings once and read 29.89 ps with VALID high. The power bench drives STOP with one edge a conversion, so it leaves out the STOP edges that meet the armed, idle converter when STOP runs as the 200 MHz clock (doc/failures/qualifier-late-order-decision.md, Cost).
+The launch offset at ff_cold, +9.33 ps, is over its 6 ps budget; the qualifier sweep puts the qualifier's own share there at 3.5 to 4.6 ps (doc/qualifier.md). On the whole converter at ss_cold (extracted core, STOP clock running, `order_convert` bench on the same circuits), STOP 0.01 ps and 2 ps past the converter's own order threshold of 32.773 ps each launched both rings once and read 29.89 ps with VALID high. With STOP running as the 200 MHz clock, the power row is missed at tt: each STOP edge that meets the armed, idle converter sets the STOP one-shot, runs its line and the mutex and is cleared again.
 
 The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d). Its own sign-off (`signoff run signoff/core.toml`) holds DRC, LVS, extraction and the lsb row. FREE mode on the whole converter gives no DONE, VALID or FIRE in 160 ns at tt and ff_cold (`free` bench, S2; doc/logic.md describes it).
 

@@ -42,4 +42,4 @@ The attempts ran in the order bench or in a scratch deck of the mutex alone driv
 
 ## Cost
 
-The mutex and the seventh buffer add to the energy of every STOP edge that meets an armed, idle converter. A scratch deck of the qualifier alone at tt (STOP as the 200 MHz clock, ARM high, no START, not kept) took 240 fJ a STOP cycle with the order flop and 286 fJ with the mutex. With about 11 such edges in each 100 ns at 10 MS/s, that is about 5 µW more while STOP runs. The power bench drives one STOP edge a conversion and does not see it.
+The mutex and the seventh buffer add to the energy of every STOP edge that meets an armed, idle converter. A scratch deck of the qualifier alone at tt (STOP as the 200 MHz clock, ARM high, no START, not kept) took 240 fJ a STOP cycle with the order flop and 286 fJ with the mutex. With about 11 such edges in each 100 ns at 10 MS/s, that is about 5 µW more while STOP runs. The power bench then drove one STOP edge a conversion and did not see it.
