@@ -58,7 +58,7 @@ def code_bits(code):
 
 
 def core_netlist(context, title):
-    """Trim DAC, qualifier and core, with the next stages of every core output and launch net.
+    """Trim DAC, core and qualifier, with the next stages of every core output and launch net.
 
     Everything after the core carries no mismatch that the core's draw depends on, so every
     run of one sample, and the DAC's own deck, see the same devices.
@@ -75,9 +75,10 @@ def core_netlist(context, title):
                   f"r{name} {name}_source {name} {SOURCE_OHMS}"]
     lines.append(f"varm arm_source 0 dc {vdd}")
     lines.append(f"rarm arm_source arm {SOURCE_OHMS}")
-    lines.append("xqualifier start stop arm free launch_s launch_f vdd 0 qualifier")
     taps = " ".join([f"ts{k}" for k in range(NODES)] + FAST_TAPS + [f"ff{k}" for k in range(NODES)])
     lines.append(f"xcore launch_s launch_f vbn cs0 cf0 {taps} vdd 0 core")
+    # the qualifier after the core, so that its devices do not move the core's mismatch draw
+    lines.append("xqualifier start stop arm free launch_s launch_f vdd 0 qualifier")
 
     # next stages: the control's launch flops, the detect's and lap counters' input cells
     for ring in "sf":

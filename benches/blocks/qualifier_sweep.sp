@@ -98,8 +98,11 @@ while k < npoints
 end
 
 * bisect the order threshold
-* Each run stops short of the START fall at 3.5 ns, where a breakpoint clash aborted one run.
+* Each run stops short of the START fall, where a breakpoint clash aborted one run. The first START
+* pulse lasts 2.5 ns here, so that an accepted STOP edge has launched by 4.4 ns at every corner
+* (1.39 ns from STOP to LAUNCH_F at ss_cold).
 echo "progress: bisecting the order threshold"
+alterparam start_width = 2.5n
 let low = -40e-12
 let high = 100e-12
 let k = 0
@@ -107,9 +110,9 @@ while k < 14
   let iv = 0.5*(low+high)
   alterparam interval = $&iv
   reset
-  tran 2p 3.45n
+  tran 2p 4.45n
   let lf = -1
-  meas tran lf find v(launch_f) at=3.4e-9
+  meas tran lf find v(launch_f) at=4.4e-9
   echo "ORDER interval=$&iv lf=$&lf"
   if lf > vh
     let high = iv
