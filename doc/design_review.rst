@@ -475,3 +475,9 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
        launch came late, was cut and repeated, with VALID high.
      - Low-VT order mutex; the line end times the launch.
      - ``order`` bench, five corners; ``order_convert`` at ss_cold.
+   * - D7
+     - low
+     - STOP running as the local clock: each STOP edge before START set the one-shot and ran its
+       line and mutex, 286 fJ an edge.
+     - STOP gate before the one-shot, opened by START.
+     - ``power`` bench, STOP running; ``order`` bench.

@@ -25,7 +25,7 @@ The detection is the event model of sawvern/events.py with the rule of the detec
 
 ## Block runs
 
-All core runs of a sample are one ngspice session on the extracted core in pipe mode (`sawvern.spice.Session`), so the netlist and its mismatch draw are read once. The deck holds the trim DAC, the qualifier, the core, and the next stage of every core output and launch net (the detect's clkbuf_1 and or2_1 inputs, the lap counters' inverter, latch and AND inputs, and the control's launch flops). START and STOP come through 50 ohm with 100 ps edges. The DAC's DC run is a separate deck whose DAC is the first instance, as in the session, so both see the same mismatch draw.
+All core runs of a sample are one ngspice session on the extracted core in pipe mode (`sawvern.spice.Session`), so the netlist and its mismatch draw are read once. The deck holds the trim DAC, the core, the qualifier (after the core, so that the core's mismatch draw does not depend on the qualifier's devices), and the next stage of every core output and launch net (the detect's clkbuf_1 and or2_1 inputs, the lap counters' inverter, latch and AND inputs, and the control's launch flops). START and STOP come through 50 ohm with 100 ps edges. The DAC's DC run is a separate deck whose DAC is the first instance, as in the session, so both see the same mismatch draw.
 
 | run | what it does | result |
 |---|---|---|
