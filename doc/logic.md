@@ -145,7 +145,7 @@ The reference sequence is also written in rtl/control.sv with a self-checking Ic
 
 ### FREE mode
 
-FREE is the start-up calibration mode. It raises both launch outputs of the qualifier whatever ARM is, so both rings run free and the calibration can count their node-0 taps against CLK. The control holds itself in reset while FREE is high. An and2b_1 forms RST_N and not FREE, and it resets the DONE, VALID, clear and READY registers, so ARM and CLR_N are low. CLR_N low holds every detect flop in its clear state, so FIRE and POS stay low, and it holds the lap counters at zero and the control's catch flops, synchronisers and timeout count clear. DONE, READY and VALID stay low, and a VALID left high by the last conversion is cleared. The lap counters therefore do not count in FREE, and the calibration must count the node-0 taps through its own prescaler. When FREE falls, the converter re-arms on the next CLK edge as after reset, and the rings are stopped because their launch outputs fall with FREE.
+FREE is the start-up calibration mode. It raises both launch outputs of the qualifier whatever ARM is, so both rings run free and the calibration can count their node-0 taps against CLK. The control holds itself in reset while FREE is high. An and2b_1 forms RST_N and not FREE, and it resets the DONE, VALID, clear and READY registers, so ARM and CLR_N are low. CLR_N low holds every detect flop in its clear state, so FIRE and POS stay low, and it holds the lap counters at zero and the control's catch flops, synchronisers and timeout count clear. DONE, READY and VALID stay low, and a VALID left high by the last conversion is cleared. The lap counters therefore do not count in FREE, and the calibration must count the node-0 taps through its own prescaler. When FREE falls, the converter re-arms on the next CLK edge as after reset, and the rings are stopped because their launch outputs fall with FREE. The TRIM code and the calibrated periods hold only at the supply and temperature at which the calibration ran, so repeat the calibration whenever either has moved.
 
 Before this, FREE did not reach the control. With the detect armed, a coincidence of the free-running rings fired about once a relative lap, and the control raised DONE for each (failure note Conversions in FREE mode).
 

@@ -37,7 +37,7 @@ The 32 taps sit on a string of 320 equal units, so the tap ratios do not depend 
 
 tools/tables.py places the taps on the drawn core's own LSB curve, doc/sweeps/footer_core.csv (see Trim on the drawn core). Tap 0 is the lowest position where every corner gives 14 ps or less, and each following tap is placed as far down as a predicted step of 1.5 ps allows at every corner still under 24.5 ps. The table of positions is doc/tables/dac_taps.csv, and `python3 tools/trim_string.py` checks that the string in circuits/trim_dac.spice has exactly those taps.
 
-The string current, from benches/blocks/dac_vbn.sp, is 11.1 µA at tt, 9.2 µA at ss_hot and 13.6 µA at ff_cold (1.89 V, low resistor corner, −40 °C).
+The string current, from benches/blocks/dac_vbn.sp, is 11.1 µA at tt, 9.2 µA at ss_hot and 13.6 µA at ff_cold (1.89 V, low resistor corner, −40 °C). VBN settles slowly after power-up and after every TRIM change, because the string charges the MIM capacitor through the tap switches. Start a calibration window, and any conversion, only after VBN has settled.
 
 The MIM capacitance is 2.53 pF at the nominal capacitor corner and 2.23 pF at the low one, from the kit's model parameters. That gives kT/C of 44 µV and 47 µV rms at 85 °C. The .noise run of benches/blocks/dac_noise.sp at code 16 shows a flat output density, as thermal noise of the string and switches gives (about 43 nV/√Hz at 85 °C, equal to 4kTR of about 90 kΩ). Its integrated output noise is 41.5 µV rms (ss models with nominal passives), 39.3 µV rms (ss_hot passives) and 45.0 µV rms (ff_hot passives). The current and noise runs were made on the earlier string, whose tap 31 sat at VBN/VDD 0.5125. The string still has 320 units, and they were not run again.
 
