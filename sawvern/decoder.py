@@ -163,6 +163,13 @@ def search_code(lsb_of, target, codes=32):
     return min((low, high), key=lambda code: abs(lsb_of(code) - target))
 
 
+def code_across(code, lsb, target, codes=32):
+    """The neighbour of `code` whose LSB lies on the other side of the target, on a rising LSB,
+    or None at the end of the range."""
+    neighbour = code + 1 if lsb < target else code - 1
+    return neighbour if 0 <= neighbour < codes else None
+
+
 def latency_window(counts, calibration, laps, assumed=FIRE_LATENCY, span=8.0, step=0.05):
     """Assumed FIRE latencies around `assumed` that decode to the true (slow, fast) laps.
 

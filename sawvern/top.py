@@ -291,7 +291,7 @@ def conversion(context, code, calibration, interval, start=START, ready=False, s
            + (3 * CLOCK_PERIOD if ready else 0))
     deck = top_deck(context, f"conversion of {interval} ns, code {code}", code, stimulus, end, controls,
                     step=step, pauses=pauses)
-    name = f"convert_{interval:.4f}ns".replace(".", "p")
+    name = f"convert_code{code:02d}_{interval:.4f}ns".replace(".", "p")
     values = run(context, name, deck, names)
     bits = {name: values[f"b_{name.lower()}"] > half for name in OUTPUTS if name not in ("DONE", "READY")}
 
@@ -388,9 +388,9 @@ def coincidence_edges(slow, fast):
     return EdgeCoincidence(k, model.compare_time, fast_edge, slow_edge, lap)
 
 
-def conversions(context, code, calibration, intervals, ready=False, parallel=PARALLEL_RUNS):
+def conversions(context, code, calibration, intervals, ready=False, parallel=PARALLEL_RUNS, step=0.02):
     """Several conversions, one ngspice run each, `parallel` at a time."""
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = [pool.submit(conversion, context, code, calibration, interval, ready=ready)
+        futures = [pool.submit(conversion, context, code, calibration, interval, ready=ready, step=step)
                    for interval in intervals]
         return [future.result() for future in futures]

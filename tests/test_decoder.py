@@ -3,8 +3,8 @@
 import pytest
 
 from model.linearity import dnl, inl, transfer
-from sawvern.decoder import (Calibration, Counts, DecodeError, coded_reading, decode, lap_count, latency_window,
-                             ring_laps, tap_index)
+from sawvern.decoder import (Calibration, Counts, DecodeError, code_across, coded_reading, decode, lap_count,
+                             latency_window, ring_laps, tap_index)
 from sawvern.events import Converter
 
 # ideal rings of the design-review known-answer test: 65 and 55 ps stages
@@ -151,3 +151,11 @@ def test_seam_rule_leaves_other_codes_alone():
     latency = converter.fire_latency()
     counts = converter.convert(0.5)
     assert coded_reading(counts, calibration, latency) == decode(counts, calibration, latency)
+
+
+def test_code_across_steps_over_the_target():
+    # code 12 trims under 20 ps and 13 over it, so each names the other
+    assert code_across(12, 0.019489, 0.020) == 13
+    assert code_across(13, 0.020542, 0.020) == 12
+    assert code_across(0, 0.0205, 0.020) is None
+    assert code_across(31, 0.0195, 0.020) is None
