@@ -10,6 +10,8 @@ from sawvern.spice import Context, bench_main
 from sawvern.top import PARALLEL_RUNS, TRIM_TARGET, calibrate, conversions, print_trim
 
 INTERVALS = (0.1, 2.5, 4.9)
+# the third rising edge of the STOP clock, which leaves START 5.1 ns or more after the CLK edge that arms
+STOP_EDGE = 12.5
 
 
 def report_nodes(interval, counts, calibration, nodes):
@@ -38,13 +40,13 @@ def report_nodes(interval, counts, calibration, nodes):
     print(f"gate_margin = {min(FIRE_LATENCY - window[0], window[1] - FIRE_LATENCY):.2f}")
 
 
-def convert_at(context, code, trimmed, sample, intervals, step, parallel):
+def convert_at(context, code, trimmed, sample, intervals, step, parallel, stop_edge):
     """Calibrate at `code` and convert `intervals`; returns what failed."""
     calibration = calibrate(context, code, trimmed, step=step)
     model = sample.converter(code, trimmed)
     failures = []
     for interval, result in zip(intervals, conversions(context, code, calibration, intervals,
-                                                       parallel=parallel, step=step)):
+                                                       parallel=parallel, step=step, stop_edge=stop_edge)):
         counts = result["counts"]
         print(f"interval {interval} ns: {counts}, valid {result['valid']}, "
               f"DONE {result['done_ns']:.2f} ns after STOP", flush=True)
@@ -81,6 +83,9 @@ def main():
                         help="convert again at the neighbouring TRIM code whose LSB lies across the target")
     parser.add_argument("--parallel", type=int, default=PARALLEL_RUNS,
                         help="conversions run side by side (a bench that runs alone)")
+    parser.add_argument("--stop-clock", action="store_true",
+                        help=f"drive STOP as the running 200 MHz clock, each START the interval before its rising "
+                             f"edge at {STOP_EDGE} ns")
     args = parser.parse_args()
     if not 0 < args.step <= 20.0:
         parser.error(f"a maximum step of {args.step} ps is not in (0, 20]")
@@ -106,7 +111,8 @@ def main():
     # convert the test intervals, gain-corrected by the calibrated periods
     failures = []
     for each, each_trimmed in codes:
-        failures += convert_at(context, each, each_trimmed, sample, intervals, step, args.parallel)
+        failures += convert_at(context, each, each_trimmed, sample, intervals, step, args.parallel,
+                               STOP_EDGE if args.stop_clock else None)
     if failures:
         print("conversion failed: " + "; ".join(failures), file=sys.stderr)
         return 1

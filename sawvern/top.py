@@ -388,9 +388,19 @@ def coincidence_edges(slow, fast):
     return EdgeCoincidence(k, model.compare_time, fast_edge, slow_edge, lap)
 
 
-def conversions(context, code, calibration, intervals, ready=False, parallel=PARALLEL_RUNS, step=0.02):
-    """Several conversions, one ngspice run each, `parallel` at a time."""
+def conversions(context, code, calibration, intervals, ready=False, parallel=PARALLEL_RUNS, step=0.02,
+                stop_edge=None):
+    """Several conversions, one ngspice run each, `parallel` at a time.
+
+    With `stop_edge`, STOP is the running clock and each START comes `interval` before its rising
+    edge at `stop_edge` ns.
+    """
+    def one(interval):
+        if stop_edge is None:
+            return conversion(context, code, calibration, interval, ready=ready, step=step)
+        return conversion(context, code, calibration, interval, start=round(stop_edge - interval, 6),
+                          ready=ready, stop_clock=True, step=step)
+
     with ThreadPoolExecutor(max_workers=parallel) as pool:
-        futures = [pool.submit(conversion, context, code, calibration, interval, ready=ready, step=step)
-                   for interval in intervals]
+        futures = [pool.submit(one, interval) for interval in intervals]
         return [future.result() for future in futures]
