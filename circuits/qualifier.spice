@@ -45,34 +45,17 @@ xff_n F_FIRST LF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * receive START
 xrecv_s1 START VSS VSS VDD VDD start_n sky130_fd_sc_hd__inv_1 $ smallest input load on the 50 ohm line
-xrecv_s2 start_n VSS VSS VDD VDD start_r sky130_fd_sc_hd__inv_2 $ sharp edge into the hold buffer
-xhold_s start_r VSS VSS VDD VDD start_h sky130_fd_sc_hd__buf_1 $ the same delay as xhold_f
-xgate_s start_h tie_hi VSS VSS VDD VDD start_c sky130_fd_sc_hd__and2_1 $ twin of xgate_f, always open
-cstart_c start_c VSS 1f $ wire estimate
+xrecv_s2 start_n VSS VSS VDD VDD start_r sky130_fd_sc_hd__inv_2 $ sharp edge into the one-shot clock
 
 * receive STOP
 xrecv_f1 STOP VSS VSS VDD VDD stop_n sky130_fd_sc_hd__inv_1 $ same cell as xrecv_s1
 xrecv_f2 stop_n VSS VSS VDD VDD stop_r sky130_fd_sc_hd__inv_2 $ same cell as xrecv_s2
-xhold_f stop_r VSS VSS VDD VDD stop_h sky130_fd_sc_hd__buf_1 $ holds the STOP edge until the gate has opened, for STOP after START
-xgate_f stop_h open VSS VSS VDD VDD stop_c sky130_fd_sc_hd__and2_1 $ STOP on the upper NMOS, the gate on the lower, whose node has settled
-cstop_c stop_c VSS 1f $ wire estimate
-
-* STOP gate
-* Closed while armed and waiting, so that the STOP edges before START do not reach the one-shot,
-* its line and the mutex, which take most of the energy of a rejected STOP edge.
-* START sets it one gate after its receiver's first stage, and ARM low clears it. It opens before
-* a STOP edge that follows START reaches it, so the mutex alone decides the order; a STOP edge
-* before START that it passes as it opens is timed by it, still ahead of START, and loses.
-xopen_set start_n shut VSS VSS VDD VDD open sky130_fd_sc_hd__nand2_1 $ smallest cell, one gate input of load
-xopen_clr ARM open VSS VSS VDD VDD shut sky130_fd_sc_hd__nand2_1 $ same cell as xopen_set
-xopen_twin stop_n tie_hi VSS VSS VDD VDD open_twin sky130_fd_sc_hd__nand2_1 $ load twin of xopen_set on stop_n
-copen open VSS 1f $ wire estimate
 
 * one-shots
-* Each gated edge reaches one flop and nothing else. A runt either sets it to a full level, which
+* Each received edge reaches one flop and nothing else. A runt either sets it to a full level, which
 * then marks and launches, or leaves it clear, so the mark and the launch can never disagree.
-xshot_s start_c ARM arm_s VSS VSS VDD VDD shot_s sky130_fd_sc_hd__dfrtp_1 $ regenerating latch pair, held until its clear
-xshot_f stop_c ARM arm_f VSS VSS VDD VDD shot_f sky130_fd_sc_hd__dfrtp_1 $ same cell as xshot_s
+xshot_s start_r ARM arm_s VSS VSS VDD VDD shot_s sky130_fd_sc_hd__dfrtp_1 $ regenerating latch pair, held until its clear
+xshot_f stop_r ARM arm_f VSS VSS VDD VDD shot_f sky130_fd_sc_hd__dfrtp_1 $ same cell as xshot_s
 
 * delay START
 xdelay_s1 shot_s VSS VSS VDD VDD start_d1 sky130_fd_sc_hd__buf_1 $ seven buffers outlast the mutex 0.01 ps past its threshold at every corner (Qualifier, Order decision)
@@ -101,8 +84,9 @@ xorder claim_s start_d shot_f stop_d start_first stop_first VDD VSS qualifier_mu
 
 * re-arm the STOP one-shot after a rejected edge
 * A STOP that lost clears its own one-shot once the edge is at the end of the line, so the next STOP
-* edge is taken.
-xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ fixed inputs of the twins
+* edge is taken. Each STOP clock edge that meets the armed converter before START is taken and
+* rejected this way, about 286 fJ an edge at tt (Qualifier).
+xtie VSS VSS VDD VDD tie_hi tie_lo sky130_fd_sc_hd__conb_1 $ fixed inputs of the START twins
 xrearm_f stop_d stop_first ARM VSS VSS VDD VDD arm_f sky130_fd_sc_hd__a21boi_0 $ ARM and not (end of line and lost), one reset pin
 xrearm_s start_d tie_lo ARM VSS VSS VDD VDD arm_s sky130_fd_sc_hd__a21boi_0 $ load twin of xrearm_f, gives ARM
 

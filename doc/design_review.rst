@@ -477,7 +477,6 @@ with a failing case each. The error model (``doc/model.md``) was built to judge 
      - ``order`` bench, five corners; ``order_convert`` at ss_cold.
    * - D7
      - low
-     - STOP running as the local clock: each STOP edge before START set the one-shot and ran its
-       line and mutex, 286 fJ an edge.
-     - STOP gate before the one-shot, opened by START.
-     - ``power`` bench, STOP running; ``order`` bench.
+     - Each STOP clock edge before START runs the one-shot, line and mutex: 286 fJ.
+     - Not fixed. A STOP gate (49 fJ an edge) moved the tt 2.5 ns decision; taken out.
+     - ``power`` bench, STOP running; ``convert_fine_clock``.

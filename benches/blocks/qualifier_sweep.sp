@@ -99,8 +99,7 @@ end
 
 * bisect the order threshold
 * Each run stops short of the START fall, where a breakpoint clash aborted one run. The first START
-* pulse lasts 2.5 ns here, so that an accepted STOP edge has launched by 4.4 ns at every corner
-* (1.39 ns from STOP to LAUNCH_F at ss_cold).
+* pulse lasts 2.5 ns here, so that an accepted STOP edge has launched by 4.4 ns at every corner.
 echo "progress: bisecting the order threshold"
 alterparam start_width = 2.5n
 let low = -40e-12

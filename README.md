@@ -49,30 +49,30 @@ where j is the position in comparison order from the rising node-0 tap and t_0 i
 
 ## Results
 
-Every figure below names its run. Runs S3 are `signoff sim signoff/sawvern.toml BENCH --corner CORNER` on the circuits of commit df6d729 (the qualifier with its STOP gate) and the benches of commit c61648d, which places the qualifier after the core in the error model's deck: the core drawn and extracted, the qualifier, trim DAC, detect, lap counters and control from their schematics, each bench at the corners of its rows, and the error model's bench at five corners with eight mismatch samples each. Runs S2 were the same benches on the circuits of commit 8771af6, before the STOP gate, and runs R2 the `residues` bench at ss_cold and ss_hot on those circuits (`make review`). The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn. Every bench takes its TRIM code from the error model's search (the model counts the free-running rings as the start-up calibration will); the convert bench then calibrates the periods on transistors over two relative laps.
+Every figure below names its run. Runs S4 are `signoff sim signoff/sawvern.toml BENCH --corner CORNER` on the circuits as they are (the qualifier with its order mutex, the circuit of commit 8771af6) and the benches of commit 2069c42: the core drawn and extracted, the qualifier, trim DAC, detect, lap counters and control from their schematics, each bench at the corners of its rows, and the error model's bench at five corners with eight mismatch samples each. Runs R2 are the `residues` bench at ss_cold and ss_hot on the same circuits, run on commit 8771af6 (`make review`). The schematic column is from the clean-clone run of `.ci/run` on commit bc5e70e, before the core was drawn. Every bench takes its TRIM code from the error model's search (the model counts the free-running rings as the start-up calibration will); the convert bench then calibrates the periods on transistors over two relative laps.
 
 | figure | source | schematic, tt | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|---|---|
-| TRIM code | model search, S3 | 10 | 12 | 6 | 5 | 20 | 21 | |
-| LSB at that code (ps) | extracted, lsb bench, S3 | 19.37 | 19.47 | 20.41 | 20.69 | 20.47 | 20.55 | 18 to 22 |
-| LSB calibrated over two relative laps (ps) | extracted, convert bench, S3 | | 19.07 | 19.97 | 20.08 | 20.05 | 20.11 | |
-| LSB of the model's counted calibration (ps) | model, convert bench, S3 | | 19.49 | 19.70 | 19.87 | 20.11 | 20.17 | |
-| conversion error at 0.1, 2.5, 4.9 ns (LSB) | extracted, convert bench, S3 | +0.34, +0.15, −0.04 | +0.26, +1.55, +1.85 | +0.49, +0.88, +1.28 | +0.52, +0.86, +1.21 | +0.51, +1.20, +1.30 | +0.53, +1.27, +0.11 | ±1.5 |
-| model reading less transistors' at 0.1, 2.5, 4.9 ns (LSB) | model against extracted, convert bench, S3 | | −0.12, −0.88, −0.60 | +0.07, +0.25, −0.56 | +0.06, +0.19, +0.33 | −0.02, −0.19, −0.14 | −0.02, −0.16, −0.05 | ±1 |
-| launch offset t_0 at 0.1 ns (ps) | extracted, convert bench, S3 | +3.1 | +4.66 | +3.55 | +4.80 | +3.69 | +5.67 | 6 (budget) |
-| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | extracted, deadtime bench, S3 | | | 63.05, 32.78 | 63.05, 32.78 | | | 80 |
-| average power at 10 MS/s, 4.9 ns intervals, STOP the running 200 MHz clock, one inv_1 on each output (mW) | extracted, power bench, S3 | | 1.0632 | | | | | 1 |
-| order threshold, and LAUNCH_F 0.01 to 2 ps past it | qualifier schematic, order bench, S3 | | 24.84 ps, one launch each within 3.2 ps | 28.68 ps, within 3.1 ps | 31.11 ps, within 8.5 ps | 19.46 ps, within 2.0 ps | 21.76 ps, within 6.3 ps | one launch within 20 ps |
-| DNL, worst of nominal and eight samples (LSB) | model, S3 | | −0.92 | +1.18 | +1.14 | −0.91 | −0.83 | ±0.9 |
-| INL, worst of nominal and eight samples (LSB) | model, S3 | | −1.65 | −3.03 | −2.36 | −1.16 | −1.23 | ±2 |
-| single-shot precision at 4.9 ns, nominal (ps rms) | model with .noise jitter estimate, S3 | | 6.07 | 5.74 | 5.90 | 5.78 | 5.87 | 20 |
-| frac(T_S/LSB) error with 64 µs windows, worst run (LSB) | model, S3 | | 0.062 | 0.102 | 0.099 | 0.029 | 0.033 | 0.05 (plan) |
+| TRIM code | model search, S4 | 10 | 13 | 6 | 5 | 20 | 21 | |
+| LSB at that code (ps) | extracted, lsb bench, S4 | 19.37 | 20.83 | 20.40 | 20.69 | 20.47 | 20.56 | 18 to 22 |
+| LSB calibrated over two relative laps (ps) | extracted, convert bench, S4 | | 20.51 | 19.93 | 20.08 | 20.05 | 20.12 | |
+| LSB of the model's counted calibration (ps) | model, convert bench, S4 | | 20.54 | 19.74 | 19.82 | 20.11 | 20.14 | |
+| conversion error at 0.1, 2.5, 4.9 ns (LSB) | extracted, convert bench, S4 | +0.34, +0.15, −0.04 | −0.38, +1.29, +1.96 | +0.48, −0.14, +1.23 | +0.52, +0.86, +1.21 | +0.51, +1.20, +1.30 | +0.53, +1.30, +0.13 | ±1.5 |
+| model reading less transistors' at 0.1, 2.5, 4.9 ns (LSB) | model against extracted, convert bench, S4 | | −0.01, −0.05, −0.09 | +0.05, −0.81, −0.66 | +0.07, +0.22, +0.36 | −0.02, −0.19, −0.13 | −0.01, −0.05, −0.01 | ±1 |
+| launch offset t_0 at 0.1 ns (ps) | extracted, convert bench, S4 | +3.1 | +4.52 | +3.65 | +4.02 | +9.33 | +4.54 | 6 (budget) |
+| STOP to READY at 2 T_S − 3 LSB and at 4.9 ns (ns) | extracted, deadtime bench, S4 | | | 63.05, 32.78 | 63.05, 32.78 | | | 80 |
+| average power at 10 MS/s, 4.9 ns intervals, STOP the running 200 MHz clock, one inv_1 on each output (mW) | extracted, power bench, S4 | | 1.0202 | | | | | 1 |
+| order threshold, and LAUNCH_F 0.01 to 2 ps past it | qualifier schematic, order bench, S4 | | 27.51 ps, one launch each within 1.1 ps | 32.82 ps, within 0.8 ps | 35.07 ps, within 3.8 ps | 21.88 ps, within 0.5 ps | 24.29 ps, within 2.9 ps | one launch within 20 ps |
+| DNL, worst of nominal and eight samples (LSB) | model, S4 | | +1.29 | +0.99 | +0.97 | +0.96 | −0.86 (seven samples) | ±0.9 |
+| INL, worst of nominal and eight samples (LSB) | model, S4 | | −1.59 | −2.82 | −2.34 | −1.23 | −1.23 (seven samples) | ±2 |
+| single-shot precision at 4.9 ns, nominal (ps rms) | model with .noise jitter estimate, S4 | | 6.32 | 5.85 | 6.27 | 5.71 | 5.80 | 20 |
+| frac(T_S/LSB) error with 64 µs windows, worst run (LSB) | model, S4 | | 0.052 | 0.092 | 0.119 | 0.030 | 0.037 | 0.05 (plan) |
 
-The conversion at tt reads +1.85 LSB at 4.9 ns and fails its row; the error model reads the conversions within 0.88 LSB at every corner, and in every conversion of S3 the detect registered the coincidence that the ring nodes show. The cause that the model names is the arbiters' state-dependent load on the ring nodes (finding D1 of the review of the drawn core): a conversion catches up with its slow edges leading, where the losing fast input slows its stage, while the calibration averages every lead (doc/model.md, doc/failures/model-rows.md). The same cause gives the INL of −1.92 to −3.03 LSB at the slow corners, where the three test intervals leave only 100 to 225 ps of residue: in runs R2, a slow lap plus 0.6 ns (2.945 ns) read +2.50 LSB at ss_cold and +2.72 LSB at ss_hot on transistors (model +3.10 and +2.23), and two slow laps less three LSB (4.63 ns) read +0.87 and +0.79 LSB (model +1.67 and +0.21). The DNL misses come from the ring-stage mismatch of the drawn edges and from seam codes; the model's figures leave out the decision offsets of the drawn arbiters, which were not measured on the extraction (doc/failures/arbiter-offset-cost.md). The jitter of one ring edge, estimated from .noise of a loaded stage at its operating point, is 0.04 to 0.14 ps (doc/jitter.md, S3). With 64 µs calibration windows frac(T_S/LSB) is known within 0.05 LSB only at the fast corners; with 256 µs windows it is within 0.026 LSB in every run of S3. The qualifier now comes after the core in the model's deck, so its devices no longer move the core's mismatch draw, and the samples of S3 draw other mismatch for the core than those of S2; the nominal runs draw none. Between the circuits of S2 and S3 the model's search moved tt from code 13 (20.54 ps) to code 12 (19.49 ps), which lie almost equally far from 20 ps (doc/failures/qualifier-idle-stop-energy.md).
+The conversion at tt reads +1.96 LSB at 4.9 ns and fails its row; the error model reads the same conversions within 0.09 LSB there and within 0.81 LSB at every corner (at ss_cold the transistors registered the 2.5 ns conversion at POS 1, where the ring nodes show node 3 with the fast edge 18.4 ps ahead, and at tt at POS 5, where they show node 0 with the fast edge 19.3 ps ahead; the model has no decision offsets). With an 11 ps step limit and STOP the running 200 MHz clock (`convert_fine_clock` bench, with its own row at tt, S4) the tt conversions read +0.63, +2.23 and +1.84 LSB at the search's code 13 and +0.26, +2.48 and +1.70 LSB at code 12; the 2.5 ns conversion at code 13 registers at POS 0 there, the node that the ring nodes show. The cause that the model names is the arbiters' state-dependent load on the ring nodes (finding D1 of the review of the drawn core): a conversion catches up with its slow edges leading, where the losing fast input slows its stage, while the calibration averages every lead (doc/model.md, doc/failures/model-rows.md). The same cause gives the INL of −1.97 to −2.82 LSB at the slow corners, where the three test intervals leave only 100 to 225 ps of residue: in runs R2, a slow lap plus 0.6 ns (2.945 ns) read +2.50 LSB at ss_cold and +2.72 LSB at ss_hot on transistors (model +3.10 and +2.23), and two slow laps less three LSB (4.63 ns) read +0.87 and +0.79 LSB (model +1.67 and +0.21). The DNL misses come from the ring-stage mismatch of the drawn edges and from seam codes; the model's figures leave out the decision offsets of the drawn arbiters, which were not measured on the extraction (doc/failures/arbiter-offset-cost.md). The jitter of one ring edge, estimated from .noise of a loaded stage at its operating point, is 0.04 to 0.14 ps (model bench, S4; doc/jitter.md). With 64 µs calibration windows frac(T_S/LSB) is known within 0.05 LSB only at the fast corners; with 256 µs windows it is within 0.029 LSB in every run of S4. The qualifier comes after the core in the model's deck, so its devices do not move the core's mismatch draw; the nominal runs draw none. At ff_hot the core run of sample 6 stops on a time step too small at 25.06 ns and gives no figures, so that corner has seven samples.
 
-The launch offset at 0.1 ns is within its 6 ps budget at the five corners in S3 (+3.55 to +5.67 ps); the whole-converter decks take 20 ps steps, and at tt, code 12, a copy of the convert bench with 2 ps steps put it at 5.87 ps on the circuits of S2 (doc/failures/qualifier-idle-stop-energy.md). On the whole converter at ss_cold (extracted core, STOP clock running, `order_convert` bench on the circuits of S2, before the STOP gate; not rerun), STOP 0.01 ps and 2 ps past the converter's own order threshold of 32.773 ps each launched both rings once and read 29.89 ps with VALID high. The power row is missed at tt with STOP running as the 200 MHz clock. The STOP gate keeps the STOP edges before START out of the qualifier's one-shot, but the model's search trims tt to code 12, where the 4.9 ns conversion runs its rings longer; a copy of the power deck at code 13 reads 1.0016 mW (doc/failures/qualifier-idle-stop-energy.md).
+The launch offset at ff_cold, +9.33 ps, is over its 6 ps budget; the qualifier sweep puts the qualifier's own share there at 3.5 to 4.6 ps (doc/qualifier.md). On the whole converter at ss_cold (extracted core, STOP clock running, `order_convert` bench on the same circuits), STOP 0.01 ps and 2 ps past the converter's own order threshold of 32.773 ps each launched both rings once and read 29.89 ps with VALID high. With STOP running as the 200 MHz clock, the power row is missed at tt: each STOP edge that meets the armed, idle converter sets the STOP one-shot, runs its line and the mutex and is cleared again, 286 fJ an edge; three attempts to keep those edges out were left out (doc/failures/qualifier-idle-stop-energy.md).
 
-The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d). Its own sign-off (`signoff run signoff/core.toml`) holds DRC, LVS, extraction and the lsb row. FREE mode on the whole converter gives no DONE, VALID or FIRE in 160 ns at tt and ff_cold (`free` bench on the circuits of S2, before the STOP gate; doc/logic.md describes it).
+The extracted core is 75 µm by 55 µm, and its ring nodes carry 10.7 to 12.7 fF of wiring each, with every slow and fast pair within 0.24 fF (doc/layout.md, extraction of commit 69ff21d). Its own sign-off (`signoff run signoff/core.toml`) holds DRC, LVS, extraction and the lsb row. FREE mode on the whole converter gives no DONE, VALID or FIRE in 160 ns at tt and ff_cold (`free` bench on the circuits of commit 8771af6; doc/logic.md describes it).
 
 The whole converter with kit mismatch was run at tt on the schematic before the core was drawn, and at ss_cold on the extracted core before the arbiter was rearranged (commit 18ab166, `make mismatch`, second half). The block-level runs (doc/rings.md, doc/arbiter.md, doc/detection.md, doc/qualifier.md, doc/logic.md and doc/crossed_corners.md) are from the schematic core unless they say otherwise. Every miss is on the list in `signoff/pending`.
 
