@@ -48,7 +48,6 @@ signoff: build
 # design-review runs that no locked row reads, one bench and one corner a run
 review: setup layout
 	signoff sim $(CONFIG) convert_fine --corner tt --out build/signoff/convert_fine_tt
-	signoff sim $(CONFIG) convert_fine_clock --corner tt --out build/signoff/convert_fine_clock_tt
 	signoff sim $(CONFIG) residues --corner ss_cold --out build/signoff/residues_ss_cold
 	signoff sim $(CONFIG) residues --corner ss_hot --out build/signoff/residues_ss_hot
 	signoff sim $(CONFIG) abnormal --corner ss_cold
